@@ -1,6 +1,6 @@
 * the column's core around the common-mode loop, with cg_amp's vlr input on node sense;
 * the deck sets balance and joins sense to vlr
-xbias vdda 0 vtap vbn vbp vbpc ok bias
+xbias vdda 0 vtap vbn vbt vbp vbpc ok bias
 xladder vref 0 0 vdda 0 vdda 0 vdda rd ref vlr_ref vtap ladder
 
 * 10x after the balance, mid code, pixel a at its reset level
@@ -8,7 +8,7 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 xload_cs line_d_col vlr vcmfb vbpc hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda 0 load
 xload_cg out_cg vlr vcmfb vbpc en enb hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda 0 load
-xcg out_cg line_s_col sense vlr_ref vcmfb vbn bal balb hi lo vdda 0 cg_amp
+xcg out_cg line_d_col line_s_col sense vlr_ref vcmfb vbt vbp vbpc bal balb hi lo vdda 0 cg_amp
 * sample_sub and comparator load the outputs, sampling
 xsample out_cg line_d_col line_s_col ref inp inn hi lo hi lo vdda 0 sample_sub
 xcomp inp inn hi lo lo comp vbn vdda vddd 0 comparator

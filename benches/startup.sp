@@ -12,7 +12,7 @@ rreference refsrc vref 100
 xladder vref 0 0 vdda 0 vdda 0 vdda rd ref vlr_ref vtap ladder
 cline rd 0 1p
 
-xbias vdda 0 vtap vbn vbp vbpc ok bias
+xbias vdda 0 vtap vbn vbt vbp vbpc ok bias
 
 * sinks: tail, preamplifier tail, one unit
 xtail tail vbn 0 0 sg13_hv_nmos w=32u l=2u ng=16
