@@ -1,15 +1,56 @@
-ladder ratio of ten units to the rd step
+ladder ratio of ten reference units to the 30 mV rd step, at the taps and after the buffers
+.include ../netlist/column.spice
+
 vsupply vdda 0 {vdd}
 vreference refsrc 0 3.0
 rreference refsrc vref 100
 
-xladder vref 0 0 vdda 0 vdda 0 vdda rd ref vlr_ref vtap ladder
-cline rd 0 1p
+* code 1 with the reference high, then code 2 with the reference low, as in a calibration
+vsel0 sel0_src 0 {vdd}
+rsel0 sel0_src sel0 1k
+vsel1 sel1_src 0 0
+rsel1 sel1_src sel1 1k
+vstep step_src 0 0
+rstep step_src step 1k
+vsel0b sel0b_src 0 0
+rsel0b sel0b_src sel0b 1k
+vsel1b sel1b_src 0 {vdd}
+rsel1b sel1b_src sel1b 1k
+vstepb stepb_src 0 {vdd}
+rstepb stepb_src stepb 1k
+
+xladder vref 0 sel0 sel0b sel1 sel1b step stepb rd_tap ref_tap vlr_ref vtap ladder
+xbuffer rd_tap rd ref_tap ref vref vdda 0 ladder_buffer
+xload rd 0 cap_cmim w=48u l=48u m=1
 
 .control
 op
-let step_mv = 1000 * (v(xladder.vb_5) - v(xladder.vb_35))
-let ref_mv = 1000 * (v(xladder.ref_hi) - v(xladder.ref_lo))
+let tap_step_mv = 1000 * (v(xladder.vb_cal) - v(xladder.vb_step))
+let tap_ref_mv = 1000 * (v(xladder.ref_hi) - v(xladder.ref_lo))
+let tap_ratio_err_pct = 100 * (tap_ref_mv / (10 * tap_step_mv) - 1)
+let vb_level = v(xladder.vb)
+let vlr_level = v(vlr_ref)
+let vtap_level = v(vtap)
+let rd_top_level = v(xladder.rd_top)
+let vref_ua = -1e6 * i(vreference)
+print vb_level vlr_level vtap_level rd_top_level tap_step_mv tap_ref_mv tap_ratio_err_pct vref_ua
+
+* the second operating point opens a new plot, so the first one's outputs travel in variables
+let rd_first = v(rd)
+let ref_first = v(ref)
+let supply = v(vdda)
+set rd_first = "$&rd_first"
+set ref_first = "$&ref_first"
+set supply = "$&supply"
+alter vsel0 0
+alter vsel0b $supply
+alter vsel1 $supply
+alter vsel1b 0
+alter vstep $supply
+alter vstepb 0
+op
+let step_mv = 1000 * ($rd_first - v(rd))
+let ref_mv = 1000 * ($ref_first - v(ref))
 let ratio_err_pct = 100 * (ref_mv / (10 * step_mv) - 1)
 print step_mv ref_mv ratio_err_pct
 .endc

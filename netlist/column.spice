@@ -35,13 +35,15 @@ xr_rst rst_up rst_drv vss rhigh w=0.5u l=40u m=1 b=0
 
 * bias and references
 xbias vdda vss vtap vbn vbp vbpc ok bias
-xladder vref vss r0 r0b r1 r1b s sb rd ref vlr_ref vtap ladder
+xladder vref vss r0 r0b r1 r1b s sb rd_tap ref_tap vlr_ref vtap ladder
+xbuffer rd_tap rd ref_tap ref vref vdda vss ladder_buffer
 xdown_ok ok bias_ok vddd vss level_down
 
 * amplifier: in 1x both bypasses tie the outputs and, through the resistors, vlr to vdda
 xload_cs line_d vlr vcmfb vbpc vdda vss g t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb vdda vss load
 xload_cg out_cg vlr vcmfb vbpc e eb g t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb vdda vss load
 xcg out_cg line_s vlr vlr_ref vcmfb vbn b bb g gb vdda vss cg_amp
+xtail_1x line_s vbn g gb vdda vss tail_1x
 
 * sampling and decision
 xsample out_cg line_d line_s ref inp inn a ab g gb vdda vss sample_sub
