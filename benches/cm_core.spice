@@ -1,7 +1,8 @@
 * the column's core around the common-mode loop, with cg_amp's vlr input on node sense;
 * the deck sets balance and joins sense to vlr
 xbias vdda 0 vtap vbn vbp vbpc ok bias
-xladder vref 0 0 vdda 0 vdda 0 vdda rd ref vlr_ref vtap ladder
+xladder vref 0 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
+xbuffer rd_tap rd ref_tap ref vref vdda 0 ladder_buffer
 
 * 10x after the balance, mid code, pixel a at its reset level
 vhi hi 0 {vdd}
@@ -9,6 +10,7 @@ vlo lo 0 0
 xload_cs line_d_col vlr vcmfb vbpc hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda 0 load
 xload_cg out_cg vlr vcmfb vbpc en enb hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda 0 load
 xcg out_cg line_s_col sense vlr_ref vcmfb vbn bal balb hi lo vdda 0 cg_amp
+xtail_1x line_s_col vbn hi lo vdda 0 tail_1x
 * sample_sub and comparator load the outputs, sampling
 xsample out_cg line_d_col line_s_col ref inp inn hi lo hi lo vdda 0 sample_sub
 xcomp inp inn hi lo lo comp vbn vdda vddd 0 comparator

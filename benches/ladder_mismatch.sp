@@ -33,7 +33,8 @@ let vlr_level = v(vlr_ref)
 let vtap_level = v(vtap)
 let rd_top_level = v(xladder.rd_top)
 let vref_ua = -1e6 * i(vreference)
-print vb_level vlr_level vtap_level rd_top_level tap_step_mv tap_ref_mv tap_ratio_err_pct vref_ua
+let buffer_ua = -1e6 * i(vsupply)
+print vb_level vlr_level vtap_level rd_top_level tap_step_mv tap_ref_mv tap_ratio_err_pct vref_ua buffer_ua
 
 * the second operating point opens a new plot, so the first one's outputs travel in variables
 let rd_first = v(rd)

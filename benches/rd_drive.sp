@@ -15,7 +15,7 @@ vref vref 0 3.0
 * so that fd, line_s and line_d start every reset from another level
 vrst rst_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0 15u 0 15.005u {vddd} 16u {vddd} 16.005u 0
 + 27u 0 27.005u {vddd} 28u {vddd} 28.005u 0 39u 0 39.005u {vddd} 40u {vddd} 40.005u 0
-+ 50u 0 50.005u {vddd})
++ 50u 0 50.005u {vddd} 64u {vddd} 64.005u 0)
 rrst rst_src rst 1k
 vbal bal_src 0 pwl(0 {vddd} 7.5u {vddd} 7.505u 0 16.5u 0 16.505u {vddd} 19.5u {vddd} 19.505u 0
 + 28.5u 0 28.505u {vddd} 31.5u {vddd} 31.505u 0 40.5u 0 40.505u {vddd} 43.5u {vddd} 43.505u 0
@@ -32,10 +32,13 @@ rtx tx_src tx 1k
 vcharge charge 0 pwl(0 1.5 12u 1.5 12.1u 0.4 24u 0.4 24.1u 2.5 36u 2.5 36.1u 1 48u 1 48.1u 0)
 
 * code changes under a hard reset, as in the calibration: 0 to 1 at 52 us, 1 to 2 at 56 us,
-* 2 to 1 at 60 us
-vsel0 sel0_src 0 pwl(0 0 52u 0 52.005u {vddd} 56u {vddd} 56.005u 0 60u 0 60.005u {vddd})
+* 2 to 1 at 60 us; then, with the reset off, the mode changes 1 to 3 at 66 us and 3 to 0 at
+* 74 us
+vsel0 sel0_src 0 pwl(0 0 52u 0 52.005u {vddd} 56u {vddd} 56.005u 0 60u 0 60.005u {vddd}
++ 74u {vddd} 74.005u 0)
 rsel0 sel0_src rd_sel0 1k
-vsel1 sel1_src 0 pwl(0 0 56u 0 56.005u {vddd} 60u {vddd} 60.005u 0)
+vsel1 sel1_src 0 pwl(0 0 56u 0 56.005u {vddd} 60u {vddd} 60.005u 0 66u 0 66.005u {vddd}
++ 74u {vddd} 74.005u 0)
 rsel1 sel1_src rd_sel1 1k
 
 vgain gain_src 0 {vddd}
@@ -51,7 +54,7 @@ vrst_b rst_b 0 {vdd}
 
 .control
 save v(rd) v(fd_a)
-tran 10n 64u
+tran 10n 82u
 
 * fd at the reset sample (az falls), and just after the rst edge
 meas tran fd_reset1 find v(fd_a) at=20.4u
@@ -86,8 +89,17 @@ let t01_us = 1e6 * (settled01 - 52u)
 let t12_us = 1e6 * (settled12 - 56u)
 let t21_us = 1e6 * (settled21 - 60u)
 let t_settle_us = max(max(t01_us, t12_us), t21_us)
+
+meas tran rd_code3 find v(rd) at=73.95u
+meas tran rd_code0b find v(rd) at=81.95u
+let error13 = abs(v(rd) - rd_code3)
+let error30 = abs(v(rd) - rd_code0b)
+meas tran settled13 when error13=1m cross=last from=66u to=74u
+meas tran settled30 when error30=1m cross=last from=74u to=82u
+let t13_us = 1e6 * (settled13 - 66u)
+let t30_us = 1e6 * (settled30 - 74u)
 print fd_reset1 fd_reset2 fd_reset3 fd_spread_mv fd_release_spread_mv rd_release_spread_mv
 print rd_reset_max rd_reset_min rd_code0 rd_code1 rd_code2 step_mv pedestal_step_mv
-print t01_us t12_us t21_us t_settle_us
+print t01_us t12_us t21_us t_settle_us rd_code3 t13_us t30_us
 .endc
 .end

@@ -24,9 +24,11 @@ T {5 units, 30 mv each at 2 ua} 30 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RA2 w=1e-6 l=50.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 0 230 0 1 {name=l4 sig_type=std_logic lab=a2}
+T {5 units} 30 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=RA3 w=1e-6 l=50.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l5 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 0 430 0 1 {name=l6 sig_type=std_logic lab=rd_top}
+T {5 units} 30 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RA4 w=1e-6 l=50.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l7 sig_type=std_logic lab=rd_top}
 C {lab_pin.sym} 0 630 0 1 {name=l8 sig_type=std_logic lab=ref_hi}
@@ -43,27 +45,35 @@ T {one interleaved array with the four step units} 510 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 400 0 0 {name=RU3 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 370 0 0 {name=l13 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 480 430 0 1 {name=l14 sig_type=std_logic lab=u3}
+T {as ru1} 510 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 600 0 0 {name=RU4 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 570 0 0 {name=l15 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 480 630 0 1 {name=l16 sig_type=std_logic lab=u4}
+T {as ru1} 510 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 800 0 0 {name=RU5 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 770 0 0 {name=l17 sig_type=std_logic lab=u4}
 C {lab_pin.sym} 480 830 0 1 {name=l18 sig_type=std_logic lab=u5}
+T {as ru1} 510 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 1000 0 0 {name=RU6 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 970 0 0 {name=l19 sig_type=std_logic lab=u5}
 C {lab_pin.sym} 480 1030 0 1 {name=l20 sig_type=std_logic lab=u6}
+T {as ru1} 510 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 1200 0 0 {name=RU7 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1170 0 0 {name=l21 sig_type=std_logic lab=u6}
 C {lab_pin.sym} 480 1230 0 1 {name=l22 sig_type=std_logic lab=u7}
+T {as ru1} 510 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 1400 0 0 {name=RU8 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1370 0 0 {name=l23 sig_type=std_logic lab=u7}
 C {lab_pin.sym} 480 1430 0 1 {name=l24 sig_type=std_logic lab=u8}
+T {as ru1} 510 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 1600 0 0 {name=RU9 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1570 0 0 {name=l25 sig_type=std_logic lab=u8}
 C {lab_pin.sym} 480 1630 0 1 {name=l26 sig_type=std_logic lab=u9}
+T {as ru1} 510 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 480 1800 0 0 {name=RU10 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1770 0 0 {name=l27 sig_type=std_logic lab=u9}
 C {lab_pin.sym} 480 1830 0 1 {name=l28 sig_type=std_logic lab=ref_lo}
+T {as ru1} 510 1780 0 0 0.2 0.2 {}
 T {middle string} 900 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 960 0 0 0 {name=RV1 w=1e-6 l=60.77e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l29 sig_type=std_logic lab=ref_lo}
@@ -93,9 +103,11 @@ T {four units halve the step's sigma} 1470 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1440 400 0 0 {name=RU13 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 370 0 0 {name=l41 sig_type=std_logic lab=vb_cal}
 C {lab_pin.sym} 1440 430 0 1 {name=l42 sig_type=std_logic lab=sb}
+T {as ru1} 1470 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1440 600 0 0 {name=RU14 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 570 0 0 {name=l43 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1440 630 0 1 {name=l44 sig_type=std_logic lab=vb_step}
+T {as ru1} 1470 580 0 0 0.2 0.2 {}
 T {lower string} 1860 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=RN w=1e-6 l=45.55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l45 sig_type=std_logic lab=vb_step}
@@ -108,25 +120,30 @@ T {8.06 units, vlr_ref at 1.45 v} 1950 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 400 0 0 {name=RL2 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 370 0 0 {name=l49 sig_type=std_logic lab=l5}
 C {lab_pin.sym} 1920 430 0 1 {name=l50 sig_type=std_logic lab=l4}
+T {8.06 units} 1950 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 600 0 0 {name=RL3 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 570 0 0 {name=l51 sig_type=std_logic lab=l4}
 C {lab_pin.sym} 1920 630 0 1 {name=l52 sig_type=std_logic lab=l3}
+T {8.06 units} 1950 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 800 0 0 {name=RL4 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 770 0 0 {name=l53 sig_type=std_logic lab=l3}
 C {lab_pin.sym} 1920 830 0 1 {name=l54 sig_type=std_logic lab=l2}
+T {8.06 units} 1950 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 1000 0 0 {name=RL5 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 970 0 0 {name=l55 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 1920 1030 0 1 {name=l56 sig_type=std_logic lab=l1}
+T {8.06 units} 1950 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 1200 0 0 {name=RL6 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1170 0 0 {name=l57 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 1920 1230 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {8.06 units} 1950 1180 0 0 0.2 0.2 {}
 T {rd select, first level} 2340 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l59 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 2380 0 0 0 {name=l60 sig_type=std_logic lab=rd_sel0b}
 C {lab_pin.sym} 2420 30 0 1 {name=l61 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2420 0 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {drives a gate only, size for leakage} 2460 40 0 0 0.2 0.2 {}
+T {small: a buffer gate is the only load} 2460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MP1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l63 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 2380 200 0 0 {name=l64 sig_type=std_logic lab=rd_sel0}
@@ -138,38 +155,44 @@ C {lab_pin.sym} 2420 370 0 1 {name=l67 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 2380 400 0 0 {name=l68 sig_type=std_logic lab=rd_sel0}
 C {lab_pin.sym} 2420 430 0 1 {name=l69 sig_type=std_logic lab=vb_cal}
 C {lab_pin.sym} 2420 400 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {as the first nmos} 2460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l71 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 2380 600 0 0 {name=l72 sig_type=std_logic lab=rd_sel0b}
 C {lab_pin.sym} 2420 630 0 1 {name=l73 sig_type=std_logic lab=vb_cal}
 C {lab_pin.sym} 2420 600 0 1 {name=l74 sig_type=std_logic lab=vref}
+T {as the first pmos} 2460 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 1 {name=l75 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2380 800 0 0 {name=l76 sig_type=std_logic lab=rd_sel0b}
 C {lab_pin.sym} 2420 830 0 1 {name=l77 sig_type=std_logic lab=vb_step}
 C {lab_pin.sym} 2420 800 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {as the first nmos} 2460 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1000 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 1 {name=l79 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2380 1000 0 0 {name=l80 sig_type=std_logic lab=rd_sel0}
 C {lab_pin.sym} 2420 1030 0 1 {name=l81 sig_type=std_logic lab=vb_step}
 C {lab_pin.sym} 2420 1000 0 1 {name=l82 sig_type=std_logic lab=vref}
+T {as the first pmos} 2460 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l83 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2380 1200 0 0 {name=l84 sig_type=std_logic lab=rd_sel0}
 C {lab_pin.sym} 2420 1230 0 1 {name=l85 sig_type=std_logic lab=rd_top}
 C {lab_pin.sym} 2420 1200 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {as the first nmos} 2460 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1400 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 1 {name=l87 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2380 1400 0 0 {name=l88 sig_type=std_logic lab=rd_sel0b}
 C {lab_pin.sym} 2420 1430 0 1 {name=l89 sig_type=std_logic lab=rd_top}
 C {lab_pin.sym} 2420 1400 0 1 {name=l90 sig_type=std_logic lab=vref}
+T {as the first pmos} 2460 1440 0 0 0.2 0.2 {}
 T {rd select, second level} 2820 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 0 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l91 sig_type=std_logic lab=rd_tap}
 C {lab_pin.sym} 2860 0 0 0 {name=l92 sig_type=std_logic lab=rd_sel1b}
 C {lab_pin.sym} 2900 30 0 1 {name=l93 sig_type=std_logic lab=m0}
 C {lab_pin.sym} 2900 0 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {drives a gate only, size for leakage} 2940 40 0 0 0.2 0.2 {}
+T {small: a buffer gate is the only load} 2940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 200 0 0 {name=MP5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 170 0 1 {name=l95 sig_type=std_logic lab=rd_tap}
 C {lab_pin.sym} 2860 200 0 0 {name=l96 sig_type=std_logic lab=rd_sel1}
@@ -181,18 +204,20 @@ C {lab_pin.sym} 2900 370 0 1 {name=l99 sig_type=std_logic lab=rd_tap}
 C {lab_pin.sym} 2860 400 0 0 {name=l100 sig_type=std_logic lab=rd_sel1}
 C {lab_pin.sym} 2900 430 0 1 {name=l101 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2900 400 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {as the first nmos} 2940 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 600 0 0 {name=MP6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 570 0 1 {name=l103 sig_type=std_logic lab=rd_tap}
 C {lab_pin.sym} 2860 600 0 0 {name=l104 sig_type=std_logic lab=rd_sel1b}
 C {lab_pin.sym} 2900 630 0 1 {name=l105 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 2900 600 0 1 {name=l106 sig_type=std_logic lab=vref}
+T {as the first pmos} 2940 640 0 0 0.2 0.2 {}
 T {ref select} 3300 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 0 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 -30 0 1 {name=l107 sig_type=std_logic lab=ref_tap}
 C {lab_pin.sym} 3340 0 0 0 {name=l108 sig_type=std_logic lab=ref_stepb}
 C {lab_pin.sym} 3380 30 0 1 {name=l109 sig_type=std_logic lab=ref_hi}
 C {lab_pin.sym} 3380 0 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {ron far below the tap resistance} 3420 40 0 0 0.2 0.2 {}
+T {small: a buffer gate is the only load} 3420 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 200 0 0 {name=MP7 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 170 0 1 {name=l111 sig_type=std_logic lab=ref_tap}
 C {lab_pin.sym} 3340 200 0 0 {name=l112 sig_type=std_logic lab=ref_step}
@@ -204,8 +229,10 @@ C {lab_pin.sym} 3380 370 0 1 {name=l115 sig_type=std_logic lab=ref_tap}
 C {lab_pin.sym} 3340 400 0 0 {name=l116 sig_type=std_logic lab=ref_step}
 C {lab_pin.sym} 3380 430 0 1 {name=l117 sig_type=std_logic lab=ref_lo}
 C {lab_pin.sym} 3380 400 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {as the first nmos} 3420 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 600 0 0 {name=MP8 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 570 0 1 {name=l119 sig_type=std_logic lab=ref_tap}
 C {lab_pin.sym} 3340 600 0 0 {name=l120 sig_type=std_logic lab=ref_stepb}
 C {lab_pin.sym} 3380 630 0 1 {name=l121 sig_type=std_logic lab=ref_lo}
 C {lab_pin.sym} 3380 600 0 1 {name=l122 sig_type=std_logic lab=vref}
+T {as the first pmos} 3420 640 0 0 0.2 0.2 {}

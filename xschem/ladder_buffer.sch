@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1000 0 0 {name=l20 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 20 1030 0 1 {name=l21 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 20 1000 0 1 {name=l22 sig_type=std_logic lab=vdda}
-T {dense diode, 0.3 v across the sources} 60 1040 0 0 0.2 0.2 {}
+T {dense diode: 0.3 v left across the sources} 60 1040 0 0 0.2 0.2 {}
 T {rd buffer, input pair} 420 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=MTrd l=4u w=6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l23 sig_type=std_logic lab=trd}

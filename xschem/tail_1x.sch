@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vdda}
-T {pmos diode} 60 440 0 0 0.2 0.2 {}
+T {long for matching with mpm} 60 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPM l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=pd}
@@ -48,12 +48,12 @@ C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 500 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {w/l 8: weak inversion, gate below vbn} 540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=MT l=2u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 200 0 0 {name=MT l=2u w=128u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l25 sig_type=std_logic lab=line_s}
 C {lab_pin.sym} 460 200 0 0 {name=l26 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 500 230 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {four times mw: vdsat near 4 ut} 540 240 0 0 0.2 0.2 {}
+T {eight times mw, 2 ua at tt: line_s slew with the other rows} 540 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 400 0 0 {name=MOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l29 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 460 400 0 0 {name=l30 sig_type=std_logic lab=gain_hi}
