@@ -77,10 +77,8 @@ meas tran fd_top find v(fd_a) at=17.4u
 let slope = deriv(v(line_s_col)) / deriv(v(fd_a))
 meas tran follower_gain find slope at=19u
 let floor_slope = 0.9 * follower_gain
-* when gives the time of the crossing, not the level
-meas tran t_bottom when slope=$&floor_slope fall=1 td=19u
-meas tran fd_bottom find v(fd_a) at=$&t_bottom
-meas tran line_s_bottom find v(line_s_col) at=$&t_bottom
+meas tran fd_bottom find v(fd_a) when slope=$&floor_slope fall=1 td=19u
+meas tran line_s_bottom find v(line_s_col) when slope=$&floor_slope fall=1 td=19u
 let clip_1x_v = fd_top - fd_bottom
 let tail_ua = 1e6 * tail_current
 let mirror_ua = -1e6 * mirror_current

@@ -50,10 +50,8 @@ meas tran fd_top find v(fd_a) at=7.4u
 meas tran line_s_top find v(line_s_col) at=7.4u
 meas tran follower_gain find slope at=9u
 let floor_slope = 0.9 * follower_gain
-* when gives the time of the crossing, not the level
-meas tran t_bottom when slope=$&floor_slope fall=1 td=9u
-meas tran fd_bottom find v(fd_a) at=$&t_bottom
-meas tran line_s_bottom find v(line_s_col) at=$&t_bottom
+meas tran fd_bottom find v(fd_a) when slope=$&floor_slope fall=1 td=9u
+meas tran line_s_bottom find v(line_s_col) when slope=$&floor_slope fall=1 td=9u
 let clip_1x_v = fd_top - fd_bottom
 print fd_before rd_top fd_reset fd_top line_s_top follower_gain fd_bottom line_s_bottom clip_1x_v
 .endc

@@ -109,34 +109,34 @@ C {lab_pin.sym} 1440 570 0 0 {name=l43 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1440 630 0 1 {name=l44 sig_type=std_logic lab=vb_step}
 T {as ru1} 1470 580 0 0 0.2 0.2 {}
 T {lower string} 1860 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=RN w=1e-6 l=45.55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=RN w=1e-6 l=48.94e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l45 sig_type=std_logic lab=vb_step}
 C {lab_pin.sym} 1920 30 0 1 {name=l46 sig_type=std_logic lab=vlr_ref}
-T {4.5 units} 1950 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 200 0 0 {name=RL1 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {4.83 units} 1950 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1920 200 0 0 {name=RL1 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 170 0 0 {name=l47 sig_type=std_logic lab=vlr_ref}
 C {lab_pin.sym} 1920 230 0 1 {name=l48 sig_type=std_logic lab=l5}
-T {8.06 units, vlr_ref at 1.45 v} 1950 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 400 0 0 {name=RL2 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8 units, vlr_ref at 1.44 v} 1950 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1920 400 0 0 {name=RL2 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 370 0 0 {name=l49 sig_type=std_logic lab=l5}
 C {lab_pin.sym} 1920 430 0 1 {name=l50 sig_type=std_logic lab=l4}
-T {8.06 units} 1950 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 600 0 0 {name=RL3 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8 units} 1950 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1920 600 0 0 {name=RL3 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 570 0 0 {name=l51 sig_type=std_logic lab=l4}
 C {lab_pin.sym} 1920 630 0 1 {name=l52 sig_type=std_logic lab=l3}
-T {8.06 units} 1950 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 800 0 0 {name=RL4 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8 units} 1950 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1920 800 0 0 {name=RL4 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 770 0 0 {name=l53 sig_type=std_logic lab=l3}
 C {lab_pin.sym} 1920 830 0 1 {name=l54 sig_type=std_logic lab=l2}
-T {8.06 units} 1950 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 1000 0 0 {name=RL5 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8 units} 1950 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1920 1000 0 0 {name=RL5 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 970 0 0 {name=l55 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 1920 1030 0 1 {name=l56 sig_type=std_logic lab=l1}
-T {8.06 units} 1950 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 1200 0 0 {name=RL6 w=1e-6 l=81.63e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8 units} 1950 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1920 1200 0 0 {name=RL6 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1170 0 0 {name=l57 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 1920 1230 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {8.06 units} 1950 1180 0 0 0.2 0.2 {}
+T {8 units} 1950 1180 0 0 0.2 0.2 {}
 T {rd select, first level} 2340 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l59 sig_type=std_logic lab=m0}
