@@ -137,102 +137,223 @@ C {sg13g2_pr/rhigh.sym} 1920 1200 0 0 {name=RL6 w=1e-6 l=81.07e-6 model=rhigh bo
 C {lab_pin.sym} 1920 1170 0 0 {name=l57 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 1920 1230 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {8 units} 1950 1180 0 0 0.2 0.2 {}
-T {rd select, first level} 2340 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l59 sig_type=std_logic lab=m0}
-C {lab_pin.sym} 2380 0 0 0 {name=l60 sig_type=std_logic lab=rd_sel0b}
-C {lab_pin.sym} 2420 30 0 1 {name=l61 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2420 0 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {small: a buffer gate is the only load} 2460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MP1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 1 {name=l63 sig_type=std_logic lab=m0}
-C {lab_pin.sym} 2380 200 0 0 {name=l64 sig_type=std_logic lab=rd_sel0}
-C {lab_pin.sym} 2420 230 0 1 {name=l65 sig_type=std_logic lab=vb}
+T {rd code decode} 2340 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPA0 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l59 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2380 0 0 0 {name=l60 sig_type=std_logic lab=rd_sel0}
+C {lab_pin.sym} 2420 30 0 1 {name=l61 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 2420 0 0 1 {name=l62 sig_type=std_logic lab=vref}
+T {one switch a tap: no inner node swings to rd_top} 2460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MPB0 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 170 0 1 {name=l63 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 2380 200 0 0 {name=l64 sig_type=std_logic lab=rd_sel1}
+C {lab_pin.sym} 2420 230 0 1 {name=l65 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 2420 200 0 1 {name=l66 sig_type=std_logic lab=vref}
-T {n-well on vref, the highest rail here} 2460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=l67 sig_type=std_logic lab=m0}
+T {series pair, 1u each} 2460 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=MNA0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=l67 sig_type=std_logic lab=e0}
 C {lab_pin.sym} 2380 400 0 0 {name=l68 sig_type=std_logic lab=rd_sel0}
-C {lab_pin.sym} 2420 430 0 1 {name=l69 sig_type=std_logic lab=vb_cal}
+C {lab_pin.sym} 2420 430 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 400 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {as the first nmos} 2460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l71 sig_type=std_logic lab=m0}
-C {lab_pin.sym} 2380 600 0 0 {name=l72 sig_type=std_logic lab=rd_sel0b}
-C {lab_pin.sym} 2420 630 0 1 {name=l73 sig_type=std_logic lab=vb_cal}
-C {lab_pin.sym} 2420 600 0 1 {name=l74 sig_type=std_logic lab=vref}
-T {as the first pmos} 2460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 770 0 1 {name=l75 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2380 800 0 0 {name=l76 sig_type=std_logic lab=rd_sel0b}
-C {lab_pin.sym} 2420 830 0 1 {name=l77 sig_type=std_logic lab=vb_step}
-C {lab_pin.sym} 2420 800 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {as the first nmos} 2460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1000 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 970 0 1 {name=l79 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2380 1000 0 0 {name=l80 sig_type=std_logic lab=rd_sel0}
-C {lab_pin.sym} 2420 1030 0 1 {name=l81 sig_type=std_logic lab=vb_step}
-C {lab_pin.sym} 2420 1000 0 1 {name=l82 sig_type=std_logic lab=vref}
-T {as the first pmos} 2460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l83 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2380 1200 0 0 {name=l84 sig_type=std_logic lab=rd_sel0}
-C {lab_pin.sym} 2420 1230 0 1 {name=l85 sig_type=std_logic lab=rd_top}
-C {lab_pin.sym} 2420 1200 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {as the first nmos} 2460 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1400 0 0 {name=MP4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1370 0 1 {name=l87 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2380 1400 0 0 {name=l88 sig_type=std_logic lab=rd_sel0b}
-C {lab_pin.sym} 2420 1430 0 1 {name=l89 sig_type=std_logic lab=rd_top}
+T {minimum nmos} 2460 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 600 0 0 {name=MNB0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l71 sig_type=std_logic lab=e0}
+C {lab_pin.sym} 2380 600 0 0 {name=l72 sig_type=std_logic lab=rd_sel1}
+C {lab_pin.sym} 2420 630 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 600 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {minimum nmos} 2460 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 800 0 0 {name=MPI0 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l75 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2380 800 0 0 {name=l76 sig_type=std_logic lab=e0}
+C {lab_pin.sym} 2420 830 0 1 {name=l77 sig_type=std_logic lab=e0b}
+C {lab_pin.sym} 2420 800 0 1 {name=l78 sig_type=std_logic lab=vref}
+T {inverter for the pmos gate} 2460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=MNI0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 1 {name=l79 sig_type=std_logic lab=e0b}
+C {lab_pin.sym} 2380 1000 0 0 {name=l80 sig_type=std_logic lab=e0}
+C {lab_pin.sym} 2420 1030 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 1000 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {minimum nmos} 2460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=MPA1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=l83 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2380 1200 0 0 {name=l84 sig_type=std_logic lab=rd_sel0b}
+C {lab_pin.sym} 2420 1230 0 1 {name=l85 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2420 1200 0 1 {name=l86 sig_type=std_logic lab=vref}
+T {nor on vref, inputs at vdda level} 2460 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1400 0 0 {name=MPB1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 1 {name=l87 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2380 1400 0 0 {name=l88 sig_type=std_logic lab=rd_sel1}
+C {lab_pin.sym} 2420 1430 0 1 {name=l89 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 2420 1400 0 1 {name=l90 sig_type=std_logic lab=vref}
-T {as the first pmos} 2460 1440 0 0 0.2 0.2 {}
-T {rd select, second level} 2820 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 0 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 -30 0 1 {name=l91 sig_type=std_logic lab=rd_tap}
-C {lab_pin.sym} 2860 0 0 0 {name=l92 sig_type=std_logic lab=rd_sel1b}
-C {lab_pin.sym} 2900 30 0 1 {name=l93 sig_type=std_logic lab=m0}
-C {lab_pin.sym} 2900 0 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {small: a buffer gate is the only load} 2940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2880 200 0 0 {name=MP5 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2900 170 0 1 {name=l95 sig_type=std_logic lab=rd_tap}
-C {lab_pin.sym} 2860 200 0 0 {name=l96 sig_type=std_logic lab=rd_sel1}
-C {lab_pin.sym} 2900 230 0 1 {name=l97 sig_type=std_logic lab=m0}
-C {lab_pin.sym} 2900 200 0 1 {name=l98 sig_type=std_logic lab=vref}
-T {n-well on vref, the highest rail here} 2940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 400 0 0 {name=MN6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 370 0 1 {name=l99 sig_type=std_logic lab=rd_tap}
-C {lab_pin.sym} 2860 400 0 0 {name=l100 sig_type=std_logic lab=rd_sel1}
-C {lab_pin.sym} 2900 430 0 1 {name=l101 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2900 400 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {as the first nmos} 2940 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2880 600 0 0 {name=MP6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2900 570 0 1 {name=l103 sig_type=std_logic lab=rd_tap}
-C {lab_pin.sym} 2860 600 0 0 {name=l104 sig_type=std_logic lab=rd_sel1b}
-C {lab_pin.sym} 2900 630 0 1 {name=l105 sig_type=std_logic lab=m1}
-C {lab_pin.sym} 2900 600 0 1 {name=l106 sig_type=std_logic lab=vref}
-T {as the first pmos} 2940 640 0 0 0.2 0.2 {}
-T {ref select} 3300 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 0 0 0 {name=MN7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 -30 0 1 {name=l107 sig_type=std_logic lab=ref_tap}
-C {lab_pin.sym} 3340 0 0 0 {name=l108 sig_type=std_logic lab=ref_stepb}
-C {lab_pin.sym} 3380 30 0 1 {name=l109 sig_type=std_logic lab=ref_hi}
-C {lab_pin.sym} 3380 0 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {small: a buffer gate is the only load} 3420 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 200 0 0 {name=MP7 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 170 0 1 {name=l111 sig_type=std_logic lab=ref_tap}
-C {lab_pin.sym} 3340 200 0 0 {name=l112 sig_type=std_logic lab=ref_step}
-C {lab_pin.sym} 3380 230 0 1 {name=l113 sig_type=std_logic lab=ref_hi}
-C {lab_pin.sym} 3380 200 0 1 {name=l114 sig_type=std_logic lab=vref}
+T {series pair, 1u each} 2460 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=MNA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1570 0 1 {name=l91 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2380 1600 0 0 {name=l92 sig_type=std_logic lab=rd_sel0b}
+C {lab_pin.sym} 2420 1630 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 1600 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {minimum nmos} 2460 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MNB1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 1 {name=l95 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2380 1800 0 0 {name=l96 sig_type=std_logic lab=rd_sel1}
+C {lab_pin.sym} 2420 1830 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 1800 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {minimum nmos} 2460 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2000 0 0 {name=MPI1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1970 0 1 {name=l99 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2380 2000 0 0 {name=l100 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2420 2030 0 1 {name=l101 sig_type=std_logic lab=e1b}
+C {lab_pin.sym} 2420 2000 0 1 {name=l102 sig_type=std_logic lab=vref}
+T {inverter for the pmos gate} 2460 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2200 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2170 0 1 {name=l103 sig_type=std_logic lab=e1b}
+C {lab_pin.sym} 2380 2200 0 0 {name=l104 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 2420 2230 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 2200 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {minimum nmos} 2460 2240 0 0 0.2 0.2 {}
+T {rd code decode, codes 2 and 3} 2820 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 0 0 0 {name=MPA2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 1 {name=l107 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2860 0 0 0 {name=l108 sig_type=std_logic lab=rd_sel0}
+C {lab_pin.sym} 2900 30 0 1 {name=l109 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2900 0 0 1 {name=l110 sig_type=std_logic lab=vref}
+T {nor on vref, inputs at vdda level} 2940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 200 0 0 {name=MPB2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 170 0 1 {name=l111 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2860 200 0 0 {name=l112 sig_type=std_logic lab=rd_sel1b}
+C {lab_pin.sym} 2900 230 0 1 {name=l113 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2900 200 0 1 {name=l114 sig_type=std_logic lab=vref}
+T {series pair, 1u each} 2940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 400 0 0 {name=MNA2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 370 0 1 {name=l115 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2860 400 0 0 {name=l116 sig_type=std_logic lab=rd_sel0}
+C {lab_pin.sym} 2900 430 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 400 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {minimum nmos} 2940 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 600 0 0 {name=MNB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 570 0 1 {name=l119 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2860 600 0 0 {name=l120 sig_type=std_logic lab=rd_sel1b}
+C {lab_pin.sym} 2900 630 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 600 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {minimum nmos} 2940 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 800 0 0 {name=MPI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 770 0 1 {name=l123 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2860 800 0 0 {name=l124 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2900 830 0 1 {name=l125 sig_type=std_logic lab=e2b}
+C {lab_pin.sym} 2900 800 0 1 {name=l126 sig_type=std_logic lab=vref}
+T {inverter for the pmos gate} 2940 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 1000 0 0 {name=MNI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 970 0 1 {name=l127 sig_type=std_logic lab=e2b}
+C {lab_pin.sym} 2860 1000 0 0 {name=l128 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 2900 1030 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 1000 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {minimum nmos} 2940 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 1200 0 0 {name=MPA3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 1170 0 1 {name=l131 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2860 1200 0 0 {name=l132 sig_type=std_logic lab=rd_sel0b}
+C {lab_pin.sym} 2900 1230 0 1 {name=l133 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 2900 1200 0 1 {name=l134 sig_type=std_logic lab=vref}
+T {nor on vref, inputs at vdda level} 2940 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 1400 0 0 {name=MPB3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 1370 0 1 {name=l135 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 2860 1400 0 0 {name=l136 sig_type=std_logic lab=rd_sel1b}
+C {lab_pin.sym} 2900 1430 0 1 {name=l137 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 2900 1400 0 1 {name=l138 sig_type=std_logic lab=vref}
+T {series pair, 1u each} 2940 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 1600 0 0 {name=MNA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 1570 0 1 {name=l139 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 2860 1600 0 0 {name=l140 sig_type=std_logic lab=rd_sel0b}
+C {lab_pin.sym} 2900 1630 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 1600 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {minimum nmos} 2940 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 1800 0 0 {name=MNB3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 1770 0 1 {name=l143 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 2860 1800 0 0 {name=l144 sig_type=std_logic lab=rd_sel1b}
+C {lab_pin.sym} 2900 1830 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 1800 0 1 {name=l146 sig_type=std_logic lab=vss}
+T {minimum nmos} 2940 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2880 2000 0 0 {name=MPI3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 1970 0 1 {name=l147 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2860 2000 0 0 {name=l148 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 2900 2030 0 1 {name=l149 sig_type=std_logic lab=e3b}
+C {lab_pin.sym} 2900 2000 0 1 {name=l150 sig_type=std_logic lab=vref}
+T {inverter for the pmos gate} 2940 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 2200 0 0 {name=MNI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 2170 0 1 {name=l151 sig_type=std_logic lab=e3b}
+C {lab_pin.sym} 2860 2200 0 0 {name=l152 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 2900 2230 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2900 2200 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {minimum nmos} 2940 2240 0 0 0.2 0.2 {}
+T {rd select} 3300 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 0 0 0 {name=MN1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 -30 0 1 {name=l155 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 0 0 0 {name=l156 sig_type=std_logic lab=e0}
+C {lab_pin.sym} 3380 30 0 1 {name=l157 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3380 0 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {small: little charge shared at a code change} 3420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 200 0 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 170 0 1 {name=l159 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 200 0 0 {name=l160 sig_type=std_logic lab=e0b}
+C {lab_pin.sym} 3380 230 0 1 {name=l161 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3380 200 0 1 {name=l162 sig_type=std_logic lab=vref}
 T {n-well on vref, the highest rail here} 3420 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 400 0 0 {name=MN8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 370 0 1 {name=l115 sig_type=std_logic lab=ref_tap}
-C {lab_pin.sym} 3340 400 0 0 {name=l116 sig_type=std_logic lab=ref_step}
-C {lab_pin.sym} 3380 430 0 1 {name=l117 sig_type=std_logic lab=ref_lo}
-C {lab_pin.sym} 3380 400 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 400 0 0 {name=MN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 370 0 1 {name=l163 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 400 0 0 {name=l164 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 3380 430 0 1 {name=l165 sig_type=std_logic lab=vb_cal}
+C {lab_pin.sym} 3380 400 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {as the first nmos} 3420 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 600 0 0 {name=MP8 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 570 0 1 {name=l119 sig_type=std_logic lab=ref_tap}
-C {lab_pin.sym} 3340 600 0 0 {name=l120 sig_type=std_logic lab=ref_stepb}
-C {lab_pin.sym} 3380 630 0 1 {name=l121 sig_type=std_logic lab=ref_lo}
-C {lab_pin.sym} 3380 600 0 1 {name=l122 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 600 0 0 {name=MP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 570 0 1 {name=l167 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 600 0 0 {name=l168 sig_type=std_logic lab=e1b}
+C {lab_pin.sym} 3380 630 0 1 {name=l169 sig_type=std_logic lab=vb_cal}
+C {lab_pin.sym} 3380 600 0 1 {name=l170 sig_type=std_logic lab=vref}
 T {as the first pmos} 3420 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 800 0 0 {name=MN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 770 0 1 {name=l171 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 800 0 0 {name=l172 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 3380 830 0 1 {name=l173 sig_type=std_logic lab=vb_step}
+C {lab_pin.sym} 3380 800 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {as the first nmos} 3420 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1000 0 0 {name=MP3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 970 0 1 {name=l175 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 1000 0 0 {name=l176 sig_type=std_logic lab=e2b}
+C {lab_pin.sym} 3380 1030 0 1 {name=l177 sig_type=std_logic lab=vb_step}
+C {lab_pin.sym} 3380 1000 0 1 {name=l178 sig_type=std_logic lab=vref}
+T {as the first pmos} 3420 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1200 0 0 {name=MN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1170 0 1 {name=l179 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 1200 0 0 {name=l180 sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3380 1230 0 1 {name=l181 sig_type=std_logic lab=rd_top}
+C {lab_pin.sym} 3380 1200 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {as the first nmos} 3420 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1400 0 0 {name=MP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 1370 0 1 {name=l183 sig_type=std_logic lab=rd_tap}
+C {lab_pin.sym} 3340 1400 0 0 {name=l184 sig_type=std_logic lab=e3b}
+C {lab_pin.sym} 3380 1430 0 1 {name=l185 sig_type=std_logic lab=rd_top}
+C {lab_pin.sym} 3380 1400 0 1 {name=l186 sig_type=std_logic lab=vref}
+T {as the first pmos} 3420 1440 0 0 0.2 0.2 {}
+T {ref select} 3780 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 0 0 0 {name=MN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 -30 0 1 {name=l187 sig_type=std_logic lab=ref_tap}
+C {lab_pin.sym} 3820 0 0 0 {name=l188 sig_type=std_logic lab=ref_stepb}
+C {lab_pin.sym} 3860 30 0 1 {name=l189 sig_type=std_logic lab=ref_hi}
+C {lab_pin.sym} 3860 0 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {small: little charge shared at a code change} 3900 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 200 0 0 {name=MP5 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 170 0 1 {name=l191 sig_type=std_logic lab=ref_tap}
+C {lab_pin.sym} 3820 200 0 0 {name=l192 sig_type=std_logic lab=ref_step}
+C {lab_pin.sym} 3860 230 0 1 {name=l193 sig_type=std_logic lab=ref_hi}
+C {lab_pin.sym} 3860 200 0 1 {name=l194 sig_type=std_logic lab=vref}
+T {n-well on vref, the highest rail here} 3900 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 400 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 370 0 1 {name=l195 sig_type=std_logic lab=ref_tap}
+C {lab_pin.sym} 3820 400 0 0 {name=l196 sig_type=std_logic lab=ref_step}
+C {lab_pin.sym} 3860 430 0 1 {name=l197 sig_type=std_logic lab=ref_lo}
+C {lab_pin.sym} 3860 400 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {as the first nmos} 3900 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3840 600 0 0 {name=MP6 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3860 570 0 1 {name=l199 sig_type=std_logic lab=ref_tap}
+C {lab_pin.sym} 3820 600 0 0 {name=l200 sig_type=std_logic lab=ref_stepb}
+C {lab_pin.sym} 3860 630 0 1 {name=l201 sig_type=std_logic lab=ref_lo}
+C {lab_pin.sym} 3860 600 0 1 {name=l202 sig_type=std_logic lab=vref}
+T {as the first pmos} 3900 640 0 0 0.2 0.2 {}

@@ -135,56 +135,56 @@ C {lab_pin.sym} 1940 430 0 1 {name=l77 sig_type=std_logic lab=tref}
 C {lab_pin.sym} 1940 400 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {matches the input device} 1980 440 0 0 0.2 0.2 {}
 T {ref buffer, folded cascode} 2340 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPref l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPref l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l79 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2380 0 0 0 {name=l80 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2420 30 0 1 {name=l81 sig_type=std_logic lab=fref}
 C {lab_pin.sym} 2420 0 0 1 {name=l82 sig_type=std_logic lab=vdda}
-T {1.5 units: 0.125 ua folded} 2460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MQref l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {two units: 0.25 ua folded, slews the 300 mv step} 2460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MQref l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 1 {name=l83 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2380 200 0 0 {name=l84 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2420 230 0 1 {name=l85 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 2420 200 0 1 {name=l86 sig_type=std_logic lab=vdda}
 T {matches the other source} 2460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=MCref l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=MCref l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 1 {name=l87 sig_type=std_logic lab=fref}
 C {lab_pin.sym} 2380 400 0 0 {name=l88 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 2420 430 0 1 {name=l89 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 2420 400 0 1 {name=l90 sig_type=std_logic lab=vdda}
 T {cascode at the unit density} 2460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MDref l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MDref l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l91 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 2380 600 0 0 {name=l92 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 2420 630 0 1 {name=l93 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2420 600 0 1 {name=l94 sig_type=std_logic lab=vdda}
 T {matches the other cascode} 2460 640 0 0 0.2 0.2 {}
 T {ref buffer, cascoded mirror} 2820 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 0 0 0 {name=MKref l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 0 0 0 {name=MKref l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l95 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 2860 0 0 0 {name=l96 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 2900 30 0 1 {name=l97 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 2900 0 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {stacked diodes, output down to 1.1 v} 2940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 200 0 0 {name=MMref l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 200 0 0 {name=MMref l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 170 0 1 {name=l99 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 2860 200 0 0 {name=l100 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 2900 230 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 200 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {long for ro} 2940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 400 0 0 {name=MLref l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 400 0 0 {name=MLref l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 370 0 1 {name=l103 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2860 400 0 0 {name=l104 sig_type=std_logic lab=dref}
 C {lab_pin.sym} 2900 430 0 1 {name=l105 sig_type=std_logic lab=lref}
 C {lab_pin.sym} 2900 400 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {matches the stacked diode} 2940 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 600 0 0 {name=MNref l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 600 0 0 {name=MNref l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 570 0 1 {name=l107 sig_type=std_logic lab=lref}
 C {lab_pin.sym} 2860 600 0 0 {name=l108 sig_type=std_logic lab=kref}
 C {lab_pin.sym} 2900 630 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2900 600 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {matches the mirror diode} 2940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CREF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 800 0 0 {name=CREF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2880 770 0 0 {name=l111 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2880 830 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {1 pf: sample_sub alone leaves too little phase margin} 2910 780 0 0 0.2 0.2 {}
+T {0.5 pf: sample_sub alone leaves too little phase margin} 2910 780 0 0 0.2 0.2 {}
