@@ -31,8 +31,8 @@ vtx tx_src 0 pwl(0 0 9.5u 0 9.505u {vddd} 10.5u {vddd} 10.505u 0 21.5u 0 21.505u
 rtx tx_src tx 1k
 vcharge charge 0 pwl(0 1.5 12u 1.5 12.1u 0.4 24u 0.4 24.1u 2.5 36u 2.5 36.1u 1 48u 1 48.1u 0)
 
-* code changes under a hard reset, as in the calibration: 0 to 1 at 52 us, 1 to 2 at 56 us,
-* 2 to 1 at 60 us; then, with the reset off, the mode changes 1 to 3 at 66 us and 3 to 0 at
+* code changes under a hard reset, as in the calibration: 0 to 1 at 52 us, 1 to 2 at 56 us
+* with the reference falling ten units, 2 to 1 at 60 us with it rising again; then, with the reset off, the mode changes 1 to 3 at 66 us and 3 to 0 at
 * 74 us
 vsel0 sel0_src 0 pwl(0 0 52u 0 52.005u {vddd} 56u {vddd} 56.005u 0 60u 0 60.005u {vddd}
 + 74u {vddd} 74.005u 0)
@@ -47,13 +47,14 @@ vrs rs_src 0 {vddd}
 rrs rs_src rs 1k
 vzero zero 0 0
 rlatch zero latch 1k
-rstep zero ref_step 1k
+vstep step_src 0 pwl(0 0 56u 0 56.005u {vddd} 60u {vddd} 60.005u 0)
+rstep step_src ref_step 1k
 vrs_b rs_b 0 0
 vtx_b tx_b 0 0
 vrst_b rst_b 0 {vdd}
 
 .control
-save v(rd) v(fd_a)
+save v(rd) v(fd_a) v(xcolumn.ref)
 tran 10n 82u
 
 * fd at the reset sample (az falls), and just after the rst edge
@@ -90,6 +91,19 @@ let t12_us = 1e6 * (settled12 - 56u)
 let t21_us = 1e6 * (settled21 - 60u)
 let t_settle_us = max(max(t01_us, t12_us), t21_us)
 
+* the reference to 0.1 mV, a third of the comparator's share of the calibration budget
+meas tran ref_high find v(xcolumn.ref) at=55.95u
+meas tran ref_low find v(xcolumn.ref) at=59.95u
+meas tran ref_high_again find v(xcolumn.ref) at=63.95u
+let ref_step_mv = 1000 * (ref_high - ref_low)
+let ratio_err_pct = 100 * (ref_step_mv / (10 * step_mv) - 1)
+let ref_error_down = abs(v(xcolumn.ref) - ref_low)
+let ref_error_up = abs(v(xcolumn.ref) - ref_high_again)
+meas tran ref_settled_down when ref_error_down=0.1m cross=last from=56u to=60u
+meas tran ref_settled_up when ref_error_up=0.1m cross=last from=60u to=64u
+let t_ref_down_us = 1e6 * (ref_settled_down - 56u)
+let t_ref_up_us = 1e6 * (ref_settled_up - 60u)
+
 meas tran rd_code3 find v(rd) at=73.95u
 meas tran rd_code0b find v(rd) at=81.95u
 let error13 = abs(v(rd) - rd_code3)
@@ -101,5 +115,6 @@ let t30_us = 1e6 * (settled30 - 74u)
 print fd_reset1 fd_reset2 fd_reset3 fd_spread_mv fd_release_spread_mv rd_release_spread_mv
 print rd_reset_max rd_reset_min rd_code0 rd_code1 rd_code2 step_mv pedestal_step_mv
 print t01_us t12_us t21_us t_settle_us rd_code3 t13_us t30_us
+print ref_step_mv ratio_err_pct t_ref_down_us t_ref_up_us
 .endc
 .end
