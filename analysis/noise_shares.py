@@ -8,10 +8,10 @@ from pathlib import Path
 LINE = re.compile(r"^\s*inoise_total(?:_(\S+))?\s*=\s*(\S+)\s*$")
 PART = re.compile(r"_(flicker|idid|ididedge|igig|ibd|ibs|igd|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|1overf|thermal|id|rs)$")
 GROUPS = [
-    ("mcs", r"xpixel_a\.xmcs$"),
+    ("mcs", r"xpixel_a\.\w+$"),
     ("mcg", r"xcolumn\.xcg\.xm(cg\d+|cas)$"),
     ("tail", r"xcolumn\.xcg\.x(mt\d+|mton|mtoff|msi|mrep|mss|rsh)$"),
-    ("cm_loop", r"xcolumn\.xcg\.x(mi\d|mit\d|md\w*|rdeg|mj\w+|mx|mlt|msoff|mcmoff)$"),
+    ("cm_loop", r"xcolumn\.xcm\.\w+$"),
     ("loads", r"xcolumn\.xload_\w+\.\w+$"),
     ("bias", r"xcolumn\.xbias\.\w+$"),
     ("ladder", r"xcolumn\.x(ladder|buffer)\.\w+$"),

@@ -21,7 +21,8 @@ vrstn rstn_src 0 pwl(0 0 1u 0 1.002u {vddd})
 rrstn rstn_src rst_n 1k
 * reads follow one another from the end of the calibration on
 rstart cal_done start 1k
-vmode mode_src 0 {vddd}
+* the fourth read is at 1x and the fifth, at 10x again, follows it
+bmode mode_src 0 v = {vddd} * (1 - (v(since) gt 40) * (v(since) lt 50))
 rmode mode_src mode 1k
 
 xctrl clk rst_n bias_ok comp start mode trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch
@@ -33,20 +34,21 @@ vtx_b tx_b 0 0
 vrst_b rst_b 0 pwl(0 0 10n 0.8 {10n+tramp} {vdd})
 
 * photo-charge of pixel a in nA while its transfer gate is open: a quarter, three quarters
-* and nearly all of the 10x range in the three reads, which take 12 us each; the bench
-* counts the time since cal_done on a capacitor
+* and nearly all of the 10x range in the three 10x reads of 12.5 us each, a third of the 1x
+* range in the 1x read, and three quarters of the 10x range in the 10x read after it; the
+* bench counts the time since cal_done on a capacitor
 isince 0 since pwl(0 0 1n 1u)
 ssince since 0 done_n 0 hold
 .model hold sw vt=0.6 vh=0.05 ron=1 roff=1e12
 bdone_n done_n 0 v = 1.2 - v(cal_done)
 csince since 0 1p
 * pwl() extends its last segment, so the table ends on a flat one
-bcharge charge 0 v = pwl(v(since), 0, 0.085, 12.2, 0.085, 12.3, 0.25, 24.4, 0.25, 24.5, 0.32, 1000, 0.32)
+bcharge charge 0 v = pwl(v(since), 0, 0.085, 12.2, 0.085, 12.3, 0.25, 24.7, 0.25, 24.8, 0.32, 37.2, 0.32, 37.3, 2.2, 54.3, 2.2, 54.4, 0.25, 1000, 0.25)
 
 .control
-save v(fd_a) v(out_cg) v(line_d_col) v(az) v(latch) v(bal) v(rst_a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(fd_a) v(out_cg) v(line_d_col) v(line_s_col) v(rd) v(az) v(latch) v(bal) v(rst_a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(half) v(cal_done) v(cal_fail) v(bias_ok)
-tran 50n 150u
+tran 50n 220u
 let diff = v(out_cg) - v(line_d_col)
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
 meas tran t_reset1 when v(az)=0.6 fall=1 td=$&t_cal_done
@@ -67,6 +69,18 @@ meas tran fd_reset3 find v(fd_a) at=$&t_reset3
 meas tran fd_signal3 find v(fd_a) at=$&t_signal3
 meas tran out_reset3 find diff at=$&t_reset3
 meas tran out_signal3 find diff at=$&t_signal3
+meas tran t_reset4 when v(az)=0.6 fall=4 td=$&t_cal_done
+meas tran t_signal4 when v(latch)=0.6 rise=4 td=$&t_cal_done
+meas tran t_reset5 when v(az)=0.6 fall=5 td=$&t_cal_done
+meas tran t_signal5 when v(latch)=0.6 rise=5 td=$&t_cal_done
+meas tran fd_reset4 find v(fd_a) at=$&t_reset4
+meas tran fd_signal4 find v(fd_a) at=$&t_signal4
+meas tran s_reset4 find v(line_s_col) at=$&t_reset4
+meas tran s_signal4 find v(line_s_col) at=$&t_signal4
+meas tran fd_reset5 find v(fd_a) at=$&t_reset5
+meas tran fd_signal5 find v(fd_a) at=$&t_signal5
+meas tran out_reset5 find diff at=$&t_reset5
+meas tran out_signal5 find diff at=$&t_signal5
 meas tran out_cg_balanced find v(out_cg) at=$&t_reset1
 meas tran out_cs_balanced find v(line_d_col) at=$&t_reset1
 meas tran t_bias_ok when v(bias_ok)=0.6 rise=last
@@ -78,6 +92,13 @@ let swing2 = out_reset2 - out_signal2
 let swing3 = out_reset3 - out_signal3
 let gain = (swing2 - swing1) / (step2 - step1)
 let read_gain = swing3 / step3
+let step5 = fd_reset5 - fd_signal5
+let swing5 = out_reset5 - out_signal5
+let read_gain_after_1x = swing5 / step5
+let gain_after_1x_pct = 100 * (read_gain_after_1x - swing2 / step2) / (swing2 / step2)
+let step4 = fd_reset4 - fd_signal4
+let follower_gain_1x = (s_reset4 - s_signal4) / step4
+let fd_reset_spread_mv = 1000 * (max(max(fd_reset1, fd_reset2), max(fd_reset3, fd_reset5)) - min(min(fd_reset1, fd_reset2), min(fd_reset3, fd_reset5)))
 let final = length(v(trim0)) - 1
 let code = (v(trim0)[final] gt 0.6) + 2 * (v(trim1)[final] gt 0.6) + 4 * (v(trim2)[final] gt 0.6) + 8 * (v(trim3)[final] gt 0.6) + 16 * (v(trim4)[final] gt 0.6) + 32 * (v(trim5)[final] gt 0.6)
 let half_on = v(half)[final] gt 0.6
@@ -87,6 +108,7 @@ let t_cal_done_us = t_cal_done * 1e6
 let t_bias_ok_us = t_bias_ok * 1e6
 print code half_on cal_fail t_bias_ok_us t_cal_done_us fd_after_reset out_cg_balanced out_cs_balanced
 print step1 step2 step3 swing1 swing2 swing3
-print gain read_gain
+print step4 step5 swing5 follower_gain_1x
+print gain read_gain read_gain_after_1x gain_after_1x_pct fd_reset_spread_mv
 .endc
 .end

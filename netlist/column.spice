@@ -42,7 +42,8 @@ xdown_ok ok bias_ok vddd vss level_down
 * amplifier: in 1x both bypasses tie the outputs and, through the resistors, vlr to vdda
 xload_cs line_d vlr vcmfb vbpc vdda vss g t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb vdda vss load
 xload_cg out_cg vlr vcmfb vbpc e eb g t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb vdda vss load
-xcg out_cg line_d line_s vlr vlr_ref vcmfb vbt vbp vbpc b bb g gb vdda vss cg_amp
+xcg out_cg line_s vbt vbp b bb g gb vdda vss cg_amp
+xcm vlr vlr_ref vcmfb line_d out_cg vbt vbpc g gb vdda vss cm_amp
 xtail_1x line_s vbn g gb vdda vss tail_1x
 
 * sampling and decision

@@ -9,7 +9,8 @@ module column_ctrl #(
   parameter int PRESAMPLE_CLOCKS = 2,
   parameter int AZ_CLOCKS = 2,
   parameter int TX_CLOCKS = 2,
-  parameter int SETTLE_CLOCKS = 8
+  parameter int SETTLE_CLOCKS = 8,
+  parameter int MODE_CLOCKS = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -52,6 +53,10 @@ module column_ctrl #(
     $error("vote counts must be odd and at most 15");
   end
 
+  if (MODE_CLOCKS > 31) begin : mode_wait_check
+    $error("the mode-change wait counter holds at most 31 clocks");
+  end
+
   typedef enum logic [1:0] {WAITING, CALIBRATING, IDLE, READING} state_t;
 
   logic [1:0] reset_sync;
@@ -62,6 +67,7 @@ module column_ctrl #(
   state_t     state, state_next;
   logic [5:0] tick, tick_next;
   logic [4:0] wait_count, wait_count_next;
+  logic [4:0] mode_wait, mode_wait_next;
   logic [2:0] bit_index, bit_index_next;
   logic [3:0] vote_count, vote_count_next;
   logic [3:0] high_count, high_count_next;
@@ -107,6 +113,7 @@ module column_ctrl #(
     high_count_next = high_count;
     verifying_next = verifying;
     mode_read_next = mode_read;
+    mode_wait_next = mode_wait;
     trim_next = trim;
     half_next = half;
     cal_done_next = cal_done;
@@ -172,17 +179,21 @@ module column_ctrl #(
           end
         end
 
+        // a read in the other mode first waits in hard reset while rd moves to that
+        // mode's level, which takes up to 7 us at the slow corner
         IDLE: begin
           if (start) begin
             state_next = READING;
             tick_next = '0;
             mode_read_next = mode;
+            mode_wait_next = (mode != mode_read) ? 5'(MODE_CLOCKS) : '0;
           end
         end
 
         READING: begin
-          if (tick == read_latch) state_next = IDLE;
-          else                    tick_next = tick + 6'd1;
+          if (mode_wait != '0)         mode_wait_next = mode_wait - 5'd1;
+          else if (tick == read_latch) state_next = IDLE;
+          else                         tick_next = tick + 6'd1;
         end
 
         default: state_next = WAITING;
@@ -214,12 +225,13 @@ module column_ctrl #(
         az_next = tick_next < 6'(CAL_AZ + AZ_CLOCKS);
         latch_next = tick_next == 6'(CAL_LATCH);
         ref_step_next = tick_next >= 6'(CAL_STEP2);
-        if (tick_next >= 6'(CAL_STEP2))      rd_sel_next = 2'd2;
-        else if (tick_next >= 6'(CAL_STEP1)) rd_sel_next = 2'd1;
+        // the balance and the stored reset sit at VB_cal, the second sample 30 mV lower
+        rd_sel_next = (tick_next >= 6'(CAL_STEP2)) ? 2'd2 : 2'd1;
       end
 
       READING: begin
         gain_hi_next = mode_read_next;
+        rd_sel_next = mode_read_next ? 2'd0 : 2'd3;
         rst_next = tick_next < 6'(RST_CLOCKS);
         bal_next = mode_read_next && tick_next >= 6'(READ_BAL)
                    && tick_next < 6'(READ_BAL + BAL_CLOCKS);
@@ -228,7 +240,12 @@ module column_ctrl #(
         latch_next = tick_next == read_latch;
       end
 
-      IDLE: busy_next = 1'b0;
+      // between reads the column holds the last read's mode
+      IDLE: begin
+        busy_next = 1'b0;
+        gain_hi_next = mode_read_next;
+        rd_sel_next = mode_read_next ? 2'd0 : 2'd3;
+      end
 
       default: ;
     endcase
@@ -240,6 +257,7 @@ module column_ctrl #(
       state <= WAITING;
       tick <= '0;
       wait_count <= '0;
+      mode_wait <= '0;
       bit_index <= 3'd5;
       vote_count <= '0;
       high_count <= '0;
@@ -264,6 +282,7 @@ module column_ctrl #(
       state <= state_next;
       tick <= tick_next;
       wait_count <= wait_count_next;
+      mode_wait <= mode_wait_next;
       bit_index <= bit_index_next;
       vote_count <= vote_count_next;
       high_count <= high_count_next;

@@ -83,7 +83,7 @@ module column_ctrl_tb;
 
   task automatic check_cal_point(input int k);
     logic [1:0] rd_expected;
-    rd_expected = (k < 7) ? 2'd0 : (k < 12) ? 2'd1 : 2'd2;
+    rd_expected = (k < 12) ? 2'd1 : 2'd2;
     if (bal !== (k < 6)) fail($sformatf("calibration bal at clock %0d", k));
     if (rd_sel !== rd_expected) fail($sformatf("calibration rd_sel %0d at clock %0d", rd_sel, k));
     if (az !== (k <= 10)) fail($sformatf("calibration az at clock %0d", k));
@@ -104,7 +104,7 @@ module column_ctrl_tb;
       if (cal_k == CAL_CYCLE) begin
         cycles_checked++;
         if (bal === 1'b1 && cal_done === 1'b0) begin
-          if (rd_sel !== 2'd0 || ref_step !== 1'b0) fail("next decision does not start at VB");
+          if (rd_sel !== 2'd1 || ref_step !== 1'b0) fail("next decision does not start at VB_cal");
           cal_k = 0;
         end else begin
           if (!(cal_done === 1'b1 && busy === 1'b0 && bal === 1'b0))
@@ -129,7 +129,16 @@ module column_ctrl_tb;
   int reads_10x = 0;
   int reads_1x = 0;
   logic read_mode;
+  logic held_mode = 1'b1;
+  int mode_wait = 0;
   logic previous_busy = 1'b0;
+
+  // a read in the other mode first waits in hard reset, looking like its first clock
+  task automatic check_mode_wait(input int k, input logic high_gain);
+    if (rst !== 1'b1 || az !== 1'b1 || bal !== 1'b0 || tx !== 1'b0 || latch !== 1'b0
+        || gain_hi !== high_gain || rd_sel !== (high_gain ? 2'd0 : 2'd3) || busy !== 1'b1)
+      fail($sformatf("mode-change wait at clock %0d", k));
+  endtask
 
   task automatic check_read_point(input int k, input logic high_gain);
     int az_at, tx_at, latch_at;
@@ -137,7 +146,7 @@ module column_ctrl_tb;
     tx_at = az_at + 3;
     latch_at = tx_at + 10;
     if (k > latch_at) begin
-      if (busy !== 1'b0 || rst !== 1'b1 || gain_hi !== 1'b1 || tx !== 1'b0 || bal !== 1'b0)
+      if (busy !== 1'b0 || rst !== 1'b1 || gain_hi !== high_gain || tx !== 1'b0 || bal !== 1'b0)
         fail("column not back in hard reset after a read");
       return;
     end
@@ -147,7 +156,7 @@ module column_ctrl_tb;
     if (tx !== (k >= tx_at && k < tx_at + 2)) fail($sformatf("read tx at clock %0d", k));
     if (latch !== (k == latch_at)) fail($sformatf("read latch at clock %0d", k));
     if (gain_hi !== high_gain) fail($sformatf("read gain_hi at clock %0d", k));
-    if (rs !== 1'b1 || rd_sel !== 2'd0 || ref_step !== 1'b0 || busy !== 1'b1)
+    if (rs !== 1'b1 || rd_sel !== (high_gain ? 2'd0 : 2'd3) || ref_step !== 1'b0 || busy !== 1'b1)
       fail($sformatf("read rs, rd_sel, ref_step or busy at clock %0d", k));
   endtask
 
@@ -159,10 +168,13 @@ module column_ctrl_tb;
       if (read_k < 0 && busy === 1'b1 && previous_busy === 1'b0 && cal_done === 1'b1) begin
         read_k = 0;
         read_mode = mode;
+        mode_wait = (mode != held_mode) ? 16 : 0;
+        held_mode = mode;
       end
       if (read_k >= 0) begin
-        check_read_point(read_k, read_mode);
-        if (read_k == (read_mode ? 24 : 17)) begin
+        if (read_k < mode_wait) check_mode_wait(read_k, read_mode);
+        else check_read_point(read_k - mode_wait, read_mode);
+        if (read_k == (read_mode ? 24 : 17) + mode_wait) begin
           reads_checked++;
           if (read_mode) reads_10x++;
           else reads_1x++;
@@ -183,7 +195,7 @@ module column_ctrl_tb;
         fail("pixel left hard reset before calibration ended");
       if (ref_step === 1'b1 && rd_sel !== 2'd2) fail("ref_step without rd_sel = 2");
       if (cal_done === 1'b1 && busy === 1'b0
-          && (rst !== 1'b1 || rs !== 1'b1 || gain_hi !== 1'b1 || tx !== 1'b0))
+          && (rst !== 1'b1 || rs !== 1'b1 || gain_hi !== held_mode || tx !== 1'b0))
         fail("column not held in hard reset between reads");
     end
   end
@@ -391,10 +403,10 @@ module column_ctrl_tb;
     mode = 1'b1;
     repeat (30) @(negedge clk);
 
-    // a held request gives reads back to back
+    // a held request gives reads back to back; the first waits for the mode change
     mode = 1'b1;
     start = 1'b1;
-    repeat (30) @(negedge clk);
+    repeat (50) @(negedge clk);
     start = 1'b0;
     repeat (30) @(negedge clk);
 

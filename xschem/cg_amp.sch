@@ -5,20 +5,15 @@ V {}
 S {}
 E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=out_cg}
-C {iopin.sym} -200 -380 0 0 {name=p2 lab=out_cs}
-C {iopin.sym} -200 -360 0 0 {name=p3 lab=line_s}
-C {iopin.sym} -200 -340 0 0 {name=p4 lab=vlr}
-C {ipin.sym} -200 -320 0 0 {name=p5 lab=vlr_ref}
-C {opin.sym} -200 -300 0 0 {name=p6 lab=vcmfb}
-C {ipin.sym} -200 -280 0 0 {name=p7 lab=vbt}
-C {ipin.sym} -200 -260 0 0 {name=p8 lab=vbp}
-C {ipin.sym} -200 -240 0 0 {name=p9 lab=vbpc}
-C {ipin.sym} -200 -220 0 0 {name=p10 lab=bal}
-C {ipin.sym} -200 -200 0 0 {name=p11 lab=balb}
-C {ipin.sym} -200 -180 0 0 {name=p12 lab=gain_hi}
-C {ipin.sym} -200 -160 0 0 {name=p13 lab=gain_hib}
-C {iopin.sym} -200 -140 0 0 {name=p14 lab=vdda}
-C {iopin.sym} -200 -120 0 0 {name=p15 lab=vss}
+C {iopin.sym} -200 -380 0 0 {name=p2 lab=line_s}
+C {ipin.sym} -200 -360 0 0 {name=p3 lab=vbt}
+C {ipin.sym} -200 -340 0 0 {name=p4 lab=vbp}
+C {ipin.sym} -200 -320 0 0 {name=p5 lab=bal}
+C {ipin.sym} -200 -300 0 0 {name=p6 lab=balb}
+C {ipin.sym} -200 -280 0 0 {name=p7 lab=gain_hi}
+C {ipin.sym} -200 -260 0 0 {name=p8 lab=gain_hib}
+C {iopin.sym} -200 -240 0 0 {name=p9 lab=vdda}
+C {iopin.sym} -200 -220 0 0 {name=p10 lab=vss}
 T {mcg, 6 in series of 6u/1u: mcs's w/l and current in 36 times its area} 0 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCG0 w=6u l=1u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cg_mid}
@@ -52,15 +47,15 @@ C {lab_pin.sym} 1680 0 0 0 {name=l22 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1720 30 0 1 {name=l23 sig_type=std_logic lab=line_s}
 C {lab_pin.sym} 1720 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MDUM0 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 -30 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 -30 0 1 {name=l25 sig_type=std_logic lab=line_s}
 C {lab_pin.sym} 2020 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 30 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 30 0 1 {name=l27 sig_type=std_logic lab=line_s}
 C {lab_pin.sym} 2060 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {end dummy} 2100 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MDUM1 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 -30 0 1 {name=l29 sig_type=std_logic lab=cg_mid}
 C {lab_pin.sym} 2360 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2400 30 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 30 0 1 {name=l31 sig_type=std_logic lab=cg_mid}
 C {lab_pin.sym} 2400 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {end dummy} 2440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MCAS w=12u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -168,131 +163,3 @@ C {lab_pin.sym} 660 600 0 0 {name=l102 sig_type=std_logic lab=gain_hib}
 C {lab_pin.sym} 700 630 0 1 {name=l103 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 700 600 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {1x: tail current steered to vdda, vbt never moves} 740 640 0 0 0.2 0.2 {}
-T {common-mode loop, proportional path on both loads} 1020 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 600 0 0 {name=MI1 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 570 0 1 {name=l105 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1000 600 0 0 {name=l106 sig_type=std_logic lab=vlr_ref}
-C {lab_pin.sym} 1040 630 0 1 {name=l107 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 1040 600 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {cm pair} 1080 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 600 0 0 {name=MI2 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 570 0 1 {name=l109 sig_type=std_logic lab=cm2}
-C {lab_pin.sym} 1340 600 0 0 {name=l110 sig_type=std_logic lab=vlr}
-C {lab_pin.sym} 1380 630 0 1 {name=l111 sig_type=std_logic lab=cs2}
-C {lab_pin.sym} 1380 600 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1700 600 0 0 {name=RDEG w=1u l=700u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 570 0 0 {name=l113 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 1700 630 0 0 {name=l114 sig_type=std_logic lab=cs2}
-T {1 mohm: low proportional gain keeps 70 deg with mcg diode-connected; the trim removes the static error} 1760 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 600 0 0 {name=MIT1 w=12.5u l=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 570 0 1 {name=l115 sig_type=std_logic lab=cs1}
-C {lab_pin.sym} 2020 600 0 0 {name=l116 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2060 630 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 600 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {a tail unit each side, so the loads start at half the tail} 2100 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 600 0 0 {name=MIT2 w=12.5u l=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 570 0 1 {name=l119 sig_type=std_logic lab=cs2}
-C {lab_pin.sym} 2360 600 0 0 {name=l120 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2400 630 0 1 {name=l121 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2400 600 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MD1 w=5.7u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l123 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 800 0 0 {name=l124 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 20 830 0 1 {name=l125 sig_type=std_logic lab=cm1c}
-C {lab_pin.sym} 20 800 0 1 {name=l126 sig_type=std_logic lab=vdda}
-T {diode: each load mirrors it 2.8:1, 30% short of half the tail, so the trim always sources} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 800 0 0 {name=MD1C w=5.7u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 770 0 1 {name=l127 sig_type=std_logic lab=cm1c}
-C {lab_pin.sym} 320 800 0 0 {name=l128 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 360 830 0 1 {name=l129 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 360 800 0 1 {name=l130 sig_type=std_logic lab=vdda}
-T {cascode: same vds as the load sources} 400 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 800 0 0 {name=MD2 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 770 0 1 {name=l131 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 800 0 0 {name=l132 sig_type=std_logic lab=cm2}
-C {lab_pin.sym} 700 830 0 1 {name=l133 sig_type=std_logic lab=cm2}
-C {lab_pin.sym} 700 800 0 1 {name=l134 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 800 0 0 {name=MCMOFF w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 1 {name=l135 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 800 0 0 {name=l136 sig_type=std_logic lab=gain_hi}
-C {lab_pin.sym} 1040 830 0 1 {name=l137 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1040 800 0 1 {name=l138 sig_type=std_logic lab=vdda}
-T {1x: loads off} 1080 840 0 0 0.2 0.2 {}
-T {slow trim: integrates vlr against its tap onto both drain lines, so the loop has no static error} 1360 710 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 800 0 0 {name=MJ1 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 770 0 1 {name=l139 sig_type=std_logic lab=jd}
-C {lab_pin.sym} 1340 800 0 0 {name=l140 sig_type=std_logic lab=vlr}
-C {lab_pin.sym} 1380 830 0 1 {name=l141 sig_type=std_logic lab=js}
-C {lab_pin.sym} 1380 800 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {trim pair} 1420 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 800 0 0 {name=MJ2 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 1 {name=l143 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 1680 800 0 0 {name=l144 sig_type=std_logic lab=vlr_ref}
-C {lab_pin.sym} 1720 830 0 1 {name=l145 sig_type=std_logic lab=js}
-C {lab_pin.sym} 1720 800 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 800 0 0 {name=MJT w=0.3u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 770 0 1 {name=l147 sig_type=std_logic lab=js}
-C {lab_pin.sym} 2020 800 0 0 {name=l148 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2060 830 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 800 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {1.5 na: integrator zero far below the loop's crossover} 2100 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 800 0 0 {name=MJ3 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 1 {name=l151 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2360 800 0 0 {name=l152 sig_type=std_logic lab=jd}
-C {lab_pin.sym} 2400 830 0 1 {name=l153 sig_type=std_logic lab=jd}
-C {lab_pin.sym} 2400 800 0 1 {name=l154 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MJ4 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l155 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 1000 0 0 {name=l156 sig_type=std_logic lab=jd}
-C {lab_pin.sym} 20 1030 0 1 {name=l157 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 20 1000 0 1 {name=l158 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 340 1000 0 0 {name=CY w=32u l=32u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 340 970 0 0 {name=l159 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 340 1030 0 0 {name=l160 sig_type=std_logic lab=vdda}
-T {1.5 pF integrator} 400 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1000 0 0 {name=MXS w=3u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 970 0 1 {name=l161 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 1000 0 0 {name=l162 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 700 1030 0 1 {name=l163 sig_type=std_logic lab=out_cs}
-C {lab_pin.sym} 700 1000 0 1 {name=l164 sig_type=std_logic lab=vdda}
-T {trim current into each drain line, up to 60% of its load} 740 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1000 0 0 {name=MXG w=3u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 970 0 1 {name=l165 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 1000 0 0 {name=l166 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 1040 1030 0 1 {name=l167 sig_type=std_logic lab=out_cg}
-C {lab_pin.sym} 1040 1000 0 1 {name=l168 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1000 0 0 {name=MHN w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 970 0 1 {name=l169 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 1340 1000 0 0 {name=l170 sig_type=std_logic lab=gain_hi}
-C {lab_pin.sym} 1380 1030 0 1 {name=l171 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 1380 1000 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {1x: the trim holds its 10x level} 1420 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1000 0 0 {name=MHP w=0.5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 970 0 1 {name=l173 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 1680 1000 0 0 {name=l174 sig_type=std_logic lab=gain_hib}
-C {lab_pin.sym} 1720 1030 0 1 {name=l175 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 1720 1000 0 1 {name=l176 sig_type=std_logic lab=vdda}
-T {trim rests on a replica through a pseudo-resistor: fast from power-up, gigaohms near the residual} 2040 910 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 1000 0 0 {name=MXR w=3u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 970 0 1 {name=l177 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 1000 0 0 {name=l178 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2060 1030 0 1 {name=l179 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2060 1000 0 1 {name=l180 sig_type=std_logic lab=vdda}
-T {replica of the trim devices} 2100 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 1000 0 0 {name=MRT w=15u l=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 970 0 1 {name=l181 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2360 1000 0 0 {name=l182 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2400 1030 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2400 1000 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {1.2 tail units: the trim's share of one load} 2440 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MRA w=0.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l185 sig_type=std_logic lab=trim}
-C {lab_pin.sym} -20 1200 0 0 {name=l186 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 20 1230 0 1 {name=l187 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 20 1200 0 1 {name=l188 sig_type=std_logic lab=trim}
-T {pseudo-resistor} 60 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1200 0 0 {name=MRB w=0.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1170 0 1 {name=l189 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 320 1200 0 0 {name=l190 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 360 1230 0 1 {name=l191 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 360 1200 0 1 {name=l192 sig_type=std_logic lab=preset}
