@@ -4,43 +4,43 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 l=0.45u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {tail, on while clk is high} -40 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=M2 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l5 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 240 200 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 280 230 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {pair area sets the offset} 220 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M3 l=0.5u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8 um2, the pair's area sets the offset} 220 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M3 l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l9 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 500 200 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 230 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {matches m2} 480 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=M4 l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l13 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 760 200 0 0 {name=l14 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 800 230 0 1 {name=l15 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 800 200 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {regenerative pair} 740 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 200 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {regenerative pair, twice the first cut} 740 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 200 0 0 {name=M5 l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l17 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 1020 200 0 0 {name=l18 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 1060 230 0 1 {name=l19 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1060 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {matches m4} 1000 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=M6 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=M6 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1280 200 0 0 {name=l22 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 1320 230 0 1 {name=l23 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 1320 200 0 1 {name=l24 sig_type=std_logic lab=vdda}
 T {regenerative pair} 1260 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 460 0 0 {name=M7 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 460 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 460 0 0 {name=l26 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=reset_b}
