@@ -14,9 +14,10 @@ comparator decisions after autozero: 0.5 mV either side, then the calibration at
 va vdda 0 {vdd}
 vd vddd 0 {vddd}
 
-* stands for the bias block: its 4u/4u diode at the constant-gm current
+* stands for the bias block: its 4u/4u diode at the constant-gm current, and its filter capacitor
 ibias vdda vbn {ibias}
 xdiode vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1
+xfilter vbn 0 cap_cmim w=18u l=18u m=1
 
 * controls from kit buffers at vddd through the level shifters
 * cycles of 8 us: az for 3 us, the column step 0.5 us later, latch 4 us after az falls

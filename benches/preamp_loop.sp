@@ -4,9 +4,10 @@ preamp autozero loop gain with the sample_sub capacitors
 
 va vdda 0 {vdd}
 
-* stands for the bias block: its 4u/4u diode at the constant-gm current
+* stands for the bias block: its 4u/4u diode at the constant-gm current, and its filter capacitor
 ibias vdda vbn {ibias}
 xdiode vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1
+xfilter vbn 0 cap_cmim w=18u l=18u m=1
 
 * column outputs at their reset levels, through RL at mid code
 vcs cs_src 0 1.3

@@ -7,11 +7,11 @@ E {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R1 w=0.5u l=250u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 sig_type=std_logic lab=az}
 C {lab_pin.sym} 0 230 0 0 {name=l2 sig_type=std_logic lab=slow}
-T {580 kohm} -40 255 0 0 0.2 0.2 {}
+T {810 kohm} -40 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 170 0 0 {name=l3 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 260 230 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {0.3 pf, about 120 ns with r1 and tracking the first stage} 220 255 0 0 0.2 0.2 {}
+T {0.29 pf, release 210 ns after az at tt, tracking the stages' rhigh loads} 220 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=slow}
