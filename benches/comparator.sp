@@ -7,7 +7,8 @@ comparator decisions after autozero: 0.5 mV either side, then the calibration at
 .param cs0=1.3 cg0=1.6 ref0=2.4
 .param ref_cal=0.3 half_hi={10.1*0.015} half_lo={9.9*0.015}
 
-* the bias block's current follows its corner from 0.4 to 3 times typical
+* the bias block's current follows its corner (0.4 to 3 times typical), told apart here by the supply;
+* crossings at another supply set ibias with --at
 .param ibias={vdd < 3.15 ? 0.4u : (vdd > 3.45 ? 3u : 1u)}
 .csparam step={step} ibias={ibias}
 
@@ -98,6 +99,7 @@ let t_release_ns = 1e9 * t_late
 echo "t_release_ns = $&t_release_ns"
 
 * chain gain and the offset held at the latch inputs, from the two 0.5 mV cycles
+* the latch's own offset is not in it; the decisions carry it, divided by gain_column
 meas tran vin_hi find vin at=6.95u
 meas tran vin_lo find vin at=14.95u
 meas tran vlatch_hi find vlatch at=6.95u

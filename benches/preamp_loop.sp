@@ -1,5 +1,6 @@
 preamp autozero loop gain with the sample_sub capacitors
 
+* the bias block's current follows its corner (0.4 to 3 times typical), told apart here by the supply
 .param ibias={vdd < 3.15 ? 0.4u : (vdd > 3.45 ? 3u : 1u)}
 
 va vdda 0 {vdd}
