@@ -10,7 +10,7 @@ vlo lo 0 0
 xload_cs line_d_col vlr vcmfb vbpc hi lo hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda 0 load
 xload_cg out_cg vlr vcmfb vbpc en enb hi lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda 0 load
 xcg out_cg line_s_col vbt vbp bal balb hi lo vdda 0 cg_amp
-xcm sense vlr_ref vcmfb line_d_col out_cg vbt vbpc hi lo vdda 0 cm_amp
+xcm sense vlr_ref vcmfb vbt vbpc hi vdda 0 cm_amp
 xtail_1x line_s_col vbn hi lo vdda 0 tail_1x
 * sample_sub and comparator load the outputs, sampling
 xsample out_cg line_d_col line_s_col ref inp inn hi lo hi lo vdda 0 sample_sub

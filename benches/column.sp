@@ -22,7 +22,7 @@ rrstn rstn_src rst_n 1k
 * reads follow one another from the end of the calibration on
 rstart cal_done start 1k
 * the fourth read is at 1x and the fifth, at 10x again, follows it
-bmode mode_src 0 v = {vddd} * (1 - (v(since) gt 40) * (v(since) lt 50))
+bmode mode_src 0 v = {vddd} * (1 - (v(since) > 30) * (v(since) < 45))
 rmode mode_src mode 1k
 
 xctrl clk rst_n bias_ok comp start mode trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch
@@ -98,7 +98,13 @@ let read_gain_after_1x = swing5 / step5
 let gain_after_1x_pct = 100 * (read_gain_after_1x - swing2 / step2) / (swing2 / step2)
 let step4 = fd_reset4 - fd_signal4
 let follower_gain_1x = (s_reset4 - s_signal4) / step4
-let fd_reset_spread_mv = 1000 * (max(max(fd_reset1, fd_reset2), max(fd_reset3, fd_reset5)) - min(min(fd_reset1, fd_reset2), min(fd_reset3, fd_reset5)))
+let fd_high = (fd_reset1 + fd_reset2 + abs(fd_reset1 - fd_reset2)) / 2
+let fd_high = (fd_high + fd_reset3 + abs(fd_high - fd_reset3)) / 2
+let fd_high = (fd_high + fd_reset5 + abs(fd_high - fd_reset5)) / 2
+let fd_low = (fd_reset1 + fd_reset2 - abs(fd_reset1 - fd_reset2)) / 2
+let fd_low = (fd_low + fd_reset3 - abs(fd_low - fd_reset3)) / 2
+let fd_low = (fd_low + fd_reset5 - abs(fd_low - fd_reset5)) / 2
+let fd_reset_spread_mv = 1000 * (fd_high - fd_low)
 let final = length(v(trim0)) - 1
 let code = (v(trim0)[final] gt 0.6) + 2 * (v(trim1)[final] gt 0.6) + 4 * (v(trim2)[final] gt 0.6) + 8 * (v(trim3)[final] gt 0.6) + 16 * (v(trim4)[final] gt 0.6) + 32 * (v(trim5)[final] gt 0.6)
 let half_on = v(half)[final] gt 0.6

@@ -5,7 +5,7 @@ linearity at 10x: trim search for a gain of 10, then a slow ramp of fd
 .include controls.spice
 
 .param code=32 halfstep=0 final=0
-.param level=1.6
+.param level=1.615
 .param drop={final ? 0.075 : 0.03}
 .param tdrop={final ? 40u : 1u}
 
@@ -63,7 +63,8 @@ alterparam code = $code
 alterparam halfstep = 1
 alterparam final = 1
 reset
-tran 50n 46u 6u
+* the record starts 2 us into the ramp, so the output's lag behind the ramp is constant
+tran 50n 46u 8u
 echo "code = $code"
 let out = v(out_cg) - v(line_d_col)
 wrdata linearity.txt v(fd_a) out

@@ -1,10 +1,10 @@
-input-referred noise at 10x: .noise after the balance, source on fd, trim at the code for a gain of 10
+input-referred noise at 10x: .noise in the signal phase after the balance, source on fd, trim at the code for a gain of 10, beside a plain follower
 .include ../netlist/column.spice
 .include array.spice
 .include hookup.spice
 .include controls.spice
 
-.param code=32 halfstep=0
+.param code=32 halfstep=0 az_level=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -12,19 +12,33 @@ vref vref 0 3.0
 vcharge charge 0 0
 
 * fd driven by the noise input; the transient steps it by 30 mV for the trim search
-vfd fd_a 0 dc 1.6 ac 1 pwl(0 1.6 6u 1.6 7u 1.57)
+vfd fd_a 0 dc 1.615 ac 1 pwl(0 1.615 6u 1.615 7u 1.585)
 vbal bal_src 0 dc 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 rbal bal_src bal 1k
 
-* in a dc analysis the held gate would float on the leakage of its switches, so it is
-* pinned through 1 gohm to the level that the balance left; above 1 khz it is held
+* in a dc analysis the held nodes would float on the leakage of their switches, so they are
+* pinned through noiseless 1 gohm to the levels that the transient left; above 1 khz they hold
 vhold hold 0 dc 1.3
-rhold hold xcolumn.xcg.vg 1g
+rhold hold xcolumn.xcg.vg 1g noisy=0
+vhold_p hold_p 0 dc 1.5
+rhold_p hold_p inp 1g noisy=0
+vhold_n hold_n 0 dc 1.5
+rhold_n hold_n inn 1g noisy=0
+
+* the die temperature as a node, for the sampled noise below
+btemperature temperature 0 v = temper
+
+* a plain source follower of the same pixel device on half the tail, from the same bias
+xfollower vdda fd_a follower 0 sg13_hv_nmos w=1u l=1u ng=1
+xsink1 follower xcolumn.vbt 0 0 sg13_hv_nmos w=12.5u l=3.2u ng=2
+xsink2 follower xcolumn.vbt 0 0 sg13_hv_nmos w=12.5u l=3.2u ng=2
+xsink3 follower xcolumn.vbt 0 0 sg13_hv_nmos w=12.5u l=3.2u ng=2
+xsink4 follower xcolumn.vbt 0 0 sg13_hv_nmos w=12.5u l=3.2u ng=2
 vgain gain_hi 0 {vddd}
 vrs rs 0 {vddd}
 vzero zero 0 0
-* az high: the sampling state, so that no node floats at the operating point
-vaz az_src 0 {vddd}
+* az high through the transients, low (the signal phase) in the noise run
+vaz az_src 0 {vddd * az_level} pwl(0 {vddd} 1 {vddd})
 raz az_src az 1k
 rlatch zero latch 1k
 rsel0 zero rd_sel0 1k
@@ -61,16 +75,40 @@ alterparam halfstep = 1
 reset
 tran 20n 6u
 meas tran vg_held find v(xcolumn.xcg.vg) at=5.8u
+meas tran inp_held find v(inp) at=5.8u
+meas tran inn_held find v(inn) at=5.8u
+meas tran celsius find v(temperature) at=5.8u
+set celsius = $&celsius
 print vg_held
 alter vhold = $&vg_held
+alter vhold_p = $&inp_held
+alter vhold_n = $&inn_held
 ac lin 1 10k 10k
 let gain_10k = mag(v(out_cg) - v(line_d_col))
+let follower_gain = mag(v(follower))
+let attenuation = mag(v(inp) - v(inn)) / gain_10k
 echo "code = $code"
-print gain_10k
+print gain_10k follower_gain attenuation
+set gain_value = $&gain_10k
+set attenuation_value = $&attenuation
 noise v(out_cg, line_d_col) vfd dec 20 1k 1meg 1
 let vn_uv = inoise_total * 1e6
 print vn_uv
 print onoise_total
 print all > shares.txt
+set vn_value = $&vn_uv
+
+* the plain follower, over the same band
+noise v(follower) vfd dec 20 1k 1meg 1
+let follower_uv = inoise_total * 1e6
+let ratio_to_follower = $vn_value / follower_uv
+print follower_uv ratio_to_follower
+
+* outside .noise: the reset levels sampled on the comparator's inputs when az opens, once
+* a read, referred to fd through the sampling attenuation and the gain
+let capacitance = 2 * 16.3e-6 * 16.3e-6 * 1.5e-3
+let ktc_uv = 1e6 * sqrt(2 * 1.380649e-23 * ($celsius + 273.15) / capacitance) / $attenuation_value / $gain_value
+let vn_with_ktc_uv = sqrt($vn_value^2 + ktc_uv^2)
+print ktc_uv vn_with_ktc_uv
 .endc
 .end

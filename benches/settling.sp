@@ -1,11 +1,11 @@
-settling at 10x: row selection after a saturated 10x row, the transfer step, and return from a 1x row
+settling at 10x: the transfer step of a read after a saturated 10x row, and of the first 10x read after a 1x row
 .include ../netlist/column.spice
 .include array.spice
 .include hookup.spice
 .include controls.spice
 
-.param code=32 halfstep=1
-.param level=1.6
+.param code=32 halfstep=0
+.param level=1.615
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -19,8 +19,9 @@ vrs_b rsb_src 0 pwl(0 {vdd} 8u {vdd} 8.02u 0)
 rrs_b rsb_src rs_b 1k
 vrs rs_src 0 pwl(0 0 8u 0 8.005u {vddd})
 rrs rs_src rs 1k
-* transfer step of 40 mV on pixel a at 16 us
-vfd_a fda_src 0 pwl(0 {level} 16u {level} 16.05u {level-0.04} 20u {level-0.04} 20.05u {level})
+* transfer steps of 40 mV on pixel a at 16 us, and at 31 us after the 1x row
+vfd_a fda_src 0 pwl(0 {level} 16u {level} 16.05u {level-0.04} 20u {level-0.04} 20.05u {level}
++ 31u {level} 31.05u {level-0.04})
 rfd_a fda_src fd_a 10k
 * 1x from 20 to 26 us, then 10x again and a balance
 vgain gain_src 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 26u 0 26.005u {vddd})
@@ -44,6 +45,29 @@ vrst_b rst_b 0 0
 
 .control
 save v(out_cg) v(line_d_col)
+* trim search for a gain of 10 in short runs, as in the linearity bench
+set code = 0
+set bit = 32
+repeat 6
+  let trial = $code + $bit
+  set trial = $&trial
+  alterparam code = $trial
+  reset
+  tran 20n 20u
+  let diff = v(out_cg) - v(line_d_col)
+  meas tran before find diff at=15.9u
+  meas tran after find diff at=19.9u
+  let gain = (before - after) / 0.04
+  if gain lt 10
+    set code = $trial
+  end
+  let bit = $bit / 2
+  set bit = $&bit
+end
+alterparam code = $code
+alterparam halfstep = 1
+reset
+echo "code = $code"
 tran 10n 36u
 let out = v(out_cg) - v(line_d_col)
 wrdata settling.txt out

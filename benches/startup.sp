@@ -1,37 +1,26 @@
-bias start-up with the column's mirror loads
-.param tramp=1u
+bias start-up with the column's loads on its outputs: supply ramps of 1 us and 1 ms, vref late
+.param tramp=1u vref_delay=0
 
-* supplies
-vramp ramp 0 pwl(0 0 {tramp} {vdd})
+* supplies; vref rises in 1 us, with vdda or vref_delay after it
+vramp ramp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply ramp vdda 10
-vdrain drain 0 pwl(0 0 {tramp} 1.5)
-vreference refsrc 0 3.0
+vreference refsrc 0 dc 3.0 pwl(0 0 {vref_delay} 0 {vref_delay+1u} 3.0)
 rreference refsrc vref 100
 
 * ladder for the supply sense tap
-xladder vref 0 0 vdda 0 vdda 0 vdda rd ref vlr_ref vtap ladder
-cline rd 0 1p
+xladder vref 0 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
 
 xbias vdda 0 vtap vbn vbt vbp vbpc ok bias
 
-* sinks: tail, preamplifier tail, one unit
-xtail tail vbn 0 0 sg13_hv_nmos w=32u l=2u ng=16
+* loads as in the column: twelve tail units on vbt, the comparator's nine units on vbn,
+* the cascode shift source on vbp and the cascode gates on vbpc
+xtail tail vbt 0 0 sg13_hv_nmos w=150u l=3.2u ng=24
 vtail tail 0 0.4
-xpreamp preamp vbn 0 0 sg13_hv_nmos w=16u l=2u ng=8
-vpreamp preamp 0 1.0
-xsink sink vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1
-vsink sink 0 1.0
-
-* cascoded sources: both loads, one unit
-xloada loada_s vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=8
-xloada_c loada vbpc loada_s vdda sg13_hv_pmos w=32u l=1u ng=8
-vloada loada drain 0
-xloadb loadb_s vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=8
-xloadb_c loadb vbpc loadb_s vdda sg13_hv_pmos w=32u l=1u ng=8
-vloadb loadb drain 0
-xsource source_s vbp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-xsource_c source vbpc source_s vdda sg13_hv_pmos w=4u l=1u ng=1
-vsource source drain 0
+xcomparator comparator vbn 0 0 sg13_hv_nmos w=36u l=4u ng=9
+vcomparator comparator 0 1.0
+xsource source vbp vdda vdda sg13_hv_pmos w=11.5u l=4u ng=1
+vsource source 0 1.5
+xcascodes vdda vbpc vdda vdda sg13_hv_pmos w=48u l=1u ng=12
 
 * ok into a level shifter input
 xokp okb ok vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
@@ -39,10 +28,22 @@ xokn okb ok 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 .csparam tramp={tramp}
 .csparam vfinal={vdd}
+.csparam vref_delay={vref_delay}
 
 .control
-save v(vdda) v(ok) i(vtail) i(vpreamp) i(vsink) i(vloada) i(vloadb) i(vsource)
-let tstop = tramp + 40u
+* the currents the bias holds at this corner, from its operating point at full supply
+op
+let tail_op = abs(i(vtail))
+let comparator_op = abs(i(vcomparator))
+let source_op = abs(i(vsource))
+let tail_op_ua = 1e6 * tail_op
+print tail_op_ua
+if tail_op lt 1e-6
+  echo "the operating point holds no bias current"
+end
+
+save v(vdda) v(ok) v(xbias.kick) i(vtail) i(vcomparator) i(vsource)
+let tstop = vref_delay + tramp + 40u
 tran 10n $&tstop 0 0.1u
 let last = length(time) - 1
 
@@ -50,23 +51,26 @@ let last = length(time) - 1
 let v90 = 0.9 * vfinal
 meas tran t90 when v(vdda)=$&v90 rise=1
 
-* every load current within 2 percent of its final value
-let sink_end = abs(i(vsink)[last])
-if sink_end lt 100n
-  echo "no bias current at the end of the run"
+* every current within 2 percent of its operating-point value, and the start-up injection off
+let bad = (abs(abs(i(vtail)) / op1.tail_op - 1) gt 0.02)
+let bad = bad + (abs(abs(i(vcomparator)) / op1.comparator_op - 1) gt 0.02)
+let bad = bad + (abs(abs(i(vsource)) / op1.source_op - 1) gt 0.02)
+let kick_end = v(xbias.kick)[last]
+print kick_end
+if bad[last] gt 0
+  echo "a bias current ends more than 2 percent from its operating point"
 else
-  let bad = time * 0
-  foreach load vtail vpreamp vsink vloada vloadb vsource
-    let current = i($load)
-    let bad = bad + (abs(current / current[last] - 1) gt 0.02)
+  if kick_end gt 0.2
+    echo "the start-up injection is still on at the end"
+  else
+    let tbad = vecmax(time * (bad gt 0))
+    let t_start_us = 1e6 * (tbad - t90)
+    * settled before vdda reached 90 percent
+    if t_start_us lt 0
+      let t_start_us = 0
+    end
+    print t_start_us
   end
-  let tbad = vecmax(time * (bad gt 0))
-  let t_start_us = 1e6 * (tbad - t90)
-  * settled before vdda reached 90 percent
-  if t_start_us lt 0
-    let t_start_us = 0
-  end
-  print t_start_us
 end
 
 let high = v(ok) gt 0.5 * v(vdda)

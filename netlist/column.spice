@@ -43,7 +43,7 @@ xdown_ok ok bias_ok vddd vss level_down
 xload_cs line_d vlr vcmfb vbpc vdda vss g t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb vdda vss load
 xload_cg out_cg vlr vcmfb vbpc e eb g t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b h hb vdda vss load
 xcg out_cg line_s vbt vbp b bb g gb vdda vss cg_amp
-xcm vlr vlr_ref vcmfb line_d out_cg vbt vbpc g gb vdda vss cm_amp
+xcm vlr vlr_ref vcmfb vbt vbpc g vdda vss cm_amp
 xtail_1x line_s vbn g gb vdda vss tail_1x
 
 * sampling and decision

@@ -86,9 +86,9 @@ def test_settling_windows_pick_the_slowest_in_either_order(tmp_path, capsys):
     value = [step(t, 1e-6, 0.2e-6) - step(t, 10e-6, 0.6e-6) for t in time]
     rows = [(t, v) for t, v in zip(time, value)]
     path = write(tmp_path / "s.txt", rows)
-    settling.main([str(path), "0.002", "fast=1e-6:9.9e-6", "slow=10e-6:19.99e-6"])
+    settling.main([str(path), "0.005", "fast=1e-6:9.9e-6", "slow=10e-6:19.99e-6"])
     first = capsys.readouterr().out
-    settling.main([str(path), "0.002", "slow=10e-6:19.99e-6", "fast=1e-6:9.9e-6"])
+    settling.main([str(path), "0.005", "slow=10e-6:19.99e-6", "fast=1e-6:9.9e-6"])
     second = capsys.readouterr().out
     for out in (first, second):
         figures = dict(line.split(" = ") for line in out.strip().splitlines())
@@ -99,4 +99,51 @@ def test_settling_windows_pick_the_slowest_in_either_order(tmp_path, capsys):
 def test_settling_needs_a_window(tmp_path):
     path = write(tmp_path / "s.txt", [(0, 0), (1e-6, 0)])
     with pytest.raises(ValueError):
-        settling.main([str(path), "0.002"])
+        settling.main([str(path), "0.005"])
+
+
+def tailed_step(tail, tau_fast=0.03e-6, tau_tail=3e-6):
+    """A 0.4 V step that reaches all but a given share of itself fast, and the rest slowly."""
+    time = [i * 1e-8 for i in range(4000)]
+    start = 1e-6
+    value = []
+    for t in time:
+        if t < start:
+            value.append(0.0)
+        else:
+            elapsed = t - start
+            value.append(0.4 * (1 - (1 - tail) * math.exp(-elapsed / tau_fast) - tail * math.exp(-elapsed / tau_tail)))
+    return time, value, start
+
+
+def test_a_tail_inside_the_band_settles_with_the_fast_part():
+    time, value, start = tailed_step(0.004)
+    measured = settling.step_settling_time(time, value, start, 0.005, time[-1])
+    assert measured < 1e-6
+
+
+def test_a_tail_outside_the_band_sets_the_time():
+    time, value, start = tailed_step(0.006)
+    measured = settling.step_settling_time(time, value, start, 0.005, time[-1])
+    # the slow part leaves the band when 0.006 exp(-t / 3 us) falls to 0.005
+    assert measured == pytest.approx(3e-6 * math.log(0.006 / 0.005), rel=0.1)
+    assert measured > 0.4e-6
+
+
+def test_the_band_follows_the_measured_step():
+    time, value, start = tailed_step(0.0)
+    small = settling.step_settling_time(time, [v / 4 for v in value], start, 0.005, time[-1])
+    large = settling.step_settling_time(time, value, start, 0.005, time[-1])
+    assert small == pytest.approx(large, abs=2e-8)
+
+
+def test_no_step_fails():
+    time = [i * 1e-8 for i in range(400)]
+    with pytest.raises(ValueError):
+        settling.step_settling_time(time, [0.5] * len(time), 1e-6, 0.005, time[-1])
+
+
+def test_a_band_in_volts_is_refused(tmp_path):
+    path = write(tmp_path / "s.txt", [(0, 0), (1e-6, 0.4), (2e-6, 0.4)])
+    with pytest.raises(ValueError):
+        settling.main([str(path), "0.5", "a=1e-6:2e-6"])

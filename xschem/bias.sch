@@ -270,104 +270,110 @@ T {beats MS1 at 3.6 v and -40 c} 2100 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 1200 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 1170 0 1 {name=l183 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2360 1200 0 0 {name=l184 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2400 1230 0 1 {name=l185 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2400 1230 0 1 {name=l185 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2400 1200 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {vbp into vbn until kick falls, which also opens the cascodes} 2440 1240 0 0 0.2 0.2 {}
-T {supply sense} 0 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 1400 0 0 {name=RH w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l187 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 0 1430 0 0 {name=l188 sig_type=std_logic lab=sense_top}
-T {hysteresis, shorted while ok} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1400 0 0 {name=MH w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 1370 0 1 {name=l189 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 1400 0 0 {name=l190 sig_type=std_logic lab=okb}
-C {lab_pin.sym} 360 1430 0 1 {name=l191 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 360 1400 0 1 {name=l192 sig_type=std_logic lab=vdda}
-T {ron well below RH} 400 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 680 1400 0 0 {name=RA1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 1370 0 0 {name=l193 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 680 1430 0 0 {name=l194 sig_type=std_logic lab=sense_a}
-T {ratio 3/5 against vtap at 1.74 v} 740 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1020 1400 0 0 {name=RA2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 1370 0 0 {name=l195 sig_type=std_logic lab=sense_a}
-C {lab_pin.sym} 1020 1430 0 0 {name=l196 sig_type=std_logic lab=sense}
-C {sg13g2_pr/rhigh.sym} 1360 1400 0 0 {name=RS1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 1370 0 0 {name=l197 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1360 1430 0 0 {name=l198 sig_type=std_logic lab=sense_b}
-C {sg13g2_pr/rhigh.sym} 1700 1400 0 0 {name=RS2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1370 0 0 {name=l199 sig_type=std_logic lab=sense_b}
-C {lab_pin.sym} 1700 1430 0 0 {name=l200 sig_type=std_logic lab=sense_c}
-C {sg13g2_pr/rhigh.sym} 2040 1400 0 0 {name=RS3 w=0.5u l=318.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 1370 0 0 {name=l201 sig_type=std_logic lab=sense_c}
-C {lab_pin.sym} 2040 1430 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {3% long, centres the threshold} 2100 1440 0 0 0.2 0.2 {}
-T {comparator, ok rises at 2.91 v and falls at 2.89 v} 2380 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 1400 0 0 {name=MT w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 1370 0 1 {name=l203 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2360 1400 0 0 {name=l204 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2400 1430 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2400 1400 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {half of the vbn unit} 2440 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l207 sig_type=std_logic lab=fold}
-C {lab_pin.sym} -20 1600 0 0 {name=l208 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 1630 0 1 {name=l209 sig_type=std_logic lab=tail}
+T {vbp into the core until its own copy on vbn pulls kick down} 2440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l187 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -20 1400 0 0 {name=l188 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 20 1430 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {opens the cascodes, which vbn alone holds shut at zero current} 60 1440 0 0 0.2 0.2 {}
+T {supply sense} 340 1310 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 340 1400 0 0 {name=RH w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1370 0 0 {name=l191 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 340 1430 0 0 {name=l192 sig_type=std_logic lab=sense_top}
+T {hysteresis, shorted while ok} 400 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 1400 0 0 {name=MH w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1370 0 1 {name=l193 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 660 1400 0 0 {name=l194 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 700 1430 0 1 {name=l195 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 700 1400 0 1 {name=l196 sig_type=std_logic lab=vdda}
+T {ron well below RH} 740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1020 1400 0 0 {name=RA1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1370 0 0 {name=l197 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 1020 1430 0 0 {name=l198 sig_type=std_logic lab=sense_a}
+T {ratio 3/5 against vtap at 1.74 v} 1080 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1360 1400 0 0 {name=RA2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1370 0 0 {name=l199 sig_type=std_logic lab=sense_a}
+C {lab_pin.sym} 1360 1430 0 0 {name=l200 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rhigh.sym} 1700 1400 0 0 {name=RS1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1370 0 0 {name=l201 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1700 1430 0 0 {name=l202 sig_type=std_logic lab=sense_b}
+C {sg13g2_pr/rhigh.sym} 2040 1400 0 0 {name=RS2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1370 0 0 {name=l203 sig_type=std_logic lab=sense_b}
+C {lab_pin.sym} 2040 1430 0 0 {name=l204 sig_type=std_logic lab=sense_c}
+C {sg13g2_pr/rhigh.sym} 2380 1400 0 0 {name=RS3 w=0.5u l=318.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1370 0 0 {name=l205 sig_type=std_logic lab=sense_c}
+C {lab_pin.sym} 2380 1430 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {3% long, centres the threshold} 2440 1440 0 0 0.2 0.2 {}
+T {comparator, ok rises at 2.91 v and falls at 2.89 v} 0 1510 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MT w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l207 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 1600 0 0 {name=l208 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1630 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {matched pair, 8 um2 each for offset} 60 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 1600 0 0 {name=MB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1570 0 1 {name=l211 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 320 1600 0 0 {name=l212 sig_type=std_logic lab=vtap}
+T {half of the vbn unit} 60 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 1600 0 0 {name=MA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 1570 0 1 {name=l211 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 320 1600 0 0 {name=l212 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 360 1630 0 1 {name=l213 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 360 1600 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1600 0 0 {name=ML1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1570 0 1 {name=l215 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 1600 0 0 {name=l216 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 700 1630 0 1 {name=l217 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 700 1600 0 1 {name=l218 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1600 0 0 {name=ML2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matched pair, 8 um2 each for offset} 400 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 1600 0 0 {name=MB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1570 0 1 {name=l215 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 660 1600 0 0 {name=l216 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 700 1630 0 1 {name=l217 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 700 1600 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1600 0 0 {name=ML1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 1570 0 1 {name=l219 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1000 1600 0 0 {name=l220 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1040 1630 0 1 {name=l221 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 1040 1630 0 1 {name=l221 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 1040 1600 0 1 {name=l222 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1600 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1600 0 0 {name=ML2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1570 0 1 {name=l223 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1340 1600 0 0 {name=l224 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 1380 1630 0 1 {name=l225 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1340 1600 0 0 {name=l224 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1380 1630 0 1 {name=l225 sig_type=std_logic lab=stage}
 C {lab_pin.sym} 1380 1600 0 1 {name=l226 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 1700 1600 0 0 {name=RK w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1570 0 0 {name=l227 sig_type=std_logic lab=under}
-C {lab_pin.sym} 1700 1630 0 0 {name=l228 sig_type=std_logic lab=vss}
-T {load off the bias lines, no current while ok} 1760 1640 0 0 0.2 0.2 {}
-T {ok gate} 2040 1510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 1600 0 0 {name=MQ1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 1570 0 1 {name=l229 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 1600 0 0 {name=l230 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2060 1630 0 1 {name=l231 sig_type=std_logic lab=nor}
-C {lab_pin.sym} 2060 1600 0 1 {name=l232 sig_type=std_logic lab=vdda}
-T {small, drives one gate} 2100 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 1600 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 1570 0 1 {name=l233 sig_type=std_logic lab=nor}
-C {lab_pin.sym} 2360 1600 0 0 {name=l234 sig_type=std_logic lab=under}
-C {lab_pin.sym} 2400 1630 0 1 {name=l235 sig_type=std_logic lab=ok}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1600 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 1 {name=l227 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 1600 0 0 {name=l228 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 1720 1630 0 1 {name=l229 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1720 1600 0 1 {name=l230 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/rhigh.sym} 2040 1600 0 0 {name=RK w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1570 0 0 {name=l231 sig_type=std_logic lab=under}
+C {lab_pin.sym} 2040 1630 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {load off the bias lines, no current while ok} 2100 1640 0 0 0.2 0.2 {}
+T {ok gate} 2380 1510 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 1600 0 0 {name=MQ1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 1570 0 1 {name=l233 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 1600 0 0 {name=l234 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2400 1630 0 1 {name=l235 sig_type=std_logic lab=nor}
 C {lab_pin.sym} 2400 1600 0 1 {name=l236 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l237 sig_type=std_logic lab=ok}
-C {lab_pin.sym} -20 1800 0 0 {name=l238 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 20 1830 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 1800 0 0 {name=MQ4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small, drives one gate} 2440 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l237 sig_type=std_logic lab=nor}
+C {lab_pin.sym} -20 1800 0 0 {name=l238 sig_type=std_logic lab=under}
+C {lab_pin.sym} 20 1830 0 1 {name=l239 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 20 1800 0 1 {name=l240 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 1800 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1770 0 1 {name=l241 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 320 1800 0 0 {name=l242 sig_type=std_logic lab=under}
+C {lab_pin.sym} 320 1800 0 0 {name=l242 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 360 1830 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1800 0 1 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1800 0 0 {name=MI1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1770 0 1 {name=l245 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 1800 0 0 {name=l246 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 700 1830 0 1 {name=l247 sig_type=std_logic lab=okb}
-C {lab_pin.sym} 700 1800 0 1 {name=l248 sig_type=std_logic lab=vdda}
-T {drives MH only} 740 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1800 0 0 {name=MI2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 1 {name=l249 sig_type=std_logic lab=okb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 1800 0 0 {name=MQ4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1770 0 1 {name=l245 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 660 1800 0 0 {name=l246 sig_type=std_logic lab=under}
+C {lab_pin.sym} 700 1830 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1800 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1800 0 0 {name=MI1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1770 0 1 {name=l249 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1000 1800 0 0 {name=l250 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 1040 1830 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1800 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 1830 0 1 {name=l251 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 1040 1800 0 1 {name=l252 sig_type=std_logic lab=vdda}
+T {drives MH only} 1080 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1800 0 0 {name=MI2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1770 0 1 {name=l253 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 1340 1800 0 0 {name=l254 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1380 1830 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 1800 0 1 {name=l256 sig_type=std_logic lab=vss}
