@@ -13,6 +13,7 @@ all: netlist
 
 include rtl.mk
 include flow.mk
+include layout.mk
 
 netlist: $(netlists)
 

@@ -1,0 +1,13 @@
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout_cells := pixel
+
+.PHONY: layout layout-png
+
+layout: $(patsubst %,build/layout/%.mag,$(layout_cells))
+
+# one magic run draws every cell
+$(patsubst %,build/layout/%.mag,$(layout_cells)) &: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) $(abspath build/layout) \
+		</dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^drc ' build/layout/magic.log
