@@ -1,17 +1,30 @@
 # device sizes, w and l in um
+# device sizes: w and l in um, then fingers; load segments as unit counts
 set sizes {
     pixel {tx {0.5 0.5} rst {0.5 0.5} mcs {1.0 1.0} rs {1.0 0.5}}
+    load {
+        unit {1.0 6.3}
+        segments {rf 13 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
+        msrc {32 2 8} mcas {32 1 8} mbyp {8 0.45 2}
+        ms5n {10 0.45 2} ms5p {20 0.45 4} ms4n {10 0.45 2} ms4p {20 0.45 4}
+        ms3n {10 0.45 2} ms3p {20 0.45 4} ms2n {10 0.45 2} ms2p {20 0.45 4}
+        mp1n {2 0.45 1} mp1p {4 0.45 1} mp0n {2 0.45 1} mp0p {4 0.45 1}
+        mphn {2 0.45 1} mphp {4 0.45 1} mdn {10 0.45 2} mdp {20 0.45 4}
+    }
 }
 
-set out [lindex $argv end]
+# cells are saved by bare name from inside the output folder, so that a parent names
+# its read-only child without a path, which would no longer match the child's GDS
+set out [file normalize [lindex $argv end]]
 file mkdir $out
+cd $out
 drc off
 snap internal
 units microns
 
 # a cell left from the last run would be loaded and painted over
 proc start {cell} {
-    file delete -force $::out/$cell.mag
+    file delete -force $cell.mag
     load $cell -silent
 }
 
@@ -117,6 +130,291 @@ proc pixel {} {
     pin rs m1 [expr {$xrs - 0.08}] [expr {($yb3 + $yb4) / 2 - 0.08}] [expr {$xrs + 0.08}] [expr {($yb3 + $yb4) / 2 + 0.08}]
 }
 
+# via stack from metal n up to metal m, centred on x y
+proc stack {x y from {to 4}} {
+    if {$from == 1} {rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]}
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# a terminal to be wired through the channel: risers come up on metal4, drops come down on metal2
+proc terminal {net x y side} {
+    lappend ::terminals [list $net $x $y $side]
+}
+
+# multi-finger hv device in a cell of its own width, gates up, diffusion strip along x;
+# sources strap down on metal1, drains across on metal2, gates on a poly bar above;
+# each terminal rises from its own slot so that no two risers share an x
+proc mos {type x y w l nf nets} {
+    if {$type eq "n"} {
+        lassign {hvndiff hvndc hvpsd hvpsc 0.5} diffusion contact tap tapcontact margin
+    } else {
+        lassign {hvpdiff hvpdc hvnsd hvnsc 0.97} diffusion contact tap tapcontact margin
+    }
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set finger [expr {$w / $nf}]
+    set length [expr {0.68 + $nf * $l + ($nf - 1) * 0.38}]
+    set width [expr {max($length + 2 * $margin, 2.9)}]
+    set xd [expr {$x + ($width - $length) / 2}]
+    set xe [expr {$xd + $length}]
+    set yt [expr {$y + $finger}]
+    set xb1 [expr {$x + 0.2}]
+    set xb2 [expr {$x + $width - 0.2}]
+
+    rect $diffusion $xd $y $xe $yt
+    for {set k 0} {$k < $nf} {incr k} {
+        set gate [expr {$xd + 0.34 + $k * ($l + 0.38)}]
+        rect poly $gate [expr {$y - 0.18}] [expr {$gate + $l}] [expr {$yt + 0.6}]
+        set xc [expr {$gate + $l / 2}]
+        rect pc [expr {$xc - 0.08}] [expr {$yt + 0.37}] [expr {$xc + 0.08}] [expr {$yt + 0.53}]
+    }
+    rect poly [expr {$xd + 0.34}] [expr {$yt + 0.3}] [expr {$xe - 0.34}] [expr {$yt + 0.6}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$xd + 0.15 + $k * ($l + 0.38)}]
+        if {$k == $nf} {set xc [expr {$xe - 0.15}]}
+        rect $contact [expr {$xc - 0.08}] [expr {$y + 0.07}] [expr {$xc + 0.08}] [expr {$yt - 0.07}]
+        if {$k % 2 == 0} {
+            rect m1 [expr {$xc - 0.08}] [expr {$y - 0.55}] [expr {$xc + 0.08}] [expr {$yt - 0.02}]
+        } else {
+            rect m1 [expr {$xc - 0.08}] [expr {$y + 0.02}] [expr {$xc + 0.08}] [expr {$yt - 0.02}]
+            stack $xc [expr {$yt - 0.24}] 1 2
+        }
+    }
+
+    # bars and tap
+    rect m1 $xb1 [expr {$yt + 0.32}] $xb2 [expr {$yt + 0.58}]
+    rect m2 $xb1 [expr {$yt - 0.41}] $xb2 [expr {$yt - 0.07}]
+    rect m1 $xb1 [expr {$y - 0.55}] $xb2 [expr {$y - 0.3}]
+    rect $tap $xd [expr {$y - 1.25}] $xe [expr {$y - 0.95}]
+    rect $tapcontact [expr {$xd + 0.07}] [expr {$y - 1.18}] [expr {$xe - 0.07}] [expr {$y - 1.02}]
+    rect m1 $xb1 [expr {$y - 1.23}] $xb2 [expr {$y - 0.97}]
+    if {$type eq "p"} {
+        rect nwell [expr {$xd - 0.62}] [expr {$y - 1.87}] [expr {$xe + 0.62}] [expr {$yt + 0.62}]
+    }
+
+    # risers
+    set heights [list [expr {$y - 1.1}] [expr {$y - 0.425}] [expr {$yt - 0.24}] [expr {$yt + 0.45}]]
+    foreach terminal {b s d g} height $heights from {1 1 2 1} slot {0 1 2 3} {
+        set xs [expr {$x + 0.45 + $slot * 0.65}]
+        stack $xs $height $from
+        terminal [dict get $nets $terminal] $xs $height below
+    }
+    return [expr {$x + $width}]
+}
+
+# rhigh unit segment, body from y to y + l, contact rows 0.28 um beyond each end
+proc segment {x y w l} {
+    rect xres $x $y [expr {$x + $w}] [expr {$y + $l}]
+    foreach {p1 p2} [list [expr {$y - 0.43}] $y [expr {$y + $l}] [expr {$y + $l + 0.43}]] {
+        rect poly $x $p1 [expr {$x + $w}] $p2
+    }
+    foreach yc [list [expr {$y - 0.28}] [expr {$y + $l + 0.28}]] {
+        rect pc [expr {$x + 0.07}] [expr {$yc - 0.08}] [expr {$x + $w - 0.07}] [expr {$yc + 0.08}]
+        rect m1 [expr {$x + 0.02}] [expr {$yc - 0.08}] [expr {$x + $w - 0.02}] [expr {$yc + 0.08}]
+    }
+}
+
+# one row of unit segments; each entry is a net pair, and a series chain folds so
+# that the shared end of two neighbours sits on the same side and is strapped there
+proc resistor_row {x0 y w l pitch pairs keep} {
+    set sides {}
+    set previous {}
+    foreach pair $pairs {
+        lassign $pair a b
+        lassign $previous bottom top
+        if {$a eq $bottom || $b eq $top} {
+            lappend sides [list $a $b]
+        } elseif {$a eq $top || $b eq $bottom} {
+            lappend sides [list $b $a]
+        } else {
+            lappend sides [list $a $b]
+        }
+        set previous [lindex $sides end]
+    }
+
+    set count [llength $sides]
+    for {set k 0} {$k < $count} {incr k} {
+        segment [expr {$x0 + $k * $pitch}] $y $w $l
+    }
+
+    # strap runs of equal nets, then send each run that must leave the row down on metal2
+    foreach side {0 1} yc [list [expr {$y - 0.28}] [expr {$y + $l + 0.28}]] offset {0.8 0.2} {
+        set k 0
+        while {$k < $count} {
+            set net [lindex $sides $k $side]
+            set last $k
+            while {$last + 1 < $count && [lindex $sides [expr {$last + 1}] $side] eq $net} {incr last}
+            set x1 [expr {$x0 + $k * $pitch + 0.02}]
+            set x2 [expr {$x0 + $last * $pitch + $w - 0.02}]
+            rect m1 $x1 [expr {$yc - 0.08}] $x2 [expr {$yc + 0.08}]
+            lappend runs($net) [list [expr {$x0 + $k * $pitch + $offset * $w}] $yc]
+            set k [expr {$last + 1}]
+        }
+    }
+    foreach net [array names runs] {
+        if {[llength $runs($net)] == 1 && $net ni $keep} continue
+        foreach run $runs($net) {
+            lassign $run xv yv
+            stack $xv $yv 1 2
+            terminal $net $xv $yv above
+        }
+    }
+    return [expr {$x0 + $count * $pitch}]
+}
+
+# channel of metal3 tracks between the row above and the devices below, one track a net
+proc channel {y0 nets} {
+    set pitch 0.6
+    set k 0
+    foreach net $nets {
+        set yt [expr {$y0 + 0.3 + $k * $pitch}]
+        set track($net) $yt
+        incr k
+    }
+    foreach entry $::terminals {
+        lassign $entry net x y side
+        lappend span($net) $x
+        set yt $track($net)
+        if {$side eq "below"} {
+            rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yt + 0.15}]
+            rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        } else {
+            rect m2 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+            rect via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        }
+    }
+    foreach net $nets {
+        set xs [lsort -real $span($net)]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 1.0)}]
+        set yt $track($net)
+        rect m3 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+        set ::tracks($net) [list $x1 [expr {$yt - 0.15}] [expr {$x1 + 0.6}] [expr {$yt + 0.15}]]
+    }
+    return [expr {$y0 + 0.3 + $k * $pitch}]
+}
+
+# Magic leaves the rhigh implant block (EXTBlock 111/0) and nSD (7/0) out of its GDS, so
+# they are written here as a small GDS cell and read back read-only, which keeps its layers
+proc record {type data} {
+    return [binary format SuSu [expr {[string length $data] + 4}] $type]$data
+}
+
+proc marks {cell boxes} {
+    set stamp [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
+    set name $cell
+    if {[string length $name] % 2} {append name "\0"}
+    set data [record 0x0002 [binary format S 600]]
+    append data [record 0x0102 $stamp] [record 0x0206 layout]
+    append data [record 0x0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]]
+    append data [record 0x0502 $stamp] [record 0x0606 $name]
+    foreach box $boxes {
+        lassign $box layer datatype x1 y1 x2 y2
+        lassign [lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 1000)}}] a b c d
+        append data [record 0x0800 ""] [record 0x0D02 [binary format S $layer]]
+        append data [record 0x0E02 [binary format S $datatype]]
+        append data [record 0x1003 [binary format I10 [list $a $b $c $b $c $d $a $d $a $b]]]
+        append data [record 0x1100 ""]
+    }
+    append data [record 0x0700 ""] [record 0x0400 ""]
+    set path [file join $::out $cell.gds]
+    set file [open $path wb]
+    puts -nonewline $file $data
+    close $file
+    gds readonly true
+    gds read $path
+}
+
+proc load_cell {} {
+    start load
+    set ::terminals {}
+    array unset ::tracks
+    set sizes [dict get $::sizes load]
+    lassign [dict get $sizes unit] w l
+    set counts [dict get $sizes segments]
+
+    # devices: the cascoded source under the out end, the switches under the quiet end
+    set devices {
+        msrc p {d casc g vcmfb s vdda b vdda}
+        mcas p {d out g vbpc s casc b vdda}
+        mbyp p {d out g byp s vdda b vdda}
+        ms5n n {d t5a g trim5b s t4a b vss}
+        ms5p p {d t5a g trim5 s t4a b vdda}
+        ms4n n {d t4a g trim4b s t3a b vss}
+        ms4p p {d t4a g trim4 s t3a b vdda}
+        ms3n n {d t3a g trim3b s t2a b vss}
+        ms3p p {d t3a g trim3 s t2a b vdda}
+        ms2n n {d t2a g trim2b s t1a b vss}
+        ms2p p {d t2a g trim2 s t1a b vdda}
+        mp1n n {d p1 g trim1b s t0a b vss}
+        mp1p p {d p1 g trim1 s t0a b vdda}
+        mp0n n {d p0 g trim0b s tha b vss}
+        mp0p p {d p0 g trim0 s tha b vdda}
+        mphn n {d ph g halfb s tdis b vss}
+        mphp p {d ph g half s tdis b vdda}
+        mdn n {d tdis g en s vlr b vss}
+        mdp p {d tdis g enb s vlr b vdda}
+    }
+    set x 0.0
+    set top 0.0
+    foreach {name type nets} $devices {
+        lassign [dict get $sizes $name] dw dl nf
+        set x [mos $type $x 1.3 $dw $dl $nf $nets]
+        set top [expr {max($top, 1.3 + double($dw) / $nf + 0.65)}]
+    }
+    set width $x
+
+    # segments from out to the discharge switch, with a dummy at each end
+    set chains {
+        rf out t5a  r5 t5a t4a  r4 t4a t3a  r3 t3a t2a
+        r2 t2a t1a  rb1 t1a t0a  rp1 t1a p1  rb0 t0a tha  rp0 t0a p0  rbh tha tdis  rph tha ph
+    }
+    set pairs {{vss vss}}
+    foreach {name from to} $chains {
+        set n [dict get $counts $name]
+        if {$name eq "r2"} {
+            for {set k 0} {$k < $n} {incr k} {lappend pairs [list $from $to]}
+            continue
+        }
+        set node $from
+        for {set k 1} {$k <= $n} {incr k} {
+            set next [expr {$k == $n ? $to : "${name}_$k"}]
+            lappend pairs [list $node $next]
+            set node $next
+        }
+    }
+    lappend pairs {vss vss}
+
+    set ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 trim2b
+        trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
+    set keep [concat $ports [lsort -unique [lmap e $::terminals {lindex $e 0}]]]
+
+    # the row goes above a channel sized for every net; nets are counted before it is drawn
+    set nets [lsort -unique [concat $keep]]
+    set ychannel [expr {$top + 1.0}]
+    set yrow [expr {$ychannel + 0.3 + [llength $nets] * 0.6 + 1.5}]
+    set xrow [expr {($width - [llength $pairs] * ($w + 0.48)) / 2}]
+    set xend [resistor_row $xrow $yrow $w $l [expr {$w + 0.48}] $pairs $keep]
+
+    # implant marks over the whole row, 0.18 um beyond every poly head
+    set box [list [expr {$xrow - 0.18}] [expr {$yrow - 0.61}] [expr {$xend - 0.48 + 0.18}] [expr {$yrow + $l + 0.61}]]
+    marks load_marks [list [list 111 0 {*}$box] [list 7 0 {*}$box]]
+    load load
+    box values 0 0 0 0
+    getcell load_marks child 0 0 parent 0 0
+    load load_marks
+    file delete -force load_marks.mag
+    save load_marks
+    load load
+    set nets [lsort -unique [lmap e $::terminals {lindex $e 0}]]
+    channel $ychannel $nets
+
+    foreach port $ports {pin $port m3 {*}$::tracks($port)}
+}
+
 proc finish {cell} {
     load $cell
     select top cell
@@ -127,9 +425,11 @@ proc finish {cell} {
     puts "drc $cell: $count"
     foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] [lrange $boxes 0 2]"}
     drc off
-    save $::out/$cell.mag
+    save $cell
 }
 
 pixel
 finish pixel
+load_cell
+finish load
 quit -noprompt
