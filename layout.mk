@@ -11,3 +11,8 @@ $(patsubst %,build/layout/%.mag,$(layout_cells)) &: layout/core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) $(abspath build/layout) \
 		</dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep '^drc ' build/layout/magic.log
+
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_plot.py doc/layout_core.png $(patsubst %,build/layout/%.gds,$(layout_cells))

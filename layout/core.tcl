@@ -426,6 +426,7 @@ proc finish {cell} {
     foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] [lrange $boxes 0 2]"}
     drc off
     save $cell
+    gds write $cell
 }
 
 pixel
