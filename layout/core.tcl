@@ -11,6 +11,14 @@ set sizes {
         mp1n {2 0.45 1} mp1p {4 0.45 1} mp0n {2 0.45 1} mp0p {4 0.45 1}
         mphn {2 0.45 1} mphp {4 0.45 1} mdn {10 0.45 2} mdp {20 0.45 4}
     }
+    cg_amp {
+        mcg {4 1 8} mdum {4 1 1} ch {32 32}
+        mbaln {0.5 0.45 1} mbalp {0.5 0.4 1} moff {0.5 0.45 1}
+        mtail {24 2 12} mtail1 {8 2 4} mton {1 0.45 1} mtonp {1 0.4 1} mtoff {0.5 0.45 1}
+        mi1 {4 1 1} mi2 {4 1 1} mt1 {2 2 1} mt2 {2 2 1}
+        md1 {4 2 1} md2 {4 2 1} mcmoff {1 0.4 1}
+        rdeg {0.5 800 40}
+    }
 }
 
 # cells are saved by bare name from inside the output folder, so that a parent names
@@ -131,8 +139,8 @@ proc pixel {} {
 }
 
 # via stack from metal n up to metal m, centred on x y
-proc stack {x y from {to 4}} {
-    if {$from == 1} {rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]}
+proc stack {x y from {to 4} {pad 1}} {
+    if {$from == 1 && $pad} {rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]}
     for {set level $from} {$level < $to} {incr level} {
         rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         rect m[expr {$level + 1}] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -199,7 +207,7 @@ proc mos {type x y w l nf nets} {
     set heights [list [expr {$y - 1.1}] [expr {$y - 0.425}] [expr {$yt - 0.24}] [expr {$yt + 0.45}]]
     foreach terminal {b s d g} height $heights from {1 1 2 1} slot {0 1 2 3} {
         set xs [expr {$x + 0.45 + $slot * 0.65}]
-        stack $xs $height $from
+        stack $xs $height $from 4 0
         terminal [dict get $nets $terminal] $xs $height below
     }
     return [expr {$x + $width}]
@@ -218,66 +226,102 @@ proc segment {x y w l} {
 }
 
 # one row of unit segments; each entry is a net pair, and a series chain folds so
-# that the shared end of two neighbours sits on the same side and is strapped there
-proc resistor_row {x0 y w l pitch pairs keep} {
+# that the shared end of two neighbours sits on the same side and is strapped there.
+# Returns the sides of every segment and the runs that leave the row, as net, first
+# segment, last segment, side
+proc row_plan {pairs keep} {
     set sides {}
     set previous {}
     foreach pair $pairs {
         lassign $pair a b
         lassign $previous bottom top
-        if {$a eq $bottom || $b eq $top} {
-            lappend sides [list $a $b]
-        } elseif {$a eq $top || $b eq $bottom} {
+        if {$a eq $top || $b eq $bottom} {
             lappend sides [list $b $a]
         } else {
             lappend sides [list $a $b]
         }
         set previous [lindex $sides end]
     }
-
     set count [llength $sides]
-    for {set k 0} {$k < $count} {incr k} {
-        segment [expr {$x0 + $k * $pitch}] $y $w $l
-    }
-
-    # strap runs of equal nets, then send each run that must leave the row down on metal2
-    foreach side {0 1} yc [list [expr {$y - 0.28}] [expr {$y + $l + 0.28}]] offset {0.8 0.2} {
+    set runs {}
+    foreach side {0 1} {
         set k 0
         while {$k < $count} {
             set net [lindex $sides $k $side]
             set last $k
             while {$last + 1 < $count && [lindex $sides [expr {$last + 1}] $side] eq $net} {incr last}
-            set x1 [expr {$x0 + $k * $pitch + 0.02}]
-            set x2 [expr {$x0 + $last * $pitch + $w - 0.02}]
-            rect m1 $x1 [expr {$yc - 0.08}] $x2 [expr {$yc + 0.08}]
-            lappend runs($net) [list [expr {$x0 + $k * $pitch + $offset * $w}] $yc]
+            lappend runs [list $net $k $last $side]
+            dict incr seen $net
             set k [expr {$last + 1}]
         }
     }
-    foreach net [array names runs] {
-        if {[llength $runs($net)] == 1 && $net ni $keep} continue
-        foreach run $runs($net) {
-            lassign $run xv yv
-            stack $xv $yv 1 2
-            terminal $net $xv $yv above
-        }
+    set leaving {}
+    foreach run $runs {
+        set net [lindex $run 0]
+        lappend leaving [list {*}$run [expr {[dict get $seen $net] > 1 || $net in $keep}]]
     }
-    return [expr {$x0 + $count * $pitch}]
+    return [list $sides $leaving]
 }
 
-# channel of metal3 tracks between the row above and the devices below, one track a net
-proc channel {y0 nets} {
-    set pitch 0.6
-    set k 0
-    foreach net $nets {
-        set yt [expr {$y0 + 0.3 + $k * $pitch}]
-        set track($net) $yt
-        incr k
+# where a run leaves: bottom ends at 0.8 w and top ends at 0.2 w, so that a top drop
+# passes its own segment's bottom via; segments under 1 um wide drop from the middle
+proc drop_x {x0 pitch w k side} {
+    set offset [expr {$w < 1.0 ? 0.5 : ($side == 0 ? 0.8 : 0.2)}]
+    return [expr {$x0 + $k * $pitch + $offset * $w}]
+}
+
+proc row_draw {x0 y w l pitch plan} {
+    lassign $plan sides runs
+    set count [llength $sides]
+    for {set k 0} {$k < $count} {incr k} {
+        segment [expr {$x0 + $k * $pitch}] $y $w $l
     }
+    foreach run $runs {
+        lassign $run net first last side leaves
+        set yc [expr {$side == 0 ? $y - 0.28 : $y + $l + 0.28}]
+        set x1 [expr {$x0 + $first * $pitch + 0.02}]
+        set x2 [expr {$x0 + $last * $pitch + $w - 0.02}]
+        rect m1 $x1 [expr {$yc - 0.08}] $x2 [expr {$yc + 0.08}]
+        if {$leaves} {
+            set xv [drop_x $x0 $pitch $w $first $side]
+            stack $xv $yc 1 2
+            terminal $net $xv $yc above
+        }
+    }
+    return [expr {$x0 + $count * $pitch - 0.48}]
+}
+
+# channel of metal3 tracks between the band above and the devices below; nets whose
+# spans do not overlap share a track. Returns the height that the tracks need
+proc channel_plan {spans} {
+    set order [lsort -real -index 1 $spans]
+    set ends {}
+    array unset ::track
+    foreach span $order {
+        lassign $span net x1 x2
+        set slot -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + 0.5 < $x1} {set slot $k; break}
+        }
+        if {$slot < 0} {
+            set slot [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $slot $x2
+        }
+        set ::track($net) [list $slot $x1 $x2]
+    }
+    return [llength $ends]
+}
+
+proc span {net x1 x2} {
+    return [list $net [expr {$x1 - 0.2}] [expr {max($x2 + 0.2, $x1 + 0.8)}]]
+}
+
+proc channel_draw {y0} {
     foreach entry $::terminals {
         lassign $entry net x y side
-        lappend span($net) $x
-        set yt $track($net)
+        set yt [expr {$y0 + 0.3 + [lindex $::track($net) 0] * 0.6}]
         if {$side eq "below"} {
             rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yt + 0.15}]
             rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
@@ -286,15 +330,28 @@ proc channel {y0 nets} {
             rect via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
         }
     }
-    foreach net $nets {
-        set xs [lsort -real $span($net)]
-        set x1 [expr {[lindex $xs 0] - 0.2}]
-        set x2 [expr {max([lindex $xs end] + 0.2, $x1 + 1.0)}]
-        set yt $track($net)
+    foreach net [array names ::track] {
+        lassign $::track($net) slot x1 x2
+        set yt [expr {$y0 + 0.3 + $slot * 0.6}]
         rect m3 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
-        set ::tracks($net) [list $x1 [expr {$yt - 0.15}] [expr {$x1 + 0.6}] [expr {$yt + 0.15}]]
+        set ::pins($net) [list $x1 [expr {$yt - 0.15}] [expr {$x1 + 0.6}] [expr {$yt + 0.15}]]
     }
-    return [expr {$y0 + 0.3 + $k * $pitch}]
+}
+
+# MIM capacitor with its bottom plate on a metal5 tab and its top plate brought out on
+# metal6 to a metal5 island; both come down to metal2 as drops. Vias stay 0.81 um off the
+# MIM (MIM to Via4) and the island stays clear of the wide plate
+proc mim {x y w l top bottom} {
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $l + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    rect m5 [expr {$x + 1.0}] [expr {$y - 3.0}] [expr {$x + 3.0}] [expr {$y - 0.6}]
+    stack [expr {$x + 2.0}] [expr {$y - 2.4}] 2 5
+    rect m6 [expr {$x + 6.0}] [expr {$y - 5.2}] [expr {$x + 8.0}] [expr {$y + 1.0}]
+    rect m5 [expr {$x + 5.5}] [expr {$y - 5.7}] [expr {$x + 8.5}] [expr {$y - 3.6}]
+    rect via5 [expr {$x + 6.69}] [expr {$y - 4.71}] [expr {$x + 7.31}] [expr {$y - 4.09}]
+    stack [expr {$x + 5.9}] [expr {$y - 5.3}] 2 5
+    return [list [list $bottom [expr {$x + 2.0}] [expr {$y - 2.4}]] [list $top [expr {$x + 5.9}] [expr {$y - 5.3}]]]
 }
 
 # Magic leaves the rhigh implant block (EXTBlock 111/0) and nSD (7/0) out of its GDS, so
@@ -328,15 +385,99 @@ proc marks {cell boxes} {
     gds read $path
 }
 
-proc load_cell {} {
-    start load
+# a block: devices in one row at the bottom, the resistor row and any MIM above, a
+# channel between them
+proc assemble {cell devices pairs unit ports {cap {}}} {
+    start $cell
     set ::terminals {}
-    array unset ::tracks
-    set sizes [dict get $::sizes load]
-    lassign [dict get $sizes unit] w l
-    set counts [dict get $sizes segments]
+    array unset ::pins
+    set sizes [dict get $::sizes $cell]
+    lassign $unit w l
+    set pitch [expr {$w + 0.48}]
 
-    # devices: the cascoded source under the out end, the switches under the quiet end
+    set x 0.0
+    set top 0.0
+    foreach {name type nets} $devices {
+        lassign [dict get $sizes $name] dw dl nf
+        set x [mos $type $x 1.3 $dw $dl $nf $nets]
+        set top [expr {max($top, 1.3 + double($dw) / $nf + 0.65)}]
+    }
+    set width $x
+
+    # plan the channel from every terminal's x before the band above is placed
+    set keep [concat $ports [lsort -unique [lmap e $::terminals {lindex $e 0}]]]
+    set plan [row_plan $pairs $keep]
+    set rowwidth [expr {[llength $pairs] * $pitch - 0.48}]
+    set capwidth [expr {$cap eq {} ? 0 : [lindex $cap 0] + 3.0}]
+    set xrow [expr {max(0.6, ($width - $rowwidth - $capwidth) / 2)}]
+    set xcap [expr {$xrow + $rowwidth + 3.0}]
+    set points [lmap e $::terminals {lrange $e 0 1}]
+    foreach run [lindex $plan 1] {
+        lassign $run net first last side leaves
+        if {$leaves} {lappend points [list $net [drop_x $xrow $pitch $w $first $side]]}
+    }
+    if {$cap ne {}} {
+        lassign $cap cw cl ctop cbottom
+        lappend points [list $cbottom [expr {$xcap + 2.0}]] [list $ctop [expr {$xcap + 5.9}]]
+    }
+    foreach point $points {
+        lassign $point net xp
+        lappend xs($net) $xp
+    }
+    set spans {}
+    foreach net [array names xs] {
+        set sorted [lsort -real $xs($net)]
+        lappend spans [span $net [lindex $sorted 0] [lindex $sorted end]]
+    }
+    set tracks [channel_plan $spans]
+    set ychannel [expr {$top + 1.0}]
+    set yband [expr {$ychannel + 0.3 + $tracks * 0.6 + 1.5}]
+
+    set yrow [expr {$yband + 0.5}]
+    set xend [row_draw $xrow $yrow $w $l $pitch $plan]
+    if {$cap ne {}} {
+        foreach entry [mim $xcap [expr {$yband + 6.0}] $cw $cl $ctop $cbottom] {
+            terminal {*}$entry above
+        }
+    }
+
+    # implant marks over the whole row, 0.18 um beyond every poly head
+    set box [list [expr {$xrow - 0.18}] [expr {$yrow - 0.61}] [expr {$xend + 0.18}] [expr {$yrow + $l + 0.61}]]
+    marks ${cell}_marks [list [list 111 0 {*}$box] [list 7 0 {*}$box]]
+    load $cell
+    box values 0 0 0 0
+    getcell ${cell}_marks child 0 0 parent 0 0
+    load ${cell}_marks
+    file delete -force ${cell}_marks.mag
+    save ${cell}_marks
+    load $cell
+
+    channel_draw $ychannel
+    foreach port $ports {pin $port m3 {*}$::pins($port)}
+}
+
+# the series chains of a row as net pairs; a chain of n units gets n - 1 inner nodes,
+# and a name listed in parallel gets its units side by side between the same two nets
+proc chain_pairs {counts chains parallel} {
+    set pairs {{vss vss}}
+    foreach {name from to} $chains {
+        set n [dict get $counts $name]
+        for {set k 1} {$k <= $n} {incr k} {
+            if {$name in $parallel} {
+                lappend pairs [list $from $to]
+                continue
+            }
+            set a [expr {$k == 1 ? $from : "${name}_[expr {$k - 1}]"}]
+            set b [expr {$k == $n ? $to : "${name}_$k"}]
+            lappend pairs [list $a $b]
+        }
+    }
+    lappend pairs {vss vss}
+    return $pairs
+}
+
+# the cascoded source under the out end, the switches under the quiet end
+proc load_cell {} {
     set devices {
         msrc p {d casc g vcmfb s vdda b vdda}
         mcas p {d out g vbpc s casc b vdda}
@@ -358,61 +499,48 @@ proc load_cell {} {
         mdn n {d tdis g en s vlr b vss}
         mdp p {d tdis g enb s vlr b vdda}
     }
-    set x 0.0
-    set top 0.0
-    foreach {name type nets} $devices {
-        lassign [dict get $sizes $name] dw dl nf
-        set x [mos $type $x 1.3 $dw $dl $nf $nets]
-        set top [expr {max($top, 1.3 + double($dw) / $nf + 0.65)}]
-    }
-    set width $x
-
-    # segments from out to the discharge switch, with a dummy at each end
     set chains {
         rf out t5a  r5 t5a t4a  r4 t4a t3a  r3 t3a t2a
         r2 t2a t1a  rb1 t1a t0a  rp1 t1a p1  rb0 t0a tha  rp0 t0a p0  rbh tha tdis  rph tha ph
     }
-    set pairs {{vss vss}}
-    foreach {name from to} $chains {
-        set n [dict get $counts $name]
-        if {$name eq "r2"} {
-            for {set k 0} {$k < $n} {incr k} {lappend pairs [list $from $to]}
-            continue
-        }
-        set node $from
-        for {set k 1} {$k <= $n} {incr k} {
-            set next [expr {$k == $n ? $to : "${name}_$k"}]
-            lappend pairs [list $node $next]
-            set node $next
-        }
-    }
-    lappend pairs {vss vss}
-
+    set sizes [dict get $::sizes load]
+    set pairs [chain_pairs [dict get $sizes segments] $chains r2]
     set ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 trim2b
         trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
-    set keep [concat $ports [lsort -unique [lmap e $::terminals {lindex $e 0}]]]
+    assemble load $devices $pairs [dict get $sizes unit] $ports
+}
 
-    # the row goes above a channel sized for every net; nets are counted before it is drawn
-    set nets [lsort -unique [concat $keep]]
-    set ychannel [expr {$top + 1.0}]
-    set yrow [expr {$ychannel + 0.3 + [llength $nets] * 0.6 + 1.5}]
-    set xrow [expr {($width - [llength $pairs] * ($w + 0.48)) / 2}]
-    set xend [resistor_row $xrow $yrow $w $l [expr {$w + 0.48}] $pairs $keep]
-
-    # implant marks over the whole row, 0.18 um beyond every poly head
-    set box [list [expr {$xrow - 0.18}] [expr {$yrow - 0.61}] [expr {$xend - 0.48 + 0.18}] [expr {$yrow + $l + 0.61}]]
-    marks load_marks [list [list 111 0 {*}$box] [list 7 0 {*}$box]]
-    load load
-    box values 0 0 0 0
-    getcell load_marks child 0 0 parent 0 0
-    load load_marks
-    file delete -force load_marks.mag
-    save load_marks
-    load load
-    set nets [lsort -unique [lmap e $::terminals {lindex $e 0}]]
-    channel $ychannel $nets
-
-    foreach port $ports {pin $port m3 {*}$::tracks($port)}
+# the mcg units as one strip of fingers between two dummies, under the held gate's MIM
+proc cg_amp_cell {} {
+    set sizes [dict get $::sizes cg_amp]
+    lassign [dict get $sizes mcg] unitw unitl units
+    dict set sizes mcg [list [expr {$unitw * $units}] $unitl $units]
+    dict set ::sizes cg_amp $sizes
+    set devices {
+        mdum n {d vss g vss s vss b vss}
+        mcg n {d out_cg g vg s line_s b vss}
+        mdum n {d vss g vss s vss b vss}
+        mbaln n {d out_cg g bal s vg b vss}
+        mbalp p {d out_cg g balb s vg b vdda}
+        moff n {d vg g gain_hib s vss b vss}
+        mtail n {d line_s g vbt s vss b vss}
+        mtail1 n {d line_s g vbn s vss b vss}
+        mton n {d vbn g gain_hi s vbt b vss}
+        mtonp p {d vbn g gain_hib s vbt b vdda}
+        mtoff n {d vbt g gain_hib s vss b vss}
+        mi1 n {d vcmfb g vlr_ref s s1 b vss}
+        mi2 n {d d2 g vlr s s2 b vss}
+        mt1 n {d s1 g vbn s vss b vss}
+        mt2 n {d s2 g vbn s vss b vss}
+        md1 p {d vcmfb g vcmfb s vdda b vdda}
+        md2 p {d d2 g d2 s vdda b vdda}
+        mcmoff p {d vcmfb g gain_hi s vdda b vdda}
+    }
+    lassign [dict get $sizes rdeg] rw rl segments
+    set pairs [chain_pairs [list rdeg $segments] {rdeg s1 s2} {}]
+    set ports {out_cg line_s vlr vlr_ref vcmfb vbn bal balb gain_hi gain_hib vdda vss}
+    lassign [dict get $sizes ch] cw cl
+    assemble cg_amp $devices $pairs [list $rw [expr {double($rl) / $segments}]] $ports [list $cw $cl vg vss]
 }
 
 proc finish {cell} {
@@ -433,4 +561,6 @@ pixel
 finish pixel
 load_cell
 finish load
+cg_amp_cell
+finish cg_amp
 quit -noprompt
