@@ -1,5 +1,5 @@
-# device sizes, w and l in um
-# device sizes: w and l in um, then fingers; load segments as unit counts
+# device sizes: w and l in um, then fingers (mcg: unit w, l and count); load segments
+# as counts of the unit, rdeg as w, total l and segments
 set sizes {
     pixel {tx {0.5 0.5} rst {0.5 0.5} mcs {1.0 1.0} rs {1.0 0.5}}
     load {
@@ -37,7 +37,7 @@ proc start {cell} {
 }
 
 proc size {cell device} {
-    return [dict get $::sizes $cell $device]
+    return [lmap value [dict get $::sizes $cell $device] {expr {double($value)}}]
 }
 
 proc place {x1 y1 x2 y2} {
@@ -69,6 +69,7 @@ proc pixel {} {
     lassign [size pixel rs] wrs lrs
 
     # contacted diffusion end, gate to contact, and the uncontacted node between MCS and RS
+    set pitch 4.0
     set end 0.34
     set mid 0.38
     set inner 0.30
@@ -124,18 +125,22 @@ proc pixel {} {
     for {set x [expr {$xtie1 + 0.2}]} {$x < $xtie2 - 0.15} {set x [expr {$x + 0.6}]} {
         rect hvpsc [expr {$x - 0.08}] 0.27 [expr {$x + 0.08}] 0.43
     }
-    rect m1 0.0 0.15 4.0 0.55
+    rect m1 0.0 0.15 $pitch 0.55
 
-    # ports
-    pin vss m1 0.0 0.15 4.0 0.55
+    # ports, in the schematic's order
+    set xtx [expr {$xpoly - 0.08}]
+    set ytx [expr {($ya1 + $ya2) / 2}]
+    set yrst [expr {($ya3 + $ya4) / 2}]
+    set yrs [expr {($yb3 + $yb4) / 2}]
     pin pd m1 [expr {$xa - 0.08}] [expr {$ypd - 0.13}] [expr {$xa + 0.08}] [expr {$ypd + 0.13}]
     pin fd m1 [expr {$xa - 0.08}] [expr {$yfd - 0.08}] [expr {$xa + 0.08}] [expr {$yfd + 0.08}]
     pin rd m1 [expr {$xa - 0.08}] [expr {$yrd - 0.13}] [expr {$xa + 0.08}] [expr {$yrd + 0.13}]
-    pin line_s m1 [expr {$xb - 0.08}] [expr {$yls - 0.08}] [expr {$xb + 0.08}] [expr {$yls + 0.08}]
+    pin rs m1 [expr {$xrs - 0.08}] [expr {$yrs - 0.08}] [expr {$xrs + 0.08}] [expr {$yrs + 0.08}]
+    pin tx m1 $xtx [expr {$ytx - 0.08}] [expr {$xtx + 0.16}] [expr {$ytx + 0.08}]
+    pin rst m1 $xtx [expr {$yrst - 0.08}] [expr {$xtx + 0.16}] [expr {$yrst + 0.08}]
     pin line_d m1 [expr {$xb - 0.08}] [expr {$yld - 0.08}] [expr {$xb + 0.08}] [expr {$yld + 0.08}]
-    pin tx m1 [expr {$xpoly - 0.08}] [expr {($ya1 + $ya2) / 2 - 0.08}] [expr {$xpoly + 0.08}] [expr {($ya1 + $ya2) / 2 + 0.08}]
-    pin rst m1 [expr {$xpoly - 0.08}] [expr {($ya3 + $ya4) / 2 - 0.08}] [expr {$xpoly + 0.08}] [expr {($ya3 + $ya4) / 2 + 0.08}]
-    pin rs m1 [expr {$xrs - 0.08}] [expr {($yb3 + $yb4) / 2 - 0.08}] [expr {$xrs + 0.08}] [expr {($yb3 + $yb4) / 2 + 0.08}]
+    pin line_s m1 [expr {$xb - 0.08}] [expr {$yls - 0.08}] [expr {$xb + 0.08}] [expr {$yls + 0.08}]
+    pin vss m1 0.0 0.15 $pitch 0.55
 }
 
 # via stack from metal n up to metal m, centred on x y
