@@ -105,7 +105,7 @@ proc pixel {} {
     set yld [expr {$ybtop - 0.15}]
     foreach y [list $yls $yld] {
         foreach dx {-0.25 0.25} {cut hvndc [expr {$xb + $dx}] $y 0.08 0.13}
-        rect m1 [expr {$xb - 0.33}] [expr {$y - 0.13}] [expr {$xb + 0.33}] [expr {$y + 0.13}]
+        rect m1 [expr {$xb - 0.45}] [expr {$y - 0.13}] [expr {$xb + 0.45}] [expr {$y + 0.13}]
     }
     set xmcs [expr {$xb - $wmcs / 2 - 0.14 - 0.15}]
     rect poly [expr {$xmcs - 0.15}] $yb1 [expr {$xb + $wmcs / 2 + 0.18}] $yb2
@@ -127,20 +127,49 @@ proc pixel {} {
     }
     rect m1 0.0 0.15 $pitch 0.55
 
-    # ports, in the schematic's order
-    set xtx [expr {$xpoly - 0.08}]
+    # column lines on metal2 and row lines on metal3 run through the cell, so that
+    # pixels abut into an array at the pitch in both directions
+    set ybottom -0.1
+    set ytop [expr {$ybottom + $pitch}]
+    set xrd $xa
+    set xls [expr {$xb - 0.25}]
+    set xld [expr {$xb + 0.25}]
     set ytx [expr {($ya1 + $ya2) / 2}]
     set yrst [expr {($ya3 + $ya4) / 2}]
     set yrs [expr {($yb3 + $yb4) / 2}]
+    foreach {x y} [list $xrd $yrd $xls $yls $xld $yld] {
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect m2 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] $ytop
+    }
+    set rows [list $xpoly $ytx $y0 $xpoly $yrst [expr {$yrst - 0.17}] $xrs $yrs [expr {$yrs + 0.21}]]
+    foreach {x y track} $rows {
+        jog $x $y $track
+        rect m3 0.0 [expr {$track - 0.15}] $pitch [expr {$track + 0.15}]
+    }
+
+    # ports, in the schematic's order
+    lassign [list [lindex $rows 2] [lindex $rows 5] [lindex $rows 8]] ytrack_tx ytrack_rst ytrack_rs
     pin pd m1 [expr {$xa - 0.08}] [expr {$ypd - 0.13}] [expr {$xa + 0.08}] [expr {$ypd + 0.13}]
     pin fd m1 [expr {$xa - 0.08}] [expr {$yfd - 0.08}] [expr {$xa + 0.08}] [expr {$yfd + 0.08}]
-    pin rd m1 [expr {$xa - 0.08}] [expr {$yrd - 0.13}] [expr {$xa + 0.08}] [expr {$yrd + 0.13}]
-    pin rs m1 [expr {$xrs - 0.08}] [expr {$yrs - 0.08}] [expr {$xrs + 0.08}] [expr {$yrs + 0.08}]
-    pin tx m1 $xtx [expr {$ytx - 0.08}] [expr {$xtx + 0.16}] [expr {$ytx + 0.08}]
-    pin rst m1 $xtx [expr {$yrst - 0.08}] [expr {$xtx + 0.16}] [expr {$yrst + 0.08}]
-    pin line_d m1 [expr {$xb - 0.08}] [expr {$yld - 0.08}] [expr {$xb + 0.08}] [expr {$yld + 0.08}]
-    pin line_s m1 [expr {$xb - 0.08}] [expr {$yls - 0.08}] [expr {$xb + 0.08}] [expr {$yls + 0.08}]
+    pin rd m2 [expr {$xrd - 0.13}] $ybottom [expr {$xrd + 0.13}] $ytop
+    pin rs m3 0.0 [expr {$ytrack_rs - 0.15}] $pitch [expr {$ytrack_rs + 0.15}]
+    pin tx m3 0.0 [expr {$ytrack_tx - 0.15}] $pitch [expr {$ytrack_tx + 0.15}]
+    pin rst m3 0.0 [expr {$ytrack_rst - 0.15}] $pitch [expr {$ytrack_rst + 0.15}]
+    pin line_d m2 [expr {$xld - 0.13}] $ybottom [expr {$xld + 0.13}] $ytop
+    pin line_s m2 [expr {$xls - 0.13}] $ybottom [expr {$xls + 0.13}] $ytop
     pin vss m1 0.0 0.15 $pitch 0.55
+
+    # thick oxide over the whole outline, so that it merges with the neighbours' (TGO.e)
+    attach_marks pixel [list [list 44 0 0.0 $ybottom $pitch $ytop]]
+}
+
+# metal1 pad up to a metal3 track at the same x, over a metal2 jog long enough for M2.d
+proc jog {x y track} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set y1 [expr {min($y, $track) - 0.15}]
+    set y2 [expr {max(max($y, $track) + 0.15, $y1 + 0.56)}]
+    rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
 }
 
 # via stack from metal n up to metal m, centred on x y
@@ -390,6 +419,17 @@ proc marks {cell boxes} {
     gds read $path
 }
 
+proc attach_marks {cell boxes} {
+    marks ${cell}_marks $boxes
+    load $cell
+    box values 0 0 0 0
+    getcell ${cell}_marks child 0 0 parent 0 0
+    load ${cell}_marks
+    file delete -force ${cell}_marks.mag
+    save ${cell}_marks
+    load $cell
+}
+
 # a block: devices in one row at the bottom, the resistor row and any MIM above, a
 # channel between them
 proc assemble {cell devices pairs unit ports {cap {}}} {
@@ -448,14 +488,7 @@ proc assemble {cell devices pairs unit ports {cap {}}} {
 
     # implant marks over the whole row, 0.18 um beyond every poly head
     set box [list [expr {$xrow - 0.18}] [expr {$yrow - 0.61}] [expr {$xend + 0.18}] [expr {$yrow + $l + 0.61}]]
-    marks ${cell}_marks [list [list 111 0 {*}$box] [list 7 0 {*}$box]]
-    load $cell
-    box values 0 0 0 0
-    getcell ${cell}_marks child 0 0 parent 0 0
-    load ${cell}_marks
-    file delete -force ${cell}_marks.mag
-    save ${cell}_marks
-    load $cell
+    attach_marks $cell [list [list 111 0 {*}$box] [list 7 0 {*}$box]]
 
     channel_draw $ychannel
     foreach port $ports {pin $port m3 {*}$::pins($port)}
