@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout_cells := pixel load cg_amp
+layout_cells := pixel load cg_amp load_pair
 
 .PHONY: layout layout-png
 

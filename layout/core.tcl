@@ -514,38 +514,84 @@ proc chain_pairs {counts chains parallel} {
     return $pairs
 }
 
+set load_devices {
+    msrc p {d casc g vcmfb s vdda b vdda}
+    mcas p {d out g vbpc s casc b vdda}
+    mbyp p {d out g byp s vdda b vdda}
+    ms5n n {d t5a g trim5b s t4a b vss}
+    ms5p p {d t5a g trim5 s t4a b vdda}
+    ms4n n {d t4a g trim4b s t3a b vss}
+    ms4p p {d t4a g trim4 s t3a b vdda}
+    ms3n n {d t3a g trim3b s t2a b vss}
+    ms3p p {d t3a g trim3 s t2a b vdda}
+    ms2n n {d t2a g trim2b s t1a b vss}
+    ms2p p {d t2a g trim2 s t1a b vdda}
+    mp1n n {d p1 g trim1b s t0a b vss}
+    mp1p p {d p1 g trim1 s t0a b vdda}
+    mp0n n {d p0 g trim0b s tha b vss}
+    mp0p p {d p0 g trim0 s tha b vdda}
+    mphn n {d ph g halfb s tdis b vss}
+    mphp p {d ph g half s tdis b vdda}
+    mdn n {d tdis g en s vlr b vss}
+    mdp p {d tdis g enb s vlr b vdda}
+}
+set load_chains {
+    rf out t5a  r5 t5a t4a  r4 t4a t3a  r3 t3a t2a
+    r2 t2a t1a  rb1 t1a t0a  rp1 t1a p1  rb0 t0a tha  rp0 t0a p0  rbh tha tdis  rph tha ph
+}
+set load_ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 trim2b
+    trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
+
 # the cascoded source under the out end, the switches under the quiet end
 proc load_cell {} {
-    set devices {
-        msrc p {d casc g vcmfb s vdda b vdda}
-        mcas p {d out g vbpc s casc b vdda}
-        mbyp p {d out g byp s vdda b vdda}
-        ms5n n {d t5a g trim5b s t4a b vss}
-        ms5p p {d t5a g trim5 s t4a b vdda}
-        ms4n n {d t4a g trim4b s t3a b vss}
-        ms4p p {d t4a g trim4 s t3a b vdda}
-        ms3n n {d t3a g trim3b s t2a b vss}
-        ms3p p {d t3a g trim3 s t2a b vdda}
-        ms2n n {d t2a g trim2b s t1a b vss}
-        ms2p p {d t2a g trim2 s t1a b vdda}
-        mp1n n {d p1 g trim1b s t0a b vss}
-        mp1p p {d p1 g trim1 s t0a b vdda}
-        mp0n n {d p0 g trim0b s tha b vss}
-        mp0p p {d p0 g trim0 s tha b vdda}
-        mphn n {d ph g halfb s tdis b vss}
-        mphp p {d ph g half s tdis b vdda}
-        mdn n {d tdis g en s vlr b vss}
-        mdp p {d tdis g enb s vlr b vdda}
-    }
-    set chains {
-        rf out t5a  r5 t5a t4a  r4 t4a t3a  r3 t3a t2a
-        r2 t2a t1a  rb1 t1a t0a  rp1 t1a p1  rb0 t0a tha  rp0 t0a p0  rbh tha tdis  rph tha ph
-    }
     set sizes [dict get $::sizes load]
-    set pairs [chain_pairs [dict get $sizes segments] $chains r2]
-    set ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 trim2b
-        trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
-    assemble load $devices $pairs [dict get $sizes unit] $ports
+    set pairs [chain_pairs [dict get $sizes segments] $::load_chains r2]
+    assemble load $::load_devices $pairs [dict get $sizes unit] $::load_ports
+}
+
+# both column loads in one cell, their segments interleaved A B A B in one row; the
+# two share every port but out, en and enb, and each keeps its own inner nodes
+proc load_pair_cell {} {
+    set sizes [dict get $::sizes load]
+    dict set ::sizes load_pair $sizes
+    set own {out en enb}
+    set devices {}
+    set rows {}
+    foreach side {cs cg} {
+        set rename {}
+        foreach {name type nets} $::load_devices {
+            foreach net [dict values $nets] {
+                if {$net in $own} {
+                    dict set rename $net ${net}_$side
+                } elseif {$net ni $::load_ports} {
+                    dict set rename $net ${side}_$net
+                }
+            }
+        }
+        foreach {name type nets} $::load_devices {
+            lappend devices $name $type [dict map {terminal net} $nets {
+                expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}
+            }]
+        }
+        set pairs [lrange [chain_pairs [dict get $sizes segments] $::load_chains r2] 1 end-1]
+        lappend rows [lmap pair $pairs {
+            lmap net $pair {
+                if {[dict exists $rename $net]} {
+                    dict get $rename $net
+                } elseif {$net ni $::load_ports} {
+                    string cat ${side}_$net
+                } else {
+                    set net
+                }
+            }
+        }]
+    }
+    set pairs {{vss vss}}
+    foreach a [lindex $rows 0] b [lindex $rows 1] {lappend pairs $a $b}
+    lappend pairs {vss vss}
+    set ports {out_cs out_cg vlr vcmfb vbpc en_cs enb_cs en_cg enb_cg byp trim0 trim0b trim1 trim1b
+        trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
+    assemble load_pair $devices $pairs [dict get $sizes unit] $ports
 }
 
 # the mcg units as one strip of fingers between two dummies, under the held gate's MIM
@@ -601,4 +647,6 @@ load_cell
 finish load
 cg_amp_cell
 finish cg_amp
+load_pair_cell
+finish load_pair
 quit -noprompt
