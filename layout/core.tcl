@@ -388,8 +388,9 @@ proc mim {x y w l top bottom} {
     return [list [list $bottom [expr {$x + 2.0}] [expr {$y - 2.4}]] [list $top [expr {$x + 5.9}] [expr {$y - 5.3}]]]
 }
 
-# Magic leaves the rhigh implant block (EXTBlock 111/0) and nSD (7/0) out of its GDS, so
-# they are written here as a small GDS cell and read back read-only, which keeps its layers
+# Magic leaves the rhigh implant block (EXTBlock 111/0) and nSD (7/0) out of its GDS and
+# cannot draw the thick-oxide marker (44/0) itself, so such shapes are written here as a
+# small GDS cell and read back read-only, which keeps its layers in every GDS Magic writes
 proc record {type data} {
     return [binary format SuSu [expr {[string length $data] + 4}] $type]$data
 }
