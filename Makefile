@@ -25,11 +25,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # the whole column at one corner: power-up, calibration, three reads
-column: netlist rtl
+column: netlist rtl layout
 	signoff sim signoff/column.toml column --corner $(CORNER)
 
 # any bench at one corner: make bench BENCH=noise CORNER=slow_cold
-bench: netlist rtl
+bench: netlist rtl layout
 	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER)
 
 # ratio of the ten reference units to the 30 mV step over mismatch samples
@@ -39,7 +39,7 @@ ladder-mismatch: netlist
 test: netlist rtl
 	python3 -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	signoff run signoff/column.toml
 
 clean:

@@ -1,23 +1,23 @@
-# device sizes: w and l in um, then fingers (mcg: unit w, l and count); load segments
-# as counts of the unit, rdeg as w, total l and segments
+# device sizes: w and l in um, then fingers; resistor kinds as w and l of one segment,
+# load segments as counts of their kind's segment, rsh as its kind and segment count
 set sizes {
     pixel {tx {0.5 0.5} rst {0.5 0.5} mcs {1.0 1.0} rs {1.0 0.5}}
     load {
-        unit {1.0 6.3}
-        segments {rf 13 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
-        msrc {32 2 8} mcas {32 1 8} mbyp {8 0.45 2}
+        kinds {rhigh {1.0 10} rppd {1.0 75}}
+        segments {rf 9 rt 3 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
+        msrc {16 1 4} mcas {16 1 4} mbyp {8 0.45 2} mdn {10 0.45 2} mdp {20 0.45 4}
         ms5n {10 0.45 2} ms5p {20 0.45 4} ms4n {10 0.45 2} ms4p {20 0.45 4}
         ms3n {10 0.45 2} ms3p {20 0.45 4} ms2n {10 0.45 2} ms2p {20 0.45 4}
         mp1n {2 0.45 1} mp1p {4 0.45 1} mp0n {2 0.45 1} mp0p {4 0.45 1}
-        mphn {2 0.45 1} mphp {4 0.45 1} mdn {10 0.45 2} mdp {20 0.45 4}
+        mphn {2 0.45 1} mphp {4 0.45 1}
     }
     cg_amp {
-        mcg {4 1 8} mdum {4 1 1} ch {32 32}
+        kinds {rhigh {1.0 30}}
+        mcg {6 1 6} mdum {1 1 1} mcas {12 1 2} ch {32 32}
+        msi {11.5 4 1} mrep {2 1 1} mss {12.5 3.2 2}
+        mt {12.5 3.2 2} mton {10 0.45 2} mtoff {10 0.45 2}
         mbaln {0.5 0.45 1} mbalp {0.5 0.4 1} moff {0.5 0.45 1}
-        mtail {24 2 12} mtail1 {8 2 4} mton {1 0.45 1} mtonp {1 0.4 1} mtoff {0.5 0.45 1}
-        mi1 {4 1 1} mi2 {4 1 1} mt1 {2 2 1} mt2 {2 2 1}
-        md1 {4 2 1} md2 {4 2 1} mcmoff {1 0.4 1}
-        rdeg {0.5 800 40}
+        rsh {rhigh 5}
     }
 }
 
@@ -181,7 +181,12 @@ proc stack {x y from {to 4} {pad 1}} {
     }
 }
 
-# a terminal to be wired through the channel: risers come up on metal4, drops come down on metal2
+# riser slots of b, s, d and g; the bulk and gate risers stand between source and drain
+set slots {1 0 3 2}
+set apart {}
+
+# a terminal to be wired through the channel: device risers run on metal4, resistor and
+# MIM drops come down on metal2
 proc terminal {net x y side} {
     lappend ::terminals [list $net $x $y $side]
 }
@@ -239,7 +244,7 @@ proc mos {type x y w l nf nets} {
 
     # risers
     set heights [list [expr {$y - 1.1}] [expr {$y - 0.425}] [expr {$yt - 0.24}] [expr {$yt + 0.45}]]
-    foreach terminal {b s d g} height $heights from {1 1 2 1} slot {0 1 2 3} {
+    foreach terminal {b s d g} height $heights from {1 1 2 1} slot $::slots {
         set xs [expr {$x + 0.45 + $slot * 0.65}]
         stack $xs $height $from 4 0
         terminal [dict get $nets $terminal] $xs $height below
@@ -247,9 +252,9 @@ proc mos {type x y w l nf nets} {
     return [expr {$x + $width}]
 }
 
-# rhigh unit segment, body from y to y + l, contact rows 0.28 um beyond each end
-proc segment {x y w l} {
-    rect xres $x $y [expr {$x + $w}] [expr {$y + $l}]
+# resistor segment, body from y to y + l, contact rows 0.28 um beyond each end
+proc segment {layer x y w l} {
+    rect $layer $x $y [expr {$x + $w}] [expr {$y + $l}]
     foreach {p1 p2} [list [expr {$y - 0.43}] $y [expr {$y + $l}] [expr {$y + $l + 0.43}]] {
         rect poly $x $p1 [expr {$x + $w}] $p2
     }
@@ -259,11 +264,36 @@ proc segment {x y w l} {
     }
 }
 
-# one row of unit segments; each entry is a net pair, and a series chain folds so
-# that the shared end of two neighbours sits on the same side and is strapped there.
+# place of every segment in a row as kind, x, w and l; a pair names its kind third
+# (rhigh when it names none), and a change of kind leaves 1 um so that the nSD over
+# rhigh stays clear of an rppd
+proc row_shapes {x0 pairs kinds} {
+    set shapes {}
+    set x $x0
+    set previous {}
+    foreach pair $pairs {
+        set kind [expr {[llength $pair] > 2 ? [lindex $pair 2] : "rhigh"}]
+        lassign [lmap value [dict get $kinds $kind] {expr {double($value)}}] w l
+        if {$previous ne {} && $kind ne $previous} {set x [expr {$x + 0.52}]}
+        lappend shapes [list $kind $x $w $l]
+        set x [expr {$x + $w + 0.48}]
+        set previous $kind
+    }
+    return $shapes
+}
+
+proc row_width {shapes} {
+    lassign [lindex $shapes 0] kind x0
+    lassign [lindex $shapes end] kind x w
+    return [expr {$x + $w - $x0}]
+}
+
+# one row of segments; each entry is a net pair, and a series chain folds so that the
+# shared end of two neighbours sits on the same side and is strapped there. Top ends
+# of different lengths are not strapped, and leave the row each on its own.
 # Returns the sides of every segment and the runs that leave the row, as net, first
 # segment, last segment, side
-proc row_plan {pairs keep} {
+proc row_plan {pairs keep shapes} {
     set sides {}
     set previous {}
     foreach pair $pairs {
@@ -282,8 +312,12 @@ proc row_plan {pairs keep} {
         set k 0
         while {$k < $count} {
             set net [lindex $sides $k $side]
+            set length [lindex $shapes $k 3]
             set last $k
-            while {$last + 1 < $count && [lindex $sides [expr {$last + 1}] $side] eq $net} {incr last}
+            while {$last + 1 < $count && [lindex $sides [expr {$last + 1}] $side] eq $net
+                    && ($side == 0 || [lindex $shapes [expr {$last + 1}] 3] == $length)} {
+                incr last
+            }
             lappend runs [list $net $k $last $side]
             dict incr seen $net
             set k [expr {$last + 1}]
@@ -299,50 +333,79 @@ proc row_plan {pairs keep} {
 
 # where a run leaves: bottom ends at 0.8 w and top ends at 0.2 w, so that a top drop
 # passes its own segment's bottom via; segments under 1 um wide drop from the middle
-proc drop_x {x0 pitch w k side} {
+proc drop_x {shape side} {
+    lassign $shape kind x w
     set offset [expr {$w < 1.0 ? 0.5 : ($side == 0 ? 0.8 : 0.2)}]
-    return [expr {$x0 + $k * $pitch + $offset * $w}]
+    return [expr {$x + $offset * $w}]
 }
 
-proc row_draw {x0 y w l pitch plan} {
+# draws the row and returns its implant marks, EXTBlock over each group of one kind and
+# nSD over the rhigh groups. The kit's deck takes every contact under an EXTBlock that
+# covers an rppd for an rppd contact, so the groups of the two kinds get separate boxes
+proc row_draw {y shapes plan} {
     lassign $plan sides runs
-    set count [llength $sides]
-    for {set k 0} {$k < $count} {incr k} {
-        segment [expr {$x0 + $k * $pitch}] $y $w $l
+    set layers {rhigh xres rppd pres}
+    set groups {}
+    set previous {}
+    foreach shape $shapes {
+        lassign $shape kind x w l
+        segment [dict get $layers $kind] $x $y $w $l
+        if {$kind eq $previous} {
+            lset groups end 2 [expr {$x + $w}]
+            lset groups end 3 [expr {max([lindex $groups end 3], $l)}]
+        } else {
+            lappend groups [list $kind $x [expr {$x + $w}] $l]
+        }
+        set previous $kind
     }
     foreach run $runs {
         lassign $run net first last side leaves
+        lassign [lindex $shapes $first] kind x1 w l
+        lassign [lindex $shapes $last] kind x2 w2
         set yc [expr {$side == 0 ? $y - 0.28 : $y + $l + 0.28}]
-        set x1 [expr {$x0 + $first * $pitch + 0.02}]
-        set x2 [expr {$x0 + $last * $pitch + $w - 0.02}]
-        rect m1 $x1 [expr {$yc - 0.08}] $x2 [expr {$yc + 0.08}]
+        rect m1 [expr {$x1 + 0.02}] [expr {$yc - 0.08}] [expr {$x2 + $w2 - 0.02}] [expr {$yc + 0.08}]
         if {$leaves} {
-            set xv [drop_x $x0 $pitch $w $first $side]
+            set xv [drop_x [lindex $shapes $first] $side]
             stack $xv $yc 1 2
             terminal $net $xv $yc above
         }
     }
-    return [expr {$x0 + $count * $pitch - 0.48}]
+    set marks {}
+    foreach group $groups {
+        lassign $group kind x1 x2 l
+        set box [list [expr {$x1 - 0.18}] [expr {$y - 0.61}] [expr {$x2 + 0.18}] [expr {$y + $l + 0.61}]]
+        lappend marks [list 111 0 {*}$box]
+        if {$kind eq "rhigh"} {lappend marks [list 7 0 {*}$box]}
+    }
+    return $marks
 }
 
 # channel of metal3 tracks between the band above and the devices below; nets whose
-# spans do not overlap share a track. Returns the height that the tracks need
+# spans do not overlap share a track, and the pairs in ::apart never take neighbouring
+# tracks where their spans overlap. Returns the number of tracks
 proc channel_plan {spans} {
     set order [lsort -real -index 1 $spans]
     set ends {}
     array unset ::track
     foreach span $order {
         lassign $span net x1 x2
+        set partners {}
+        foreach pair $::apart {
+            if {$net in $pair} {lappend partners {*}[lsearch -all -inline -not -exact $pair $net]}
+        }
         set slot -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 0.5 < $x1} {set slot $k; break}
+        for {set k 0} {$slot < 0} {incr k} {
+            if {$k == [llength $ends]} {lappend ends -1e9}
+            if {[lindex $ends $k] + 0.5 >= $x1} continue
+            set clash 0
+            foreach partner $partners {
+                if {![info exists ::track($partner)]} continue
+                lassign $::track($partner) other p1 p2
+                if {abs($other - $k) <= 1 && $p1 < $x2 && $x1 < $p2} {set clash 1}
+            }
+            if {!$clash} {set slot $k}
         }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $slot $x2
-        }
+        lset ends $slot $x2
         set ::track($net) [list $slot $x1 $x2]
     }
     return [llength $ends]
@@ -357,7 +420,7 @@ proc channel_draw {y0} {
         lassign $entry net x y side
         set yt [expr {$y0 + 0.3 + [lindex $::track($net) 0] * 0.6}]
         if {$side eq "below"} {
-            rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yt + 0.15}]
+            rect m4 [expr {$x - 0.15}] [expr {min($y, $yt - 0.15)}] [expr {$x + 0.15}] [expr {max($y, $yt + 0.15)}]
             rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
         } else {
             rect m2 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
@@ -432,35 +495,55 @@ proc attach_marks {cell boxes} {
 }
 
 # a block: devices in one row at the bottom, the resistor row and any MIM above, a
-# channel between them
-proc assemble {cell devices pairs unit ports {cap {}}} {
+# channel between them. A device named in over stands above the channel, centred on
+# the row devices from first to last, and its risers come down to the channel
+proc assemble {cell devices pairs kinds ports {cap {}} {over {}}} {
     start $cell
     set ::terminals {}
     array unset ::pins
     set sizes [dict get $::sizes $cell]
-    lassign $unit w l
-    set pitch [expr {$w + 0.48}]
 
     set x 0.0
     set top 0.0
+    set edges {}
     foreach {name type nets} $devices {
         lassign [dict get $sizes $name] dw dl nf
+        lappend edges $x
         set x [mos $type $x 1.3 $dw $dl $nf $nets]
         set top [expr {max($top, 1.3 + double($dw) / $nf + 0.65)}]
     }
+    lappend edges $x
     set width $x
 
+    # the device over the row: its width as mos draws it, and its risers' slots
+    set xrow 0.6
+    set points {}
+    if {$over ne {}} {
+        lassign $over name type nets first last
+        lassign [dict get $sizes $name] dw dl nf
+        set margin [expr {$type eq "n" ? 0.5 : 0.97}]
+        set length [expr {0.68 + $nf * $dl + ($nf - 1) * 0.38}]
+        set overwidth [expr {max($length + 2 * $margin, 2.9)}]
+        set xover [expr {([lindex $edges $first] + [lindex $edges [expr {$last + 1}]] - $overwidth) / 2}]
+        foreach terminal {b s d g} slot $::slots {
+            lappend points [list [dict get $nets $terminal] [expr {$xover + 0.45 + $slot * 0.65}]]
+        }
+        set xrow [expr {[lindex $edges [expr {$last + 1}]] + 2.0}]
+    }
+
     # plan the channel from every terminal's x before the band above is placed
-    set keep [concat $ports [lsort -unique [lmap e $::terminals {lindex $e 0}]]]
-    set plan [row_plan $pairs $keep]
-    set rowwidth [expr {[llength $pairs] * $pitch - 0.48}]
+    set keep [concat $ports [lsort -unique [lmap e $::terminals {lindex $e 0}]] [lmap p $points {lindex $p 0}]]
+    set shapes [row_shapes 0.0 $pairs $kinds]
+    set rowwidth [row_width $shapes]
     set capwidth [expr {$cap eq {} ? 0 : [lindex $cap 0] + 3.0}]
-    set xrow [expr {max(0.6, ($width - $rowwidth - $capwidth) / 2)}]
+    if {$over eq {}} {set xrow [expr {max(0.6, ($width - $rowwidth - $capwidth) / 2)}]}
+    set shapes [row_shapes $xrow $pairs $kinds]
+    set plan [row_plan $pairs $keep $shapes]
     set xcap [expr {$xrow + $rowwidth + 3.0}]
-    set points [lmap e $::terminals {lrange $e 0 1}]
+    lappend points {*}[lmap e $::terminals {lrange $e 0 1}]
     foreach run [lindex $plan 1] {
         lassign $run net first last side leaves
-        if {$leaves} {lappend points [list $net [drop_x $xrow $pitch $w $first $side]]}
+        if {$leaves} {lappend points [list $net [drop_x [lindex $shapes $first] $side]]}
     }
     if {$cap ne {}} {
         lassign $cap cw cl ctop cbottom
@@ -480,35 +563,39 @@ proc assemble {cell devices pairs unit ports {cap {}}} {
     set yband [expr {$ychannel + 0.3 + $tracks * 0.6 + 1.5}]
 
     set yrow [expr {$yband + 0.5}]
-    set xend [row_draw $xrow $yrow $w $l $pitch $plan]
+    set marks [row_draw $yrow $shapes $plan]
     if {$cap ne {}} {
         foreach entry [mim $xcap [expr {$yband + 6.0}] $cw $cl $ctop $cbottom] {
             terminal {*}$entry above
         }
     }
+    if {$over ne {}} {
+        mos $type $xover [expr {$yband + 1.3}] $dw $dl $nf $nets
+    }
 
-    # implant marks over the whole row, 0.18 um beyond every poly head
-    set box [list [expr {$xrow - 0.18}] [expr {$yrow - 0.61}] [expr {$xend + 0.18}] [expr {$yrow + $l + 0.61}]]
-    attach_marks $cell [list [list 111 0 {*}$box] [list 7 0 {*}$box]]
-
+    attach_marks $cell $marks
     channel_draw $ychannel
     foreach port $ports {pin $port m3 {*}$::pins($port)}
 }
 
-# the series chains of a row as net pairs; a chain of n units gets n - 1 inner nodes,
-# and a name listed in parallel gets its units side by side between the same two nets
+# the series chains of a row as net pairs; a chain of n segments gets n - 1 inner
+# nodes, a chain that names a kind gets its pairs marked with it, and a name listed
+# in parallel gets its segments side by side between the same two nets
 proc chain_pairs {counts chains parallel} {
     set pairs {{vss vss}}
-    foreach {name from to} $chains {
+    foreach chain $chains {
+        lassign $chain name from to kind
         set n [dict get $counts $name]
         for {set k 1} {$k <= $n} {incr k} {
             if {$name in $parallel} {
-                lappend pairs [list $from $to]
-                continue
+                set pair [list $from $to]
+            } else {
+                set a [expr {$k == 1 ? $from : "${name}_[expr {$k - 1}]"}]
+                set b [expr {$k == $n ? $to : "${name}_$k"}]
+                set pair [list $a $b]
             }
-            set a [expr {$k == 1 ? $from : "${name}_[expr {$k - 1}]"}]
-            set b [expr {$k == $n ? $to : "${name}_$k"}]
-            lappend pairs [list $a $b]
+            if {$kind ne ""} {lappend pair $kind}
+            lappend pairs $pair
         }
     }
     lappend pairs {vss vss}
@@ -519,6 +606,8 @@ set load_devices {
     msrc p {d casc g vcmfb s vdda b vdda}
     mcas p {d out g vbpc s casc b vdda}
     mbyp p {d out g byp s vdda b vdda}
+    mdn n {d top g en s out b vss}
+    mdp p {d top g enb s out b vdda}
     ms5n n {d t5a g trim5b s t4a b vss}
     ms5p p {d t5a g trim5 s t4a b vdda}
     ms4n n {d t4a g trim4b s t3a b vss}
@@ -527,27 +616,26 @@ set load_devices {
     ms3p p {d t3a g trim3 s t2a b vdda}
     ms2n n {d t2a g trim2b s t1a b vss}
     ms2p p {d t2a g trim2 s t1a b vdda}
-    mp1n n {d p1 g trim1b s t0a b vss}
-    mp1p p {d p1 g trim1 s t0a b vdda}
-    mp0n n {d p0 g trim0b s tha b vss}
-    mp0p p {d p0 g trim0 s tha b vdda}
-    mphn n {d ph g halfb s tdis b vss}
-    mphp p {d ph g half s tdis b vdda}
-    mdn n {d tdis g en s vlr b vss}
-    mdp p {d tdis g enb s vlr b vdda}
+    mp1n n {d p1s g trim1b s t0a b vss}
+    mp1p p {d p1s g trim1 s t0a b vdda}
+    mp0n n {d p0s g trim0b s tha b vss}
+    mp0p p {d p0s g trim0 s tha b vdda}
+    mphn n {d phs g halfb s vlr b vss}
+    mphp p {d phs g half s vlr b vdda}
 }
 set load_chains {
-    rf out t5a  r5 t5a t4a  r4 t4a t3a  r3 t3a t2a
-    r2 t2a t1a  rb1 t1a t0a  rp1 t1a p1  rb0 t0a tha  rp0 t0a p0  rbh tha tdis  rph tha ph
+    {rf top p0} {rt p0 t5a rppd} {r5 t5a t4a} {r4 t4a t3a} {r3 t3a t2a} {r2 t2a t1a}
+    {rb1 t1a t0a} {rp1 t1a p1s} {rb0 t0a tha} {rp0 t0a p0s} {rbh tha vlr} {rph tha phs}
 }
 set load_ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 trim2b
     trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
 
-# the cascoded source under the out end, the switches under the quiet end
+# the cascoded source and the disconnect switch under the out end, the trim switches
+# under the quiet end
 proc load_cell {} {
     set sizes [dict get $::sizes load]
     set pairs [chain_pairs [dict get $sizes segments] $::load_chains r2]
-    assemble load $::load_devices $pairs [dict get $sizes unit] $::load_ports
+    assemble load $::load_devices $pairs [dict get $sizes kinds] $::load_ports
 }
 
 # both column loads in one cell, their segments interleaved A B A B in one row; the
@@ -576,7 +664,7 @@ proc load_pair_cell {} {
         }
         set pairs [lrange [chain_pairs [dict get $sizes segments] $::load_chains r2] 1 end-1]
         lappend rows [lmap pair $pairs {
-            lmap net $pair {
+            set nets [lmap net [lrange $pair 0 1] {
                 if {[dict exists $rename $net]} {
                     dict get $rename $net
                 } elseif {$net ni $::load_ports} {
@@ -584,7 +672,8 @@ proc load_pair_cell {} {
                 } else {
                     set net
                 }
-            }
+            }]
+            concat $nets [lrange $pair 2 end]
         }]
     }
     set pairs {{vss vss}}
@@ -592,40 +681,46 @@ proc load_pair_cell {} {
     lappend pairs {vss vss}
     set ports {out_cs out_cg vlr vcmfb vbpc en_cs enb_cs en_cg enb_cg byp trim0 trim0b trim1 trim1b
         trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
-    assemble load_pair $devices $pairs [dict get $sizes unit] $ports
+    assemble load_pair $devices $pairs [dict get $sizes kinds] $ports
 }
 
-# the mcg units as one strip of fingers between two dummies, under the held gate's MIM
+# the mcg stack in one row between its end dummies, each dummy beside the node it
+# carries, with the cascode over the stack; the hold switches next to it, then the
+# tail units in a row
 proc cg_amp_cell {} {
     set sizes [dict get $::sizes cg_amp]
-    lassign [dict get $sizes mcg] unitw unitl units
-    dict set sizes mcg [list [expr {$unitw * $units}] $unitl $units]
-    dict set ::sizes cg_amp $sizes
-    set devices {
-        mdum n {d vss g vss s vss b vss}
-        mcg n {d out_cg g vg s line_s b vss}
-        mdum n {d vss g vss s vss b vss}
+    set stack [list mdum n {d cg_mid g vss s cg_mid b vss}]
+    set nodes {cg_mid c1 c2 c3 c4 c5 line_s}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend stack mcg n [list d [lindex $nodes $k] g vg s [lindex $nodes [expr {$k + 1}]] b vss]
+    }
+    lappend stack mdum n {d line_s g vss s line_s b vss}
+    set hold {
         mbaln n {d out_cg g bal s vg b vss}
         mbalp p {d out_cg g balb s vg b vdda}
         moff n {d vg g gain_hib s vss b vss}
-        mtail n {d line_s g vbt s vss b vss}
-        mtail1 n {d line_s g vbn s vss b vss}
-        mton n {d vbn g gain_hi s vbt b vss}
-        mtonp p {d vbn g gain_hib s vbt b vdda}
-        mtoff n {d vbt g gain_hib s vss b vss}
-        mi1 n {d vcmfb g vlr_ref s s1 b vss}
-        mi2 n {d d2 g vlr s s2 b vss}
-        mt1 n {d s1 g vbn s vss b vss}
-        mt2 n {d s2 g vbn s vss b vss}
-        md1 p {d vcmfb g vcmfb s vdda b vdda}
-        md2 p {d d2 g d2 s vdda b vdda}
-        mcmoff p {d vcmfb g gain_hi s vdda b vdda}
     }
-    lassign [dict get $sizes rdeg] rw rl segments
-    set pairs [chain_pairs [list rdeg $segments] {rdeg s1 s2} {}]
-    set ports {out_cg line_s vlr vlr_ref vcmfb vbn bal balb gain_hi gain_hib vdda vss}
+    set tail {mss n {d line_s g vbt s vss b vss}}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend tail mt n {d tail g vbt s vss b vss}
+    }
+    set rest {
+        mton n {d line_s g gain_hi s tail b vss}
+        mtoff n {d vdda g gain_hib s tail b vss}
+        msi p {d casc_g g vbp s vdda b vdda}
+        mrep n {d casc_g g casc_g s shift b vss}
+    }
+    lassign [dict get $sizes rsh] kind segments
+    set pairs [chain_pairs [list rsh $segments] [list [list rsh shift line_s $kind]] {}]
+    set ports {out_cg line_s vbt vbp bal balb gain_hi gain_hib vdda vss}
     lassign [dict get $sizes ch] cw cl
-    assemble cg_amp $devices $pairs [list $rw [expr {double($rl) / $segments}]] $ports [list $cw $cl vg vss]
+    set over {mcas n {d out_cg g casc_g s cg_mid b vss} 0 7}
+
+    # out_cg's track beside vg's put 24 fF across them, 1.6% of the hold cap; the held
+    # gate followed the output, and the column's trim search at tt ended at code 62, not 45
+    set ::apart {{out_cg vg}}
+    assemble cg_amp [concat $stack $hold $tail $rest] $pairs [dict get $sizes kinds] $ports [list $cw $cl vg vss] $over
+    set ::apart {}
 }
 
 proc finish {cell} {

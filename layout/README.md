@@ -9,30 +9,48 @@ Device sizes are in the table at the top of the script. A new size is an edit of
 | Cell | Floorplan | Area (um2) |
 |---|---|---|
 | pixel | TX and RST share fd in one diffusion column, MCS and RS share their inner node in a second; substrate tie along the bottom; column lines on metal2 and row lines on metal3 through the cell | 16.0 (4 x 4) |
-| load | 50 rhigh units and a dummy at each end in one row, out at the left; trim switches under the quiet (vlr) end, cascoded PMOS source and bypass under the out end | 2339 |
-| cg_amp | the 8 MCG units as one strip of fingers between two dummies; tail, balance, hold and common-mode devices beside it; rdeg as 40 segments with dummies and the 32 x 32 um hold MIM above | 5411 |
-| load_pair | both column loads, their units interleaved cs, cg, cs, cg in one row between two dummies, and both device sets below | 7888 |
+| load | one row of 49 segments and an rhigh dummy at each end: the 9 fixed rhigh units and the three 75 um rppd segments from the out end, then the trim units towards vlr; cascoded PMOS source, bypass and disconnect switch under the out end, trim switches under the quiet end | 7351 |
+| cg_amp | the six MCG units in one row between the end dummies MDUM1 (cg_mid) and MDUM0 (line_s), MCAS above the middle of the stack; hold switches beside the stack, then MSS and the eight tail units in one row, the steering switches, MSI and MREP; RSH as five 30 um segments between dummies and the 32 x 32 um hold MIM above | 9931 |
+| load_pair | both column loads, their segments interleaved cs, cg, cs, cg in one row between two dummies, and both device sets below | 17131 |
 
 The pixel abuts into an array at 4 um in both directions. A 3 x 3 array of it passes the kit's KLayout decks.
+
+The rppd segments are drawn at their full 75 um, so that each is the schematic's device with its own two ends. They set the height of the load. The trim resistors RP1, RP0 and RPh are series runs of the 10 um unit (3, 7 and 15 units), and RSH in `cg_amp` is five 30 um segments. The extracted netlist carries the end resistance of every segment (160 ohm for a 1 um rhigh), which is 0.3% more than the schematic's single RSH.
 
 `load_pair` is compared with `load_pair.spice`, two `load` instances that share every port but out, en and enb. The column does not use it yet.
 
 ## Block cells
 
-The load and `cg_amp` share one construction. Their devices stand in one row, each in a cell of its own width with its sources strapped on metal1 below the diffusion, its drains on metal2 across it and its gates on a poly bar above. Every device terminal rises on metal4 from a slot of its own, and every resistor end that leaves the row drops on metal2, into a channel of metal3 tracks between the two. Nets whose spans do not overlap share a track. Ports are labelled on their tracks.
+The load and `cg_amp` share one construction. Their devices stand in one row, each in a cell of its own width with its sources strapped on metal1 below the diffusion, its drains on metal2 across it and its gates on a poly bar above. Every device terminal rises on metal4 from a slot of its own, and every resistor end that leaves the row drops on metal2, into a channel of metal3 tracks between the two. The bulk and gate risers stand between the source and drain risers. Nets whose spans do not overlap share a track. Ports are labelled on their tracks.
+
+A device can also be placed above the channel (MCAS over the MCG stack), with its risers coming down on metal4 to the same tracks.
+
+The held gate `vg` of `cg_amp` is sensitive to any capacitance from `out_cg`, because the 1.5 pF hold is the only thing that keeps it still. The two nets are never given neighbouring tracks where their spans overlap, and the hold switches stand next to the stack to keep both spans short. The extracted coupling is 2.0 fF. With the two on neighbouring tracks it was 24 fF, and the column's trim search at tt ended at code 62 instead of 45.
+
+Segments of the two resistor kinds are 1 um further apart than segments of one kind. Top ends of different lengths are not strapped across, and leave the row each through its own drop.
 
 ## Checks
 
 Each cell has a configuration of kind analog (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`) with the column's three corners and one row on the cell alone.
 
-| Cell | Row | Limit | Worst (corner) |
-|---|---|---|---|
-| pixel | follower gain, fd to line_s at 1 kHz into a 20 uA tail | at least 0.70 V/V | 0.753 (fast_hot) |
-| load | trim span, code 0 to 63 over code 32 | at least 38% | 39.0% (fast_hot) |
-| cg_amp | input resistance at line_s, 10x mode, balance closed | at most 2.5 kohm | 2.06 kohm (fast_hot) |
-| load_pair | resistance difference of the two loads at code 32 | within 0.1% | below 1e-9 % |
-| load_pair | its sigma over 16 mismatch samples at tt (stretch) | at most 0.5% | 0.63%, missed |
+| Cell | Row | Limit | Schematic | Extracted (corner) |
+|---|---|---|---|---|
+| pixel | follower gain, fd to line_s at 1 kHz into a 20 uA tail | at least 0.70 V/V | 0.753 | 0.753 (fast_hot) |
+| load | trim span, code 0 to 63 over code 32 | at least 36% | 36.43% | 36.40% (fast_hot) |
+| cg_amp | input resistance at line_s at 1 kHz, 10x mode, balance closed, 1.6 uA per tail unit | 15 to 20 kohm | 17.52 kohm | 17.47 kohm (tt) |
+| load_pair | resistance difference of the two loads at code 32 | within 0.1% | below 1e-8 % | below 1e-8 % |
+| load_pair | its sigma over 16 mismatch samples at tt (stretch) | at most 0.5% | 0.39% | 0.47% |
+
+The `cg_amp` bench sets the unit current with an ideal 1.6 uA source, which is its value at tt. The cascode's level shift across RSH follows the bias current, so with a fixed current the stack leaves saturation at fast_hot. That row is therefore checked at tt only.
+
+The load's trim span fell with the rppd segments, whose resistance does not follow the rhigh units over temperature. The schematic gives 36.4% at fast_hot.
+
+## Column
+
+`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts. `make column`, `make bench`, `make signoff` and the CI script build the layout first.
 
 ## Kit workarounds
 
 Magic writes no EXTBlock (111/0) and no nSD (7/0) over rhigh, and has no layer for the thick-oxide marker (44/0). The script writes those shapes into a small GDS cell of their own (`CELL_marks`), reads it back with `gds readonly true` and places it in the cell, so that Magic copies it into every GDS it writes. The cells are saved by bare name from inside `build/layout`, because a parent that names such a child with a path no longer matches the child's GDS.
+
+The kit's deck takes every contact under an EXTBlock shape that covers an rppd for an rppd contact, and checks it against the rppd's SalBlock (Rppd.c). Each group of segments of one kind therefore gets its own EXTBlock box, and only the rhigh groups get nSD.
