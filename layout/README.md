@@ -47,7 +47,18 @@ The load's trim span fell with the rppd segments, whose resistance does not foll
 
 ## Column
 
-`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts. `make column`, `make bench`, `make signoff` and the CI script build the layout first.
+`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts (4.5 fF, 334 fF and 438 fF). `make column`, `make bench`, `make signoff` and the CI script build the layout first. A bench whose cell has no layout file reports its row as not measured.
+
+| Bench | Corner | Figure | Schematic | Drawn core |
+|---|---|---|---|---|
+| noise | tt | input-referred noise (uVrms) | 108.5 | 104.3 |
+| noise | tt | trim code, gain at 10 kHz | 45, 10.15 | 47, 9.40 |
+| settling | slow_cold | settling time (us) | 2.735 | 2.585 |
+| mismatch | tt | pixel gain sigma over 16 samples (%) | 0.143 | 0.150 |
+| cm_loop | tt | phase margin (deg) | 70.3 | 69.7 |
+| linearity | tt | peak nonlinearity, 0.4 V and 0.6 V swing (%) | 1.23, 0.91 | 1.31, 0.96 |
+
+The noise bench pins `vg` through 1 Gohm to its held level for the AC and noise analyses. In that operating point 58 pA leave `vg` on the drawn core (12.7 pA on the schematic), so `vg` sits 58 mV below its held level and the gain at 10 kHz falls to 9.40. With the pin at 1 Mohm for the AC point alone the drawn core gives the schematic's gain within 1%, so the lower gain is a property of the bench, not of the layout.
 
 ## Kit workarounds
 
