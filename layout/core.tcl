@@ -13,7 +13,7 @@ set sizes {
     }
     cg_amp {
         kinds {rhigh {1.0 30}}
-        mcg {6 1 6} mdum {1 1 1} mcas {12 1 2} ch {32 32}
+        mcg {6 1 6} mcas {12 1 2} ch {32 32}
         msi {11.5 4 1} mrep {2 1 1} mss {12.5 3.2 2}
         mt {12.5 3.2 2} mton {10 0.45 2} mtoff {10 0.45 2}
         mbaln {0.5 0.45 1} mbalp {0.5 0.4 1} moff {0.5 0.45 1}
@@ -193,7 +193,9 @@ proc terminal {net x y side} {
 
 # multi-finger hv device in a cell of its own width, gates up, diffusion strip along x;
 # sources strap down on metal1, drains across on metal2, gates on a poly bar above;
-# each terminal rises from its own slot so that no two risers share an x
+# each terminal rises from its own slot so that no two risers share an x. A net under
+# dl or dr adds a dummy finger at that end, on the end contact's diffusion, with its
+# gate contacted on its own and tied to that net
 proc mos {type x y w l nf nets} {
     if {$type eq "n"} {
         lassign {hvndiff hvndc hvpsd hvpsc 0.5} diffusion contact tap tapcontact margin
@@ -203,15 +205,34 @@ proc mos {type x y w l nf nets} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     set finger [expr {$w / $nf}]
-    set length [expr {0.68 + $nf * $l + ($nf - 1) * 0.38}]
+    set pitch [expr {$l + 0.38}]
+    set left [dict exists $nets dl]
+    set right [dict exists $nets dr]
+    set length [expr {0.68 + $nf * $l + ($nf - 1) * 0.38 + ($left + $right) * $pitch}]
     set width [expr {max($length + 2 * $margin, 2.9)}]
-    set xd [expr {$x + ($width - $length) / 2}]
-    set xe [expr {$xd + $length}]
+    set xd0 [expr {$x + ($width - $length) / 2}]
+    set xe0 [expr {$xd0 + $length}]
+    set xd [expr {$xd0 + $left * $pitch}]
+    set xe [expr {$xe0 - $right * $pitch}]
     set yt [expr {$y + $finger}]
     set xb1 [expr {$x + 0.2}]
     set xb2 [expr {$x + $width - 0.2}]
+    set xg1 [expr {$left ? $xd + 0.34 : $xb1}]
+    set xg2 [expr {$right ? $xe - 0.34 : $xb2}]
+    set xslot [expr {$x + 0.45}]
 
-    rect $diffusion $xd $y $xe $yt
+    rect $diffusion $xd0 $y $xe0 $yt
+    foreach side {dl dr} gate [list [expr {$xd0 + 0.34}] [expr {$xe + 0.04}]] outer [list [expr {$xd0 + 0.15}] [expr {$xe0 - 0.15}]] {
+        if {![dict exists $nets $side]} continue
+        rect poly $gate [expr {$y - 0.18}] [expr {$gate + $l}] [expr {$yt + 0.6}]
+        set xc [expr {$gate + $l / 2}]
+        rect pc [expr {$xc - 0.08}] [expr {$yt + 0.37}] [expr {$xc + 0.08}] [expr {$yt + 0.53}]
+        stack $xc [expr {$yt + 0.45}] 1 4
+        terminal [dict get $nets $side] $xc [expr {$yt + 0.45}] below
+        if {$side eq "dl"} {set xslot [expr {$xc + 0.65}]}
+        rect $contact [expr {$outer - 0.08}] [expr {$y + 0.07}] [expr {$outer + 0.08}] [expr {$yt - 0.07}]
+        rect m1 [expr {$outer - 0.08}] [expr {$y - 0.55}] [expr {$outer + 0.08}] [expr {$yt - 0.02}]
+    }
     for {set k 0} {$k < $nf} {incr k} {
         set gate [expr {$xd + 0.34 + $k * ($l + 0.38)}]
         rect poly $gate [expr {$y - 0.18}] [expr {$gate + $l}] [expr {$yt + 0.6}]
@@ -232,20 +253,20 @@ proc mos {type x y w l nf nets} {
     }
 
     # bars and tap
-    rect m1 $xb1 [expr {$yt + 0.32}] $xb2 [expr {$yt + 0.58}]
+    rect m1 $xg1 [expr {$yt + 0.32}] $xg2 [expr {$yt + 0.58}]
     rect m2 $xb1 [expr {$yt - 0.41}] $xb2 [expr {$yt - 0.07}]
     rect m1 $xb1 [expr {$y - 0.55}] $xb2 [expr {$y - 0.3}]
-    rect $tap $xd [expr {$y - 1.25}] $xe [expr {$y - 0.95}]
-    rect $tapcontact [expr {$xd + 0.07}] [expr {$y - 1.18}] [expr {$xe - 0.07}] [expr {$y - 1.02}]
+    rect $tap $xd0 [expr {$y - 1.25}] $xe0 [expr {$y - 0.95}]
+    rect $tapcontact [expr {$xd0 + 0.07}] [expr {$y - 1.18}] [expr {$xe0 - 0.07}] [expr {$y - 1.02}]
     rect m1 $xb1 [expr {$y - 1.23}] $xb2 [expr {$y - 0.97}]
     if {$type eq "p"} {
-        rect nwell [expr {$xd - 0.62}] [expr {$y - 1.87}] [expr {$xe + 0.62}] [expr {$yt + 0.62}]
+        rect nwell [expr {$xd0 - 0.62}] [expr {$y - 1.87}] [expr {$xe0 + 0.62}] [expr {$yt + 0.62}]
     }
 
     # risers
     set heights [list [expr {$y - 1.1}] [expr {$y - 0.425}] [expr {$yt - 0.24}] [expr {$yt + 0.45}]]
     foreach terminal {b s d g} height $heights from {1 1 2 1} slot $::slots {
-        set xs [expr {$x + 0.45 + $slot * 0.65}]
+        set xs [expr {$xslot + $slot * 0.65}]
         stack $xs $height $from 4 0
         terminal [dict get $nets $terminal] $xs $height below
     }
@@ -524,7 +545,22 @@ proc assemble {cell devices pairs kinds ports {cap {}} {over {}}} {
         set margin [expr {$type eq "n" ? 0.5 : 0.97}]
         set length [expr {0.68 + $nf * $dl + ($nf - 1) * 0.38}]
         set overwidth [expr {max($length + 2 * $margin, 2.9)}]
-        set xover [expr {([lindex $edges $first] + [lindex $edges [expr {$last + 1}]] - $overwidth) / 2}]
+        set centre [expr {([lindex $edges $first] + [lindex $edges [expr {$last + 1}]] - $overwidth) / 2}]
+
+        # its risers come down where the row's go up, so none may share an x with them
+        set risers [lmap e $::terminals {lindex $e 1}]
+        for {set step 0} {$step < 200} {incr step} {
+            set xover [expr {$centre + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+            set clear 1
+            foreach slot $::slots {
+                set xslot [expr {$xover + 0.45 + $slot * 0.65}]
+                foreach xr $risers {
+                    if {abs($xslot - $xr) < 0.55} {set clear 0}
+                }
+            }
+            if {$clear} break
+        }
+        if {!$clear} {error "no riser slots clear for $name"}
         foreach terminal {b s d g} slot $::slots {
             lappend points [list [dict get $nets $terminal] [expr {$xover + 0.45 + $slot * 0.65}]]
         }
@@ -684,17 +720,19 @@ proc load_pair_cell {} {
     assemble load_pair $devices $pairs [dict get $sizes kinds] $ports
 }
 
-# the mcg stack in one row between its end dummies, each dummy beside the node it
-# carries, with the cascode over the stack; the hold switches next to it, then the
-# tail units in a row
+# the mcg stack in one row, its end dummies as one more finger on the outer diffusion
+# of the end units (cg_mid and line_s), with the cascode over the stack; the hold
+# switches next to it, then the tail units in a row
 proc cg_amp_cell {} {
     set sizes [dict get $::sizes cg_amp]
-    set stack [list mdum n {d cg_mid g vss s cg_mid b vss}]
-    set nodes {cg_mid c1 c2 c3 c4 c5 line_s}
-    for {set k 0} {$k < 6} {incr k} {
-        lappend stack mcg n [list d [lindex $nodes $k] g vg s [lindex $nodes [expr {$k + 1}]] b vss]
+    set stack {
+        mcg n {d c1 g vg s cg_mid b vss dl vss}
+        mcg n {d c1 g vg s c2 b vss}
+        mcg n {d c3 g vg s c2 b vss}
+        mcg n {d c3 g vg s c4 b vss}
+        mcg n {d c5 g vg s c4 b vss}
+        mcg n {d c5 g vg s line_s b vss dr vss}
     }
-    lappend stack mdum n {d line_s g vss s line_s b vss}
     set hold {
         mbaln n {d out_cg g bal s vg b vss}
         mbalp p {d out_cg g balb s vg b vdda}
@@ -714,7 +752,7 @@ proc cg_amp_cell {} {
     set pairs [chain_pairs [list rsh $segments] [list [list rsh shift line_s $kind]] {}]
     set ports {out_cg line_s vbt vbp bal balb gain_hi gain_hib vdda vss}
     lassign [dict get $sizes ch] cw cl
-    set over {mcas n {d out_cg g casc_g s cg_mid b vss} 0 7}
+    set over {mcas n {d out_cg g casc_g s cg_mid b vss} 0 5}
 
     # out_cg's track beside vg's put 24 fF across them, 1.6% of the hold cap; the held
     # gate followed the output, and the column's trim search at tt ended at code 62, not 45

@@ -10,7 +10,7 @@ Device sizes are in the table at the top of the script. A new size is an edit of
 |---|---|---|
 | pixel | TX and RST share fd in one diffusion column, MCS and RS share their inner node in a second; substrate tie along the bottom; column lines on metal2 and row lines on metal3 through the cell | 16.0 (4 x 4) |
 | load | one row of 49 segments and an rhigh dummy at each end: the 9 fixed rhigh units and the three 75 um rppd segments from the out end, then the trim units towards vlr; cascoded PMOS source, bypass and disconnect switch under the out end, trim switches under the quiet end | 7351 |
-| cg_amp | the six MCG units in one row between the end dummies MDUM1 (cg_mid) and MDUM0 (line_s), MCAS above the middle of the stack; hold switches beside the stack, then MSS and the eight tail units in one row, the steering switches, MSI and MREP; RSH as five 30 um segments between dummies and the 32 x 32 um hold MIM above | 9931 |
+| cg_amp | the six MCG units in one row, MDUM1 and MDUM0 as one more finger on the outer cg_mid and line_s diffusion of the end units, MCAS above the middle of the stack; hold switches beside the stack, then MSS and the eight tail units in one row, the steering switches, MSI and MREP; RSH as five 30 um segments between dummies and the 32 x 32 um hold MIM above | 9746 |
 | load_pair | both column loads, their segments interleaved cs, cg, cs, cg in one row between two dummies, and both device sets below | 17131 |
 
 The pixel abuts into an array at 4 um in both directions. A 3 x 3 array of it passes the kit's KLayout decks.
@@ -23,9 +23,9 @@ The rppd segments are drawn at their full 75 um, so that each is the schematic's
 
 The load and `cg_amp` share one construction. Their devices stand in one row, each in a cell of its own width with its sources strapped on metal1 below the diffusion, its drains on metal2 across it and its gates on a poly bar above. Every device terminal rises on metal4 from a slot of its own, and every resistor end that leaves the row drops on metal2, into a channel of metal3 tracks between the two. The bulk and gate risers stand between the source and drain risers. Nets whose spans do not overlap share a track. Ports are labelled on their tracks.
 
-A device can also be placed above the channel (MCAS over the MCG stack), with its risers coming down on metal4 to the same tracks.
+A device can also be placed above the channel (MCAS over the MCG stack), with its risers coming down on metal4 to the same tracks. It is moved off the centre of the devices below until none of its risers shares an x with theirs. A device's end dummy is one more finger on its outer diffusion, with its gate contacted apart from the device's gate bar and taken to its own riser.
 
-The held gate `vg` of `cg_amp` is sensitive to any capacitance from `out_cg`, because the 1.5 pF hold is the only thing that keeps it still. The two nets are never given neighbouring tracks where their spans overlap, and the hold switches stand next to the stack to keep both spans short. The extracted coupling is 2.0 fF. With the two on neighbouring tracks it was 24 fF, and the column's trim search at tt ended at code 62 instead of 45.
+The held gate `vg` of `cg_amp` is sensitive to any capacitance from `out_cg`, because the 1.5 pF hold is the only thing that keeps it still. The two nets are never given neighbouring tracks where their spans overlap, and the hold switches stand next to the stack to keep both spans short. The extracted coupling is 2.5 fF. With the two on neighbouring tracks it was 24 fF, and the column's trim search at tt ended at code 62 instead of 45.
 
 Segments of the two resistor kinds are 1 um further apart than segments of one kind. Top ends of different lengths are not strapped across, and leave the row each through its own drop.
 
@@ -47,18 +47,20 @@ The load's trim span fell with the rppd segments, whose resistance does not foll
 
 ## Column
 
-`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts (4.5 fF, 334 fF and 438 fF). `make column`, `make bench`, `make signoff` and the CI script build the layout first. A bench whose cell has no layout file reports its row as not measured.
+`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts (4.5 fF, 334 fF and 418 fF). `make column`, `make bench`, `make signoff` and the CI script build the layout first. A bench whose cell has no layout file reports its row as not measured.
 
 | Bench | Corner | Figure | Schematic | Drawn core |
 |---|---|---|---|---|
-| noise | tt | input-referred noise (uVrms) | 108.5 | 104.3 |
-| noise | tt | trim code, gain at 10 kHz | 45, 10.15 | 47, 9.40 |
+| noise | tt | input-referred noise (uVrms) | 108.5 | 104.2 |
+| noise | tt | trim code, gain at 10 kHz | 45, 10.15 | 48, 9.42 |
 | settling | slow_cold | settling time (us) | 2.735 | 2.585 |
 | mismatch | tt | pixel gain sigma over 16 samples (%) | 0.143 | 0.150 |
-| cm_loop | tt | phase margin (deg) | 70.3 | 69.7 |
-| linearity | tt | peak nonlinearity, 0.4 V and 0.6 V swing (%) | 1.23, 0.91 | 1.31, 0.96 |
+| cm_loop | tt | phase margin (deg) | 70.3 | 69.8 |
+| linearity | tt | peak nonlinearity, 0.4 V and 0.6 V swing (%) | 1.23, 0.91 | 1.32, 0.98 |
 
-The noise bench pins `vg` through 1 Gohm to its held level for the AC and noise analyses. In that operating point 58 pA leave `vg` on the drawn core (12.7 pA on the schematic), so `vg` sits 58 mV below its held level and the gain at 10 kHz falls to 9.40. With the pin at 1 Mohm for the AC point alone the drawn core gives the schematic's gain within 1%, so the lower gain is a property of the bench, not of the layout.
+The drawn core needs three trim codes more than the schematic for a gain of 10, about 2% of gain.
+
+The noise bench pins `vg` through 1 Gohm to its held level for the AC and noise analyses. In that operating point 58 pA leave `vg` on the drawn core (12.7 pA on the schematic), so `vg` sits 58 mV below its held level and the gain at 10 kHz falls to 9.42. With the pin at 1 Mohm for the AC point alone the drawn core gives 10.66 at its code 48 and the schematic 10.49 at code 45, so the low gain at 10 kHz comes from the pin, not from the layout.
 
 ## Kit workarounds
 
