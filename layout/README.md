@@ -51,12 +51,14 @@ The load's trim span fell with the rppd segments, whose resistance does not foll
 
 | Bench | Corner | Figure | Schematic | Drawn core |
 |---|---|---|---|---|
-| noise | tt | input-referred noise (uVrms) | 108.5 | 104.2 |
+| noise | tt | input-referred noise (uVrms) | 109.6 | 104.9 |
 | noise | tt | trim code, gain at 10 kHz | 45, 10.15 | 48, 9.42 |
 | settling | slow_cold | settling time (us) | 2.735 | 2.585 |
-| mismatch | tt | pixel gain sigma over 16 samples (%) | 0.143 | 0.150 |
-| cm_loop | tt | phase margin (deg) | 70.3 | 69.8 |
+| mismatch | tt | pixel gain sigma over 16 samples (%) | 0.114 | not measured, sample 5 stops |
+| cm_loop | tt | phase margin (deg) | 70.8 | 70.3 |
 | linearity | tt | peak nonlinearity, 0.4 V and 0.6 V swing (%) | 1.23, 0.91 | 1.32, 0.98 |
+
+With all three drawn cells, mismatch sample 5 at tt stops at 16.0 us with a time step too small on `xcolumn.xup_t0.inb`, a level shifter outside the core. Each drawn cell alone gives 16 of 16 samples (0.125% with `cg_amp`, 0.136% with the load, 0.143% with the pixel), and all three gave 0.150% before the two-stage comparator came in.
 
 The drawn core needs three trim codes more than the schematic for a gain of 10, about 2% of gain.
 
