@@ -7,7 +7,7 @@ CORNER ?= tt
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist column bench ladder-mismatch test signoff clean
+.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings
 
 all: netlist
 
@@ -44,3 +44,8 @@ signoff: netlist rtl layout
 
 clean:
 	rm -rf build
+
+# each block's short bench at the crossing corners, recorded in doc/crossings.rst
+crossings: netlist rtl layout
+	python3 crossings/configure.py . build/crossings/column.toml
+	python3 crossings/run.py build/crossings/column.toml build/crossings doc/crossings.rst

@@ -7,16 +7,18 @@ comparator decisions after autozero: 0.5 mV either side, then the calibration at
 .param cs0=1.3 cg0=1.6 ref0=2.4
 .param ref_cal=0.3 half_hi={10.1*0.015} half_lo={9.9*0.015}
 
-.csparam step={step}
+* the bias block's current follows its corner (0.4 to 3 times typical), told apart here by the supply;
+* crossings at another supply set ibias with --at
+.param ibias={vdd < 3.15 ? 0.4u : (vdd > 3.45 ? 3u : 1u)}
+.csparam step={step} ibias={ibias}
 
 va vdda 0 {vdd}
 vd vddd 0 {vddd}
 
-* the bias block on its own supply, so that va carries the comparator alone
-vab vdda_bias 0 {vdd}
-vreference vref 0 3.0
-xladder vref 0 0 vdda_bias 0 vdda_bias 0 vdda_bias rd_tap ref_tap vlr_ref vtap ladder
-xbias vdda_bias 0 vtap vbn vbt vbp vbpc ok bias
+* stands for the bias block: its 4u/4u diode at the constant-gm current, and its filter capacitor
+ibias vdda vbn {ibias}
+xdiode vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1
+xfilter vbn 0 cap_cmim w=18u l=18u m=1
 
 * controls from kit buffers at vddd through the level shifters
 * cycles of 8 us: az for 3 us, the column step 0.5 us later, latch 4 us after az falls
@@ -127,10 +129,10 @@ let input_drift_uv = 1e6 * max(abs(vin_3b - vin_3a), abs(vin_4b - vin_4a)) / att
 echo "settle_uv = $&settle_uv"
 echo "input_drift_uv = $&input_drift_uv"
 
-* current from vdda: the static part is the preamplifier
+* current from vdda: the static part is the preamplifier and the bias stand-in
 meas tran i_static avg i(va) from=4.5u to=6.9u
 meas tran i_avg avg i(va) from=0.5u to=31.5u
-let i_preamp_ua = -1e6 * i_static
+let i_preamp_ua = -1e6 * i_static - 1e6 * ibias
 let i_vdda_ua = -1e6 * i_avg
 echo "i_preamp_ua = $&i_preamp_ua"
 echo "i_vdda_ua = $&i_vdda_ua"

@@ -1,11 +1,14 @@
 preamp autozero loop gain with the sample_sub capacitors
 
+* the bias block's current follows its corner (0.4 to 3 times typical), told apart here by the supply
+.param ibias={vdd < 3.15 ? 0.4u : (vdd > 3.45 ? 3u : 1u)}
+
 va vdda 0 {vdd}
 
-* the bias block with the ladder for its supply sense
-vreference vreference 0 3.0
-xladder vreference 0 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
-xbias vdda 0 vtap vbn vbt vbp vbpc ok bias
+* stands for the bias block: its 4u/4u diode at the constant-gm current, and its filter capacitor
+ibias vdda vbn {ibias}
+xdiode vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1
+xfilter vbn 0 cap_cmim w=18u l=18u m=1
 
 * column outputs at their reset levels, through RL at mid code
 vcs cs_src 0 1.3

@@ -38,7 +38,7 @@ let comparator_op = abs(i(vcomparator))
 let source_op = abs(i(vsource))
 let tail_op_ua = 1e6 * tail_op
 print tail_op_ua
-if tail_op lt 1e-6
+if tail_op lt 2e-6
   echo "the operating point holds no bias current"
 end
 
@@ -51,27 +51,30 @@ let last = length(time) - 1
 let v90 = 0.9 * vfinal
 meas tran t90 when v(vdda)=$&v90 rise=1
 
-* every current within 2 percent of its operating-point value, and the start-up injection off
-let bad = (abs(abs(i(vtail)) / op1.tail_op - 1) gt 0.02)
-let bad = bad + (abs(abs(i(vcomparator)) / op1.comparator_op - 1) gt 0.02)
-let bad = bad + (abs(abs(i(vsource)) / op1.source_op - 1) gt 0.02)
+* every current within 2 percent of its operating-point value and the start-up injection off;
+* a bias that never gets there within the run reads as the whole record
+let tail_end = abs(i(vtail)[last])
 let kick_end = v(xbias.kick)[last]
 print kick_end
-if bad[last] gt 0
-  echo "a bias current ends more than 2 percent from its operating point"
-else
-  if kick_end gt 0.2
-    echo "the start-up injection is still on at the end"
-  else
-    let tbad = vecmax(time * (bad gt 0))
-    let t_start_us = 1e6 * (tbad - t90)
-    * settled before vdda reached 90 percent
-    if t_start_us lt 0
-      let t_start_us = 0
+let t_start_us = 1e6 * (time[last] - t90)
+if op1.tail_op gt 2e-6
+  if tail_end gt 2e-6
+    if kick_end lt 0.2
+      let bad = (abs(abs(i(vtail)) / op1.tail_op - 1) gt 0.02)
+      let bad = bad + (abs(abs(i(vcomparator)) / op1.comparator_op - 1) gt 0.02)
+      let bad = bad + (abs(abs(i(vsource)) / op1.source_op - 1) gt 0.02)
+      if bad[last] eq 0
+        let tbad = vecmax(time * (bad gt 0))
+        let t_start_us = 1e6 * (tbad - t90)
+      end
     end
-    print t_start_us
   end
 end
+* settled before vdda reached 90 percent
+if t_start_us lt 0
+  let t_start_us = 0
+end
+print t_start_us
 
 let high = v(ok) gt 0.5 * v(vdda)
 let ok_final = high[last]

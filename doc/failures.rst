@@ -98,3 +98,30 @@ Hold misses at the clock tree
 
 Power figure a million times too large
    The first flow run printed 7000000 uW. The expression that read the power table mixed greedy and non-greedy quantifiers, which Tcl applies with one greediness to the whole expression. The table is now read line by line.
+
+Redesign of the core
+--------------------
+
+Uncalibrated gain 41% apart between the corners
+   With the bias current set by a small reference, the gain at one code followed rhigh as R^0.4 and fast_hot needed 16 codes more than the trim has. Fixed with a constant-gm bias whose reference is built of the same 1 um long units as MCS, with RB of 16 load units, and a fifth of each load in rppd: its +170 ppm/K against rhigh's -2300 ppm/K cancels the remaining temperature slope of gm RB. A transient of the core alone (scratch run, not a bench) then gave 9.85 to 10.08 at mid code at the three corners and five crossings.
+
+Reference of one long device tracked MCS badly
+   A 4u/4u reference at MCS's current per W/L gave gm_cs RB from 0.89 to 1.23 over the corners (ideal mirrors, scratch run): the ratio gm_cs/gm_ref itself moved 1.05 to 1.39 between the 1u/1u pixel device and the long one. Stacks of 1u/1u units brought it to plus or minus 5%.
+
+Deep reference stacks stalled the operating point
+   A reference of 23 units in series made the operating point fail in 5 to 15 of 16 mismatch samples and pass only through ngspice's transient fallback in the nominal run. Stacks of 11 converged in every sample, so the reference is 11 in series of 4u/1u (44 um2) and its K partner 11 of 16u/1u.
+
+Bias locked at zero current behind its cascodes
+   Six of 15 mismatch samples read a gain of 0.01: the start-up pulled vbp down, but vbpc, made from vbn, held every cascode shut. Fixed by a second start-up device that pulls vbpc down while kick is high, and by injecting into the core's gate rather than into vbn, so that kick falls only when the core's own copy reaches vbn. The first fix alone (injection into vbn) let ``ok`` rise 7 us before the tail current did.
+
+Gain fell with the FD level of the balance
+   MCG's drain followed the source line without a cascode, and at slow_cold the stack sat at 0.16 V from triode. A cascode whose gate sits a replica Vgs plus I R above line_s (I from the constant-gm bias, R of rhigh, so I R tracks MCG's Vdsat) made the gain move 0.6% over 170 mV in the core alone; the ``balance_level`` bench gives 0.33% for 45 mV at tt and stays listed.
+
+Common-mode loop at 26 degrees with the balance closed
+   With MCG diode-connected, the cg load's share of the loop went through line_s, which carries the array's capacitance and puts a pole near 1 MHz. A slow integrator trimming both drain lines removed the static error (``cm_dc`` under 2.5 mV at the three corners) at 70 degrees, but in the whole column it started 1.3 V from its level and took hundreds of microseconds to arrive, and the column latched with both outputs near ground. The loop went back to a proportional one with 1 MOhm of degeneration: 64 degrees and more, with the static error of ``cm_dc_vlr`` listed.
+
+Common-mode amplifier's reference noise in the output
+   A version that drove the cg load from a fixed mirror put its reference noise into one side only: 131 uV input-referred from each of two devices. Both loads are driven from the same gate again, where that noise is common mode.
+
+Linearity peak at the first point of the record
+   The 0.4 V figure was 1.23% at tt because the record started at the ramp's start, where the output lags. Started 2 us into the ramp, the same run gives 0.15%.

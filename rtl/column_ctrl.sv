@@ -233,8 +233,11 @@ module column_ctrl #(
         gain_hi_next = mode_read_next;
         rd_sel_next = mode_read_next ? 2'd0 : 2'd3;
         rst_next = tick_next < 6'(RST_CLOCKS);
-        bal_next = mode_read_next && tick_next >= 6'(READ_BAL)
-                   && tick_next < 6'(READ_BAL + BAL_CLOCKS);
+        // the balance starts in hard reset, so the source line settles while fd is still on rd
+        // and moves fd through mcs's gate only by the pedestal's share after the release; a wait
+        // into 10x balances throughout, since 1x left mcg off and the source line low
+        bal_next = mode_read_next && ((mode_wait_next != '0)
+                   || (tick_next < 6'(READ_BAL + BAL_CLOCKS)));
         az_next = tick_next < read_az + 6'(AZ_CLOCKS);
         tx_next = tick_next >= read_tx && tick_next < read_tx + 6'(TX_CLOCKS);
         latch_next = tick_next == read_latch;

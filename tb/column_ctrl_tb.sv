@@ -135,7 +135,7 @@ module column_ctrl_tb;
 
   // a read in the other mode first waits in hard reset, looking like its first clock
   task automatic check_mode_wait(input int k, input logic high_gain);
-    if (rst !== 1'b1 || az !== 1'b1 || bal !== 1'b0 || tx !== 1'b0 || latch !== 1'b0
+    if (rst !== 1'b1 || az !== 1'b1 || bal !== high_gain || tx !== 1'b0 || latch !== 1'b0
         || gain_hi !== high_gain || rd_sel !== (high_gain ? 2'd0 : 2'd3) || busy !== 1'b1)
       fail($sformatf("mode-change wait at clock %0d", k));
   endtask
@@ -151,7 +151,7 @@ module column_ctrl_tb;
       return;
     end
     if (rst !== (k < 2)) fail($sformatf("read rst at clock %0d", k));
-    if (bal !== (high_gain && k >= 3 && k < 9)) fail($sformatf("read bal at clock %0d", k));
+    if (bal !== (high_gain && k < 9)) fail($sformatf("read bal at clock %0d", k));
     if (az !== (k < az_at + 2)) fail($sformatf("read az at clock %0d", k));
     if (tx !== (k >= tx_at && k < tx_at + 2)) fail($sformatf("read tx at clock %0d", k));
     if (latch !== (k == latch_at)) fail($sformatf("read latch at clock %0d", k));

@@ -125,255 +125,387 @@ C {lab_pin.sym} 1720 370 0 1 {name=l85 sig_type=std_logic lab=b10}
 C {lab_pin.sym} 1680 400 0 0 {name=l86 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1720 430 0 1 {name=l87 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1720 400 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2040 400 0 0 {name=RB00 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2040 400 0 0 {name=RB0_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 370 0 0 {name=l89 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 2040 430 0 0 {name=l90 sig_type=std_logic lab=rb0_1}
-T {rb: 16 load units, 8 in series twice, 4 units} 2100 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2380 400 0 0 {name=RB01 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {rb: 60 load units, 4 strings of 15, 3.75 units: centres the trim at the column's mid-code gain} 2100 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2380 400 0 0 {name=RB0_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 370 0 0 {name=l91 sig_type=std_logic lab=rb0_1}
 C {lab_pin.sym} 2380 430 0 0 {name=l92 sig_type=std_logic lab=rb0_2}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RB02 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RB0_2 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l93 sig_type=std_logic lab=rb0_2}
 C {lab_pin.sym} 0 630 0 0 {name=l94 sig_type=std_logic lab=rb0_3}
-C {sg13g2_pr/rhigh.sym} 340 600 0 0 {name=RB03 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 340 600 0 0 {name=RB0_3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 570 0 0 {name=l95 sig_type=std_logic lab=rb0_3}
 C {lab_pin.sym} 340 630 0 0 {name=l96 sig_type=std_logic lab=rb0_4}
-C {sg13g2_pr/rhigh.sym} 680 600 0 0 {name=RB04 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 600 0 0 {name=RB0_4 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 570 0 0 {name=l97 sig_type=std_logic lab=rb0_4}
 C {lab_pin.sym} 680 630 0 0 {name=l98 sig_type=std_logic lab=rb0_5}
-C {sg13g2_pr/rhigh.sym} 1020 600 0 0 {name=RB05 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1020 600 0 0 {name=RB0_5 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 570 0 0 {name=l99 sig_type=std_logic lab=rb0_5}
 C {lab_pin.sym} 1020 630 0 0 {name=l100 sig_type=std_logic lab=rb0_6}
-C {sg13g2_pr/rhigh.sym} 1360 600 0 0 {name=RB06 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1360 600 0 0 {name=RB0_6 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 570 0 0 {name=l101 sig_type=std_logic lab=rb0_6}
 C {lab_pin.sym} 1360 630 0 0 {name=l102 sig_type=std_logic lab=rb0_7}
-C {sg13g2_pr/rhigh.sym} 1700 600 0 0 {name=RB07 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 600 0 0 {name=RB0_7 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 0 {name=l103 sig_type=std_logic lab=rb0_7}
-C {lab_pin.sym} 1700 630 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 2040 600 0 0 {name=RB10 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 570 0 0 {name=l105 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 2040 630 0 0 {name=l106 sig_type=std_logic lab=rb1_1}
-C {sg13g2_pr/rhigh.sym} 2380 600 0 0 {name=RB11 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 570 0 0 {name=l107 sig_type=std_logic lab=rb1_1}
-C {lab_pin.sym} 2380 630 0 0 {name=l108 sig_type=std_logic lab=rb1_2}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RB12 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l109 sig_type=std_logic lab=rb1_2}
-C {lab_pin.sym} 0 830 0 0 {name=l110 sig_type=std_logic lab=rb1_3}
-C {sg13g2_pr/rhigh.sym} 340 800 0 0 {name=RB13 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 770 0 0 {name=l111 sig_type=std_logic lab=rb1_3}
-C {lab_pin.sym} 340 830 0 0 {name=l112 sig_type=std_logic lab=rb1_4}
-C {sg13g2_pr/rhigh.sym} 680 800 0 0 {name=RB14 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 770 0 0 {name=l113 sig_type=std_logic lab=rb1_4}
-C {lab_pin.sym} 680 830 0 0 {name=l114 sig_type=std_logic lab=rb1_5}
-C {sg13g2_pr/rhigh.sym} 1020 800 0 0 {name=RB15 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 770 0 0 {name=l115 sig_type=std_logic lab=rb1_5}
-C {lab_pin.sym} 1020 830 0 0 {name=l116 sig_type=std_logic lab=rb1_6}
-C {sg13g2_pr/rhigh.sym} 1360 800 0 0 {name=RB16 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 770 0 0 {name=l117 sig_type=std_logic lab=rb1_6}
-C {lab_pin.sym} 1360 830 0 0 {name=l118 sig_type=std_logic lab=rb1_7}
-C {sg13g2_pr/rhigh.sym} 1700 800 0 0 {name=RB17 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 770 0 0 {name=l119 sig_type=std_logic lab=rb1_7}
-C {lab_pin.sym} 1700 830 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 800 0 0 {name=MP2 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 770 0 1 {name=l121 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 800 0 0 {name=l122 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2060 830 0 1 {name=l123 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 2060 800 0 1 {name=l124 sig_type=std_logic lab=vdda}
-T {64 um2 each, mirror within 0.4%} 2100 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 800 0 0 {name=MC2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 770 0 1 {name=l125 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 2360 800 0 0 {name=l126 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 2400 830 0 1 {name=l127 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2400 800 0 1 {name=l128 sig_type=std_logic lab=vdda}
-T {cascode, diode taken at its drain} 2440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MP1 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l129 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 1000 0 0 {name=l130 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1030 0 1 {name=l131 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 20 1000 0 1 {name=l132 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 1000 0 0 {name=MC1 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 970 0 1 {name=l133 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 320 1000 0 0 {name=l134 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 360 1030 0 1 {name=l135 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 360 1000 0 1 {name=l136 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 680 1000 0 0 {name=CP w=18u l=18u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 680 970 0 0 {name=l137 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 680 1030 0 0 {name=l138 sig_type=std_logic lab=vbp}
-T {holds vsg of the pmos units} 740 1040 0 0 0.2 0.2 {}
-T {copies} 1020 910 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1000 0 0 {name=MPT w=11.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 970 0 1 {name=l139 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 1000 0 0 {name=l140 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1040 1030 0 1 {name=l141 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 1040 1000 0 1 {name=l142 sig_type=std_logic lab=vdda}
-T {0.72 of the core: tail unit at an eighth of 2 ics} 1080 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1000 0 0 {name=MCT w=11.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 970 0 1 {name=l143 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 1340 1000 0 0 {name=l144 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1380 1030 0 1 {name=l145 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1380 1000 0 1 {name=l146 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1000 0 0 {name=MNT w=12.5u l=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 970 0 1 {name=l147 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1680 1000 0 0 {name=l148 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1720 1030 0 1 {name=l149 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 1000 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {tail unit, a sixteenth of mcs's density} 1760 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 1000 0 0 {name=CT w=18u l=18u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 2040 970 0 0 {name=l151 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2040 1030 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {keeps column edges off vbt} 2100 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 1000 0 0 {name=MPN w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 970 0 1 {name=l153 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2360 1000 0 0 {name=l154 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2400 1030 0 1 {name=l155 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 2400 1000 0 1 {name=l156 sig_type=std_logic lab=vdda}
-T {1 ua at tt} 2440 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MCN w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l157 sig_type=std_logic lab=pn}
-C {lab_pin.sym} -20 1200 0 0 {name=l158 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 1230 0 1 {name=l159 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1200 0 1 {name=l160 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 1200 0 0 {name=MNN w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1170 0 1 {name=l161 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 320 1200 0 0 {name=l162 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 360 1230 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1200 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {vbn reference for the comparator and 1x} 400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 1200 0 0 {name=CN w=12u l=12u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 680 1170 0 0 {name=l165 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 680 1230 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {keeps column edges off vbn} 740 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1200 0 0 {name=MNC w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1170 0 1 {name=l167 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1000 1200 0 0 {name=l168 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1040 1230 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 1200 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1200 0 0 {name=MPC w=1u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1170 0 1 {name=l171 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1340 1200 0 0 {name=l172 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1380 1230 0 1 {name=l173 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1380 1200 0 1 {name=l174 sig_type=std_logic lab=vdda}
-T {weak diode, room for the cascodes} 1420 1240 0 0 0.2 0.2 {}
-T {start-up} 1700 1110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1200 0 0 {name=MS1 w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1170 0 1 {name=l175 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1680 1200 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 1230 0 1 {name=l177 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1720 1200 0 1 {name=l178 sig_type=std_logic lab=vdda}
-T {weak pull-up, tens of na} 1760 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1200 0 0 {name=MS2 w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 1170 0 1 {name=l179 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2020 1200 0 0 {name=l180 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2060 1230 0 1 {name=l181 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 1200 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {beats MS1 at 3.6 v and -40 c} 2100 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 1200 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 1170 0 1 {name=l183 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2360 1200 0 0 {name=l184 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2400 1230 0 1 {name=l185 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 2400 1200 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {vbp into the core until its own copy on vbn pulls kick down} 2440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l187 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} -20 1400 0 0 {name=l188 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 20 1430 0 1 {name=l189 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {opens the cascodes, which vbn alone holds shut at zero current} 60 1440 0 0 0.2 0.2 {}
-T {supply sense} 340 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 340 1400 0 0 {name=RH w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 1370 0 0 {name=l191 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 340 1430 0 0 {name=l192 sig_type=std_logic lab=sense_top}
-T {hysteresis, shorted while ok} 400 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 1400 0 0 {name=MH w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 1370 0 1 {name=l193 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 660 1400 0 0 {name=l194 sig_type=std_logic lab=okb}
-C {lab_pin.sym} 700 1430 0 1 {name=l195 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 700 1400 0 1 {name=l196 sig_type=std_logic lab=vdda}
-T {ron well below RH} 740 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1020 1400 0 0 {name=RA1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 1370 0 0 {name=l197 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 1020 1430 0 0 {name=l198 sig_type=std_logic lab=sense_a}
-T {ratio 3/5 against vtap at 1.74 v} 1080 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1360 1400 0 0 {name=RA2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 1370 0 0 {name=l199 sig_type=std_logic lab=sense_a}
-C {lab_pin.sym} 1360 1430 0 0 {name=l200 sig_type=std_logic lab=sense}
-C {sg13g2_pr/rhigh.sym} 1700 1400 0 0 {name=RS1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1370 0 0 {name=l201 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1700 1430 0 0 {name=l202 sig_type=std_logic lab=sense_b}
-C {sg13g2_pr/rhigh.sym} 2040 1400 0 0 {name=RS2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 1370 0 0 {name=l203 sig_type=std_logic lab=sense_b}
-C {lab_pin.sym} 2040 1430 0 0 {name=l204 sig_type=std_logic lab=sense_c}
-C {sg13g2_pr/rhigh.sym} 2380 1400 0 0 {name=RS3 w=0.5u l=318.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 1370 0 0 {name=l205 sig_type=std_logic lab=sense_c}
-C {lab_pin.sym} 2380 1430 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {3% long, centres the threshold} 2440 1440 0 0 0.2 0.2 {}
-T {comparator, ok rises at 2.91 v and falls at 2.89 v} 0 1510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MT w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l207 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 1600 0 0 {name=l208 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1630 0 1 {name=l209 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1600 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {half of the vbn unit} 60 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 1600 0 0 {name=MA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1570 0 1 {name=l211 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 320 1600 0 0 {name=l212 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 360 1630 0 1 {name=l213 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 360 1600 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {matched pair, 8 um2 each for offset} 400 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 1600 0 0 {name=MB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1570 0 1 {name=l215 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 660 1600 0 0 {name=l216 sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 700 1630 0 1 {name=l217 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 700 1600 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1600 0 0 {name=ML1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 1570 0 1 {name=l219 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 1600 0 0 {name=l220 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1040 1630 0 1 {name=l221 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1040 1600 0 1 {name=l222 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1600 0 0 {name=ML2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1570 0 1 {name=l223 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1340 1600 0 0 {name=l224 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1380 1630 0 1 {name=l225 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 1380 1600 0 1 {name=l226 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1600 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1570 0 1 {name=l227 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1680 1600 0 0 {name=l228 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 1720 1630 0 1 {name=l229 sig_type=std_logic lab=under}
-C {lab_pin.sym} 1720 1600 0 1 {name=l230 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 2040 1600 0 0 {name=RK w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 1570 0 0 {name=l231 sig_type=std_logic lab=under}
-C {lab_pin.sym} 2040 1630 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {load off the bias lines, no current while ok} 2100 1640 0 0 0.2 0.2 {}
-T {ok gate} 2380 1510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 1600 0 0 {name=MQ1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 1570 0 1 {name=l233 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2360 1600 0 0 {name=l234 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2400 1630 0 1 {name=l235 sig_type=std_logic lab=nor}
-C {lab_pin.sym} 2400 1600 0 1 {name=l236 sig_type=std_logic lab=vdda}
-T {small, drives one gate} 2440 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l237 sig_type=std_logic lab=nor}
-C {lab_pin.sym} -20 1800 0 0 {name=l238 sig_type=std_logic lab=under}
-C {lab_pin.sym} 20 1830 0 1 {name=l239 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 20 1800 0 1 {name=l240 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 1800 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1770 0 1 {name=l241 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 320 1800 0 0 {name=l242 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 360 1830 0 1 {name=l243 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 1800 0 1 {name=l244 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 1800 0 0 {name=MQ4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 1770 0 1 {name=l245 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 660 1800 0 0 {name=l246 sig_type=std_logic lab=under}
-C {lab_pin.sym} 700 1830 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1800 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1800 0 0 {name=MI1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 1 {name=l249 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 1800 0 0 {name=l250 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 1040 1830 0 1 {name=l251 sig_type=std_logic lab=okb}
-C {lab_pin.sym} 1040 1800 0 1 {name=l252 sig_type=std_logic lab=vdda}
-T {drives MH only} 1080 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1800 0 0 {name=MI2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1770 0 1 {name=l253 sig_type=std_logic lab=okb}
-C {lab_pin.sym} 1340 1800 0 0 {name=l254 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 1380 1830 0 1 {name=l255 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1800 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 630 0 0 {name=l104 sig_type=std_logic lab=rb0_8}
+C {sg13g2_pr/rhigh.sym} 2040 600 0 0 {name=RB0_8 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 570 0 0 {name=l105 sig_type=std_logic lab=rb0_8}
+C {lab_pin.sym} 2040 630 0 0 {name=l106 sig_type=std_logic lab=rb0_9}
+C {sg13g2_pr/rhigh.sym} 2380 600 0 0 {name=RB0_9 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 570 0 0 {name=l107 sig_type=std_logic lab=rb0_9}
+C {lab_pin.sym} 2380 630 0 0 {name=l108 sig_type=std_logic lab=rb0_10}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RB0_10 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l109 sig_type=std_logic lab=rb0_10}
+C {lab_pin.sym} 0 830 0 0 {name=l110 sig_type=std_logic lab=rb0_11}
+C {sg13g2_pr/rhigh.sym} 340 800 0 0 {name=RB0_11 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 770 0 0 {name=l111 sig_type=std_logic lab=rb0_11}
+C {lab_pin.sym} 340 830 0 0 {name=l112 sig_type=std_logic lab=rb0_12}
+C {sg13g2_pr/rhigh.sym} 680 800 0 0 {name=RB0_12 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 770 0 0 {name=l113 sig_type=std_logic lab=rb0_12}
+C {lab_pin.sym} 680 830 0 0 {name=l114 sig_type=std_logic lab=rb0_13}
+C {sg13g2_pr/rhigh.sym} 1020 800 0 0 {name=RB0_13 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 770 0 0 {name=l115 sig_type=std_logic lab=rb0_13}
+C {lab_pin.sym} 1020 830 0 0 {name=l116 sig_type=std_logic lab=rb0_14}
+C {sg13g2_pr/rhigh.sym} 1360 800 0 0 {name=RB0_14 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 770 0 0 {name=l117 sig_type=std_logic lab=rb0_14}
+C {lab_pin.sym} 1360 830 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1700 800 0 0 {name=RB1_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 770 0 0 {name=l119 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1700 830 0 0 {name=l120 sig_type=std_logic lab=rb1_1}
+C {sg13g2_pr/rhigh.sym} 2040 800 0 0 {name=RB1_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 770 0 0 {name=l121 sig_type=std_logic lab=rb1_1}
+C {lab_pin.sym} 2040 830 0 0 {name=l122 sig_type=std_logic lab=rb1_2}
+C {sg13g2_pr/rhigh.sym} 2380 800 0 0 {name=RB1_2 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 770 0 0 {name=l123 sig_type=std_logic lab=rb1_2}
+C {lab_pin.sym} 2380 830 0 0 {name=l124 sig_type=std_logic lab=rb1_3}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RB1_3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l125 sig_type=std_logic lab=rb1_3}
+C {lab_pin.sym} 0 1030 0 0 {name=l126 sig_type=std_logic lab=rb1_4}
+C {sg13g2_pr/rhigh.sym} 340 1000 0 0 {name=RB1_4 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 970 0 0 {name=l127 sig_type=std_logic lab=rb1_4}
+C {lab_pin.sym} 340 1030 0 0 {name=l128 sig_type=std_logic lab=rb1_5}
+C {sg13g2_pr/rhigh.sym} 680 1000 0 0 {name=RB1_5 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 970 0 0 {name=l129 sig_type=std_logic lab=rb1_5}
+C {lab_pin.sym} 680 1030 0 0 {name=l130 sig_type=std_logic lab=rb1_6}
+C {sg13g2_pr/rhigh.sym} 1020 1000 0 0 {name=RB1_6 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 970 0 0 {name=l131 sig_type=std_logic lab=rb1_6}
+C {lab_pin.sym} 1020 1030 0 0 {name=l132 sig_type=std_logic lab=rb1_7}
+C {sg13g2_pr/rhigh.sym} 1360 1000 0 0 {name=RB1_7 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 970 0 0 {name=l133 sig_type=std_logic lab=rb1_7}
+C {lab_pin.sym} 1360 1030 0 0 {name=l134 sig_type=std_logic lab=rb1_8}
+C {sg13g2_pr/rhigh.sym} 1700 1000 0 0 {name=RB1_8 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 970 0 0 {name=l135 sig_type=std_logic lab=rb1_8}
+C {lab_pin.sym} 1700 1030 0 0 {name=l136 sig_type=std_logic lab=rb1_9}
+C {sg13g2_pr/rhigh.sym} 2040 1000 0 0 {name=RB1_9 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 970 0 0 {name=l137 sig_type=std_logic lab=rb1_9}
+C {lab_pin.sym} 2040 1030 0 0 {name=l138 sig_type=std_logic lab=rb1_10}
+C {sg13g2_pr/rhigh.sym} 2380 1000 0 0 {name=RB1_10 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 970 0 0 {name=l139 sig_type=std_logic lab=rb1_10}
+C {lab_pin.sym} 2380 1030 0 0 {name=l140 sig_type=std_logic lab=rb1_11}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RB1_11 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l141 sig_type=std_logic lab=rb1_11}
+C {lab_pin.sym} 0 1230 0 0 {name=l142 sig_type=std_logic lab=rb1_12}
+C {sg13g2_pr/rhigh.sym} 340 1200 0 0 {name=RB1_12 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1170 0 0 {name=l143 sig_type=std_logic lab=rb1_12}
+C {lab_pin.sym} 340 1230 0 0 {name=l144 sig_type=std_logic lab=rb1_13}
+C {sg13g2_pr/rhigh.sym} 680 1200 0 0 {name=RB1_13 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1170 0 0 {name=l145 sig_type=std_logic lab=rb1_13}
+C {lab_pin.sym} 680 1230 0 0 {name=l146 sig_type=std_logic lab=rb1_14}
+C {sg13g2_pr/rhigh.sym} 1020 1200 0 0 {name=RB1_14 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1170 0 0 {name=l147 sig_type=std_logic lab=rb1_14}
+C {lab_pin.sym} 1020 1230 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1360 1200 0 0 {name=RB2_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1170 0 0 {name=l149 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1360 1230 0 0 {name=l150 sig_type=std_logic lab=rb2_1}
+C {sg13g2_pr/rhigh.sym} 1700 1200 0 0 {name=RB2_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1170 0 0 {name=l151 sig_type=std_logic lab=rb2_1}
+C {lab_pin.sym} 1700 1230 0 0 {name=l152 sig_type=std_logic lab=rb2_2}
+C {sg13g2_pr/rhigh.sym} 2040 1200 0 0 {name=RB2_2 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1170 0 0 {name=l153 sig_type=std_logic lab=rb2_2}
+C {lab_pin.sym} 2040 1230 0 0 {name=l154 sig_type=std_logic lab=rb2_3}
+C {sg13g2_pr/rhigh.sym} 2380 1200 0 0 {name=RB2_3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1170 0 0 {name=l155 sig_type=std_logic lab=rb2_3}
+C {lab_pin.sym} 2380 1230 0 0 {name=l156 sig_type=std_logic lab=rb2_4}
+C {sg13g2_pr/rhigh.sym} 0 1400 0 0 {name=RB2_4 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l157 sig_type=std_logic lab=rb2_4}
+C {lab_pin.sym} 0 1430 0 0 {name=l158 sig_type=std_logic lab=rb2_5}
+C {sg13g2_pr/rhigh.sym} 340 1400 0 0 {name=RB2_5 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1370 0 0 {name=l159 sig_type=std_logic lab=rb2_5}
+C {lab_pin.sym} 340 1430 0 0 {name=l160 sig_type=std_logic lab=rb2_6}
+C {sg13g2_pr/rhigh.sym} 680 1400 0 0 {name=RB2_6 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1370 0 0 {name=l161 sig_type=std_logic lab=rb2_6}
+C {lab_pin.sym} 680 1430 0 0 {name=l162 sig_type=std_logic lab=rb2_7}
+C {sg13g2_pr/rhigh.sym} 1020 1400 0 0 {name=RB2_7 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1370 0 0 {name=l163 sig_type=std_logic lab=rb2_7}
+C {lab_pin.sym} 1020 1430 0 0 {name=l164 sig_type=std_logic lab=rb2_8}
+C {sg13g2_pr/rhigh.sym} 1360 1400 0 0 {name=RB2_8 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1370 0 0 {name=l165 sig_type=std_logic lab=rb2_8}
+C {lab_pin.sym} 1360 1430 0 0 {name=l166 sig_type=std_logic lab=rb2_9}
+C {sg13g2_pr/rhigh.sym} 1700 1400 0 0 {name=RB2_9 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1370 0 0 {name=l167 sig_type=std_logic lab=rb2_9}
+C {lab_pin.sym} 1700 1430 0 0 {name=l168 sig_type=std_logic lab=rb2_10}
+C {sg13g2_pr/rhigh.sym} 2040 1400 0 0 {name=RB2_10 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1370 0 0 {name=l169 sig_type=std_logic lab=rb2_10}
+C {lab_pin.sym} 2040 1430 0 0 {name=l170 sig_type=std_logic lab=rb2_11}
+C {sg13g2_pr/rhigh.sym} 2380 1400 0 0 {name=RB2_11 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1370 0 0 {name=l171 sig_type=std_logic lab=rb2_11}
+C {lab_pin.sym} 2380 1430 0 0 {name=l172 sig_type=std_logic lab=rb2_12}
+C {sg13g2_pr/rhigh.sym} 0 1600 0 0 {name=RB2_12 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l173 sig_type=std_logic lab=rb2_12}
+C {lab_pin.sym} 0 1630 0 0 {name=l174 sig_type=std_logic lab=rb2_13}
+C {sg13g2_pr/rhigh.sym} 340 1600 0 0 {name=RB2_13 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1570 0 0 {name=l175 sig_type=std_logic lab=rb2_13}
+C {lab_pin.sym} 340 1630 0 0 {name=l176 sig_type=std_logic lab=rb2_14}
+C {sg13g2_pr/rhigh.sym} 680 1600 0 0 {name=RB2_14 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1570 0 0 {name=l177 sig_type=std_logic lab=rb2_14}
+C {lab_pin.sym} 680 1630 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1020 1600 0 0 {name=RB3_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1570 0 0 {name=l179 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1020 1630 0 0 {name=l180 sig_type=std_logic lab=rb3_1}
+C {sg13g2_pr/rhigh.sym} 1360 1600 0 0 {name=RB3_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1570 0 0 {name=l181 sig_type=std_logic lab=rb3_1}
+C {lab_pin.sym} 1360 1630 0 0 {name=l182 sig_type=std_logic lab=rb3_2}
+C {sg13g2_pr/rhigh.sym} 1700 1600 0 0 {name=RB3_2 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1570 0 0 {name=l183 sig_type=std_logic lab=rb3_2}
+C {lab_pin.sym} 1700 1630 0 0 {name=l184 sig_type=std_logic lab=rb3_3}
+C {sg13g2_pr/rhigh.sym} 2040 1600 0 0 {name=RB3_3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1570 0 0 {name=l185 sig_type=std_logic lab=rb3_3}
+C {lab_pin.sym} 2040 1630 0 0 {name=l186 sig_type=std_logic lab=rb3_4}
+C {sg13g2_pr/rhigh.sym} 2380 1600 0 0 {name=RB3_4 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1570 0 0 {name=l187 sig_type=std_logic lab=rb3_4}
+C {lab_pin.sym} 2380 1630 0 0 {name=l188 sig_type=std_logic lab=rb3_5}
+C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=RB3_5 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l189 sig_type=std_logic lab=rb3_5}
+C {lab_pin.sym} 0 1830 0 0 {name=l190 sig_type=std_logic lab=rb3_6}
+C {sg13g2_pr/rhigh.sym} 340 1800 0 0 {name=RB3_6 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1770 0 0 {name=l191 sig_type=std_logic lab=rb3_6}
+C {lab_pin.sym} 340 1830 0 0 {name=l192 sig_type=std_logic lab=rb3_7}
+C {sg13g2_pr/rhigh.sym} 680 1800 0 0 {name=RB3_7 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1770 0 0 {name=l193 sig_type=std_logic lab=rb3_7}
+C {lab_pin.sym} 680 1830 0 0 {name=l194 sig_type=std_logic lab=rb3_8}
+C {sg13g2_pr/rhigh.sym} 1020 1800 0 0 {name=RB3_8 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 1770 0 0 {name=l195 sig_type=std_logic lab=rb3_8}
+C {lab_pin.sym} 1020 1830 0 0 {name=l196 sig_type=std_logic lab=rb3_9}
+C {sg13g2_pr/rhigh.sym} 1360 1800 0 0 {name=RB3_9 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1770 0 0 {name=l197 sig_type=std_logic lab=rb3_9}
+C {lab_pin.sym} 1360 1830 0 0 {name=l198 sig_type=std_logic lab=rb3_10}
+C {sg13g2_pr/rhigh.sym} 1700 1800 0 0 {name=RB3_10 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1770 0 0 {name=l199 sig_type=std_logic lab=rb3_10}
+C {lab_pin.sym} 1700 1830 0 0 {name=l200 sig_type=std_logic lab=rb3_11}
+C {sg13g2_pr/rhigh.sym} 2040 1800 0 0 {name=RB3_11 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 1770 0 0 {name=l201 sig_type=std_logic lab=rb3_11}
+C {lab_pin.sym} 2040 1830 0 0 {name=l202 sig_type=std_logic lab=rb3_12}
+C {sg13g2_pr/rhigh.sym} 2380 1800 0 0 {name=RB3_12 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 1770 0 0 {name=l203 sig_type=std_logic lab=rb3_12}
+C {lab_pin.sym} 2380 1830 0 0 {name=l204 sig_type=std_logic lab=rb3_13}
+C {sg13g2_pr/rhigh.sym} 0 2000 0 0 {name=RB3_13 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l205 sig_type=std_logic lab=rb3_13}
+C {lab_pin.sym} 0 2030 0 0 {name=l206 sig_type=std_logic lab=rb3_14}
+C {sg13g2_pr/rhigh.sym} 340 2000 0 0 {name=RB3_14 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1970 0 0 {name=l207 sig_type=std_logic lab=rb3_14}
+C {lab_pin.sym} 340 2030 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 2000 0 0 {name=MP2 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1970 0 1 {name=l209 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 660 2000 0 0 {name=l210 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 2030 0 1 {name=l211 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 700 2000 0 1 {name=l212 sig_type=std_logic lab=vdda}
+T {64 um2 each, mirror within 0.4%} 740 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2000 0 0 {name=MC2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1970 0 1 {name=l213 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1000 2000 0 0 {name=l214 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1040 2030 0 1 {name=l215 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1040 2000 0 1 {name=l216 sig_type=std_logic lab=vdda}
+T {cascode, diode taken at its drain} 1080 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2000 0 0 {name=MP1 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1970 0 1 {name=l217 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1340 2000 0 0 {name=l218 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1380 2030 0 1 {name=l219 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1380 2000 0 1 {name=l220 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2000 0 0 {name=MC1 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1970 0 1 {name=l221 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1680 2000 0 0 {name=l222 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1720 2030 0 1 {name=l223 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1720 2000 0 1 {name=l224 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/cap_cmim.sym} 2040 2000 0 0 {name=CP w=18u l=18u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2040 1970 0 0 {name=l225 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2040 2030 0 0 {name=l226 sig_type=std_logic lab=vbp}
+T {holds vsg of the pmos units} 2100 2040 0 0 0.2 0.2 {}
+T {copies} 2380 1910 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2000 0 0 {name=MPT w=11.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 1970 0 1 {name=l227 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 2000 0 0 {name=l228 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2400 2030 0 1 {name=l229 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 2400 2000 0 1 {name=l230 sig_type=std_logic lab=vdda}
+T {0.72 of the core: tail unit at an eighth of 2 ics} 2440 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=MCT w=11.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l231 sig_type=std_logic lab=pt}
+C {lab_pin.sym} -20 2200 0 0 {name=l232 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 20 2230 0 1 {name=l233 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 20 2200 0 1 {name=l234 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 2200 0 0 {name=MNT w=12.5u l=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2170 0 1 {name=l235 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 320 2200 0 0 {name=l236 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 360 2230 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2200 0 1 {name=l238 sig_type=std_logic lab=vss}
+T {tail unit, a sixteenth of mcs's density} 400 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 2200 0 0 {name=CT w=18u l=18u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 680 2170 0 0 {name=l239 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 680 2230 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {keeps column edges off vbt} 740 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2200 0 0 {name=MPN w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 2170 0 1 {name=l241 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 2200 0 0 {name=l242 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1040 2230 0 1 {name=l243 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1040 2200 0 1 {name=l244 sig_type=std_logic lab=vdda}
+T {1 ua at tt} 1080 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2200 0 0 {name=MCN w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2170 0 1 {name=l245 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1340 2200 0 0 {name=l246 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1380 2230 0 1 {name=l247 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1380 2200 0 1 {name=l248 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2200 0 0 {name=MNN w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2170 0 1 {name=l249 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1680 2200 0 0 {name=l250 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1720 2230 0 1 {name=l251 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 2200 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {vbn reference for the comparator and 1x} 1760 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 2200 0 0 {name=CN w=12u l=12u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2040 2170 0 0 {name=l253 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2040 2230 0 0 {name=l254 sig_type=std_logic lab=vss}
+T {keeps column edges off vbn} 2100 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 2200 0 0 {name=MNC w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 2170 0 1 {name=l255 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2360 2200 0 0 {name=l256 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2400 2230 0 1 {name=l257 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 2200 0 1 {name=l258 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPC w=1u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l259 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 2400 0 0 {name=l260 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 20 2430 0 1 {name=l261 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 20 2400 0 1 {name=l262 sig_type=std_logic lab=vdda}
+T {weak diode, room for the cascodes} 60 2440 0 0 0.2 0.2 {}
+T {start-up} 340 2310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 2400 0 0 {name=MS1 w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2370 0 1 {name=l263 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 2400 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2430 0 1 {name=l265 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 360 2400 0 1 {name=l266 sig_type=std_logic lab=vdda}
+T {weak pull-up, tens of na} 400 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 2400 0 0 {name=MS2 w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2370 0 1 {name=l267 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 660 2400 0 0 {name=l268 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 700 2430 0 1 {name=l269 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 2400 0 1 {name=l270 sig_type=std_logic lab=vss}
+T {beats MS1 at 3.6 v and -40 c} 740 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 2400 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 2370 0 1 {name=l271 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1000 2400 0 0 {name=l272 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1040 2430 0 1 {name=l273 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1040 2400 0 1 {name=l274 sig_type=std_logic lab=vss}
+T {vbp into the core until its own copy on vbn pulls kick down} 1080 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2400 0 0 {name=MS4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2370 0 1 {name=l275 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1340 2400 0 0 {name=l276 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1380 2430 0 1 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 2400 0 1 {name=l278 sig_type=std_logic lab=vss}
+T {opens the cascodes, which vbn alone holds shut at zero current} 1420 2440 0 0 0.2 0.2 {}
+T {supply sense} 1700 2310 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1700 2400 0 0 {name=RH w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 2370 0 0 {name=l279 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1700 2430 0 0 {name=l280 sig_type=std_logic lab=sense_top}
+T {hysteresis, shorted while ok} 1760 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 2400 0 0 {name=MH w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 2370 0 1 {name=l281 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 2400 0 0 {name=l282 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 2060 2430 0 1 {name=l283 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 2060 2400 0 1 {name=l284 sig_type=std_logic lab=vdda}
+T {ron well below RH} 2100 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2380 2400 0 0 {name=RA1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 2370 0 0 {name=l285 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 2380 2430 0 0 {name=l286 sig_type=std_logic lab=sense_a}
+T {ratio 3/5 against vtap at 1.74 v} 2440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2600 0 0 {name=RA2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2570 0 0 {name=l287 sig_type=std_logic lab=sense_a}
+C {lab_pin.sym} 0 2630 0 0 {name=l288 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rhigh.sym} 340 2600 0 0 {name=RS1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 2570 0 0 {name=l289 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 340 2630 0 0 {name=l290 sig_type=std_logic lab=sense_b}
+C {sg13g2_pr/rhigh.sym} 680 2600 0 0 {name=RS2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 2570 0 0 {name=l291 sig_type=std_logic lab=sense_b}
+C {lab_pin.sym} 680 2630 0 0 {name=l292 sig_type=std_logic lab=sense_c}
+C {sg13g2_pr/rhigh.sym} 1020 2600 0 0 {name=RS3 w=0.5u l=318.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 2570 0 0 {name=l293 sig_type=std_logic lab=sense_c}
+C {lab_pin.sym} 1020 2630 0 0 {name=l294 sig_type=std_logic lab=vss}
+T {3% long, centres the threshold} 1080 2640 0 0 0.2 0.2 {}
+T {comparator, ok rises at 2.91 v and falls at 2.89 v} 1360 2510 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2600 0 0 {name=MT w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2570 0 1 {name=l295 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1340 2600 0 0 {name=l296 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1380 2630 0 1 {name=l297 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 2600 0 1 {name=l298 sig_type=std_logic lab=vss}
+T {half of the vbn unit} 1420 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2600 0 0 {name=MA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2570 0 1 {name=l299 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1680 2600 0 0 {name=l300 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1720 2630 0 1 {name=l301 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1720 2600 0 1 {name=l302 sig_type=std_logic lab=vss}
+T {matched pair, 8 um2 each for offset} 1760 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2600 0 0 {name=MB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 2570 0 1 {name=l303 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 2020 2600 0 0 {name=l304 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 2060 2630 0 1 {name=l305 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2060 2600 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2600 0 0 {name=ML1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2570 0 1 {name=l307 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 2600 0 0 {name=l308 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 2400 2630 0 1 {name=l309 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 2400 2600 0 1 {name=l310 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=ML2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l311 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 2800 0 0 {name=l312 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 20 2830 0 1 {name=l313 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 20 2800 0 1 {name=l314 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 2800 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2770 0 1 {name=l315 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 2800 0 0 {name=l316 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 360 2830 0 1 {name=l317 sig_type=std_logic lab=under}
+C {lab_pin.sym} 360 2800 0 1 {name=l318 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/rhigh.sym} 680 2800 0 0 {name=RK w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 2770 0 0 {name=l319 sig_type=std_logic lab=under}
+C {lab_pin.sym} 680 2830 0 0 {name=l320 sig_type=std_logic lab=vss}
+T {load off the bias lines, no current while ok} 740 2840 0 0 0.2 0.2 {}
+T {ok gate} 1020 2710 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2800 0 0 {name=MQ1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 2770 0 1 {name=l321 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 2800 0 0 {name=l322 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1040 2830 0 1 {name=l323 sig_type=std_logic lab=nor}
+C {lab_pin.sym} 1040 2800 0 1 {name=l324 sig_type=std_logic lab=vdda}
+T {small, drives one gate} 1080 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2800 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2770 0 1 {name=l325 sig_type=std_logic lab=nor}
+C {lab_pin.sym} 1340 2800 0 0 {name=l326 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1380 2830 0 1 {name=l327 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1380 2800 0 1 {name=l328 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2800 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2770 0 1 {name=l329 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1680 2800 0 0 {name=l330 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1720 2830 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 2800 0 1 {name=l332 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2800 0 0 {name=MQ4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 2770 0 1 {name=l333 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 2020 2800 0 0 {name=l334 sig_type=std_logic lab=under}
+C {lab_pin.sym} 2060 2830 0 1 {name=l335 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 2800 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2800 0 0 {name=MI1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2770 0 1 {name=l337 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 2800 0 0 {name=l338 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 2400 2830 0 1 {name=l339 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 2400 2800 0 1 {name=l340 sig_type=std_logic lab=vdda}
+T {drives MH only} 2440 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MI2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l341 sig_type=std_logic lab=okb}
+C {lab_pin.sym} -20 3000 0 0 {name=l342 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 20 3030 0 1 {name=l343 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3000 0 1 {name=l344 sig_type=std_logic lab=vss}
