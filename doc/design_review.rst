@@ -92,3 +92,127 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - serious
      - The cg-side resistor opens during the balance, which turned -1.04% into +1.17% at tt (stand-in bias +0.75%). The residual, from the operating point of MCS and MCG, is still above budget.
      - ``balance_level`` bench (project row ``balance_level``, within 0.3%) at every corner: 1.43%, 1.47% and 2.01% at tt, slow_cold and fast_hot; listed as unmet.
+
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read by three reviewers, one on the circuit, one on the benches and measurements, one on the logic and flow, with extra runs at the crossings and a whole-column mismatch run. The core was redesigned on their findings. Figures in this table are schematic unless the extracted core is named, and come from ``signoff run signoff/column.toml`` on the revision that this file belongs to, or from the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The uncalibrated gain followed rhigh as R^0.4: fast_hot needed code 79 and ended at 63 with ``cal_fail`` (9.11).
+     - serious
+     - Constant-gm bias whose reference is stacked from 1 um units like MCS, RB of 60 load units, a fifth of each load in rppd against the temperature slope.
+     - ``column`` rows ``gain`` and ``function`` at every corner; project row ``uncalibrated_gain`` (``mismatch`` bench, within 8% of 10) at every corner; ``make crossings``.
+   * - T2
+     - Column-to-column gain sigma at mid code 4.6% (tt) and 6.9% (slow_cold) from a 2u/2u tail reference.
+     - serious
+     - Reference of 44 um2 at MCS's current per W/L and K partner of 176 um2; PMOS mirrors of 64 um2; tail of eight 40 um2 units mirrored from one.
+     - Project row ``uncalibrated_gain_spread`` (sigma over mean of the mid-code gain, 16 samples, tt and slow_cold, at most 3%).
+   * - T3
+     - 240.8 uV at tt, 221 uV of it from the bias core, against about 80 uV for a plain follower of the pixel device.
+     - serious
+     - MCG as a stack of 1 um units at MCS's W/L and current in 36 times its area, so the tail and bias noise cancel; the CM amplifier drives both loads from one gate.
+     - ``noise`` bench: ``vn_uv`` with each group's share and ``follower_uv`` of a plain follower of the same device on half the tail, with their ratio. The tail gate filter of the plan was not built: the bias share is printed instead.
+   * - T4
+     - Comparator offset about 3.5 mV at the column.
+     - serious
+     - Two autozeroed stages (gain 200 or more), the second with output storage released 200 ns later, and a larger latch.
+     - Project rows ``comparator_decision``, ``comparator_decision_low``, ``comparator_calibration_high``, ``comparator_calibration_low`` over 16 samples at every corner.
+   * - T5
+     - The calibrated gain followed the FD level of the balance (1 to 2% for 140 mV).
+     - serious
+     - NMOS drain cascode on the MCG stack, its gate a replica Vgs plus I R above line_s.
+     - Project row ``balance_level`` at every corner (45 mV either side of VB_cal).
+   * - T6
+     - ``vlr`` missed its tap by 122 to 241 mV with 3% of the tail planted.
+     - serious
+     - Cascoded diode in the CM amplifier (the loads' Vds), pair tails from the tail's own units. A slow integrating trim met the row but latched the whole column at power-up and was taken out.
+     - Project row ``cm_dc_vlr`` over 16 samples at every corner; ``cm_stability``. Listed as unmet.
+   * - T7
+     - 1x range 0.36 to 0.69 V.
+     - serious
+     - 1x reset from the ladder's top code, a separate 1x tail at low density, the 10x tail steered to ``vdda``.
+     - Project row ``range_1x`` at every corner; ``make crossings``.
+   * - T8
+     - One flipped upper decision ends the search 5 to 7% off; the shipped vote counts are too short.
+     - serious
+     - Moved to the model and logic work: votes on every bit and the two-sided verification.
+     - Pending (``calibration_noise``).
+   * - T9
+     - Measurements that could pass a miss.
+     - serious
+     - Settling band at 0.5% of each measured step from the transfer; linearity record started after the ramp's start; ``.noise`` in the signal phase with noiseless pins and the sampled kT/C beside it; start-up against the operating point with the injection off.
+     - ``tests/test_analysis.py`` (a 0.4% and a 0.6% tail against a 0.5% band, the band following the step, no step, a band in volts); ``tests/test_noise_shares.py``.
+   * - T10
+     - FD's reset level differed by 74 mV between reads.
+     - serious
+     - rd driven by a unity buffer; the balance starts in hard reset, so the source line settles while FD is still on rd.
+     - Project row ``fd_reset_spread`` (at most 10 mV) in the ``column`` bench.
+   * - T11
+     - A 1x read started with a mode change 2.5 us before its reset sample.
+     - minor
+     - The logic holds the last read's mode and waits 16 clocks in hard reset, balancing, before a read in the other mode.
+     - ``tests/test_logic.py``; project row ``gain_after_1x`` in the ``column`` bench.
+   * - T12
+     - The flow timed both corners on one parasitic file and did not count slew, capacitance or fanout.
+     - minor
+     - Moved to the logic and flow work.
+     - Pending.
+   * - T13
+     - No bench watched the safe-operating-area warnings at 3.6 V; the 1.08 V against 3.6 V shifter was not run.
+     - minor
+     - The shifter runs at ss, -40 C, 3.6 V and 1.08 V in ``make crossings``; the warnings are not switched on yet.
+     - ``doc/crossings.rst``; the SOA listing is pending.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A 1 um2 replica reference spreads the gain 9.5% sigma between columns.
+     - serious
+     - Reference of 44 um2 (11 in series of 4u/1u; deeper stacks stalled the operating point), K partner 176 um2.
+     - Project row ``uncalibrated_gain_spread``.
+   * - V2
+     - Calibration at VB while reads balance lower.
+     - serious
+     - The calibration balances and stores at VB_cal, the reads' level, and steps 30 mV below it.
+     - Project row ``balance_level``; ``column`` rows ``gain`` and ``function``.
+   * - V3
+     - A filtered tail gate recovers for milliseconds after a mode change.
+     - serious
+     - No filter on the tail gate; the 10x tail's current is steered to ``vdda`` in 1x, and the logic balances before the first 10x read after 1x.
+     - Project row ``gain_after_1x``.
+   * - V4
+     - Votes on every bit make the transistor run too long.
+     - serious
+     - Moved to the model and logic work; the transistor run uses one vote a bit.
+     - Pending.
+   * - V5
+     - A tail at MCS's density is in triode at fast_hot.
+     - serious
+     - Tail at a sixteenth of MCS's density in 320 um2.
+     - ``column``, ``linearity`` and ``balance_level`` at fast_hot; ``make crossings`` (ff, 105 C, 3.0 V).
+   * - V6
+     - Constant-gm alone leaves plus or minus 9 to 17%, mostly a temperature slope.
+     - serious
+     - The 1 um stacked reference took it to plus or minus 5%; a fifth of each load in rppd cancels the rest.
+     - Project row ``uncalibrated_gain`` at every corner; ``make crossings``.
