@@ -2,6 +2,8 @@
 
 The vicoda column readout is the column amplifier of an automotive image sensor on IHP SG13G2. Each column reads its 4T pixel as a noise-coupled amplifier: the pixel's sg13_hv NMOS (MCS) works as a common-source stage into a composite load, its source sits on a common-gate amplifier (MCG, an array of units much larger than MCS), and the output is the common-gate output minus the common-source output. The tail current's noise splits between the two sides and largely cancels in the difference, and MCG's own 1/f noise is small. A 6-bit trim of the load resistors calibrates the 10x gain at power-up against a 30 mV step taken from an rhigh ladder; a switch around the load gives a 1x source-follower mode.
 
+The gain is set by ratios. A constant-gm bias whose reference is stacked from the same 1 um long units as MCS sets gm RB, RB is built of the load's own rhigh units, and a fifth of each load is rppd, whose +170 ppm/K against rhigh's -2300 ppm/K cancels the residual temperature slope of gm RB. MCG is a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so gm_cg equals gm_cs and the tail's noise cancels in the difference. The comparator chains two autozeroed stages ahead of a StrongARM latch. rd and the reference are driven by unity buffers from an rhigh ladder. The pixel, `cg_amp` and `load` are drawn in Magic (`layout/`) and the benches simulate them extracted.
+
 The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixel Noise Reduction Using Noise-Coupled Amplifier" (C. Park, I. Park, W. Jo, J. Cheon, Y. Chae), Section III.
 
 ## Block diagram
@@ -27,37 +29,51 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated on the IHP SG13G2 models by the bench named, in one run of `bash .ci/run` (`signoff run signoff/column.toml`) on a clean clone. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from one run of `signoff run signoff/column.toml` on commit 81da98d, whose circuits and benches are those of this revision. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, read gain at 0.38 V after calibration | 9.7 to 10.3 | 10.06 (code 45) | | | `column` |
-| function, the same at every corner | 9.7 to 10.3 | 10.06 | 10.01 (code 20) | 9.25, unmet (code 63) | `column` |
-| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 9.95 | 9.96 | 9.11, unmet | `column` |
-| nonlinearity, 0.4 V swing | at most 1.0% | 0.52% | 0.56% | 0.49% | `linearity` |
-| nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.32% | 0.78% | 0.36% | `linearity` |
-| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 240.8 | 170.3 | 323.6 | `noise` |
-| settling to 0.5% (tt and fast_hot as stretch rows) | at most 4 us | 1.45 us | 2.30 us | 0.77 us | `settling` |
-| pixel-to-pixel gain sigma, 16 samples (slow_cold and fast_hot as a stretch row) | at most 1% | 0.20% | not measured: sample 7's operating point failed | 0.23%, from the 16 runs' logs | `mismatch` |
-| power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 147.2 uW | 77.0 uW | 343.1 uW | `power` |
-| bias start-up, 1 us and 1 ms ramps | at most 10 us | 2.00, 0 us | 1.25, 0 us | 1.83, 0 us | `startup` |
-| preamplifier phase margin in its autozero loop | at least 60 deg | 97.6 | 96.7 | 101.3 | `preamp_loop` |
-| common-mode loop phase margin, balance closed and open | at least 60 deg | 70.8, 85.5 | 73.0, 86.8 | 70.0, 84.4 | `cm_loop` |
-| vlr against its tap, 3% of the tail planted on one load (project row) | within 50 mV | 122 mV, unmet | 134 mV, unmet | 241 mV, unmet | `cm_dc` |
-| 1x range on FD (project row) | at least 0.8 V | 0.60 V, unmet | 0.68 V, unmet | 0.38 V, unmet | `range1x` |
-| gain change for a balance 140 mV lower (project row) | within 0.3% | 1.17%, unmet | 0.91%, unmet | 2.03%, unmet | `balance_level` |
-| comparator decides +1 mV and -1 mV at the column (project rows) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | `comparator_check` |
+| function_tt, read gain near full scale after calibration | 9.7 to 10.3 | 10.06 (code 33) | | | `column` |
+| function, the same at every corner | 9.7 to 10.3 | 10.06 | 10.09 (code 32) | 10.08 (code 41) | `column` |
+| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.11 | 10.15 | 10.19 | `column` |
+| nonlinearity, 0.4 V swing | at most 1.0% | 0.15% | 0.07% | 0.38% | `linearity` |
+| nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.18% | 0.18% | 0.47% | `linearity` |
+| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 113.0 | not measured, listed | 143.9 | `noise` |
+| settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.68 us | 2.56 us | 1.00 us | `settling` |
+| pixel-to-pixel gain sigma, 16 samples | at most 1% | 0.16% | | | `mismatch` |
+| power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 145.6 uW | 57.6 uW | 471.3 uW, unmet stretch | `power` |
+| bias start-up, 1 us and 1 ms ramps | at most 10 us | 1.07, 0 us | 1.67, 0 us | 0.61, 0 us | `startup` |
+| preamplifier phase margin in its autozero loop | at least 60 deg | 101.7 | 103.4 | 99.7 | `preamp_loop` |
+| common-mode loop phase margin, balance closed and open | at least 60 deg | 63.9, 87.0 | 65.0, 88.3 | 66.4, 86.6 | `cm_loop` |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` (Icarus) |
-| logic flow: violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 346.9 ns, 0.101 ns | | | `flow` (OpenROAD) |
+| logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 347.2 ns, 0.106 ns | | | `flow` (OpenROAD) |
 
-A start-up time of 0 us means that every bias current was already within 2% of its final value when `vdda` reached 90%. The ladder's ratio of ten reference units to the 30 mV step has a sigma of 0.09% over 16 mismatch samples at tt (`make ladder-mismatch`). The noise at tt is dominated by the bias core (221 uV of the 240.8 uV), which reaches the output through the unequal split of the tail current between MCS and MCG; MCS gives 67 uV and the common-mode loop 51 uV (`noise` bench, `share_*_uv`). The whole-column run (`make column`) took 4 min 44 s on one thread at tt, and the whole of `bash .ci/run` 7.5 minutes on 8 cores. At fast_hot the search ends at code 63 with `cal_fail`: the uncalibrated gain there needs about 16 codes more than the trim reaches.
+Project rows, from the design reviews:
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| 1x range on FD | at least 0.8 V | 1.52 V | 1.21 V | 1.79 V | `range1x` |
+| gain change for a balance 45 mV either side of VB_cal | within 0.3% | -0.31%, unmet | +0.26% | -1.17%, unmet | `balance_level` |
+| `vlr` against its tap, 3% of the tail planted, 16 samples | within 50 mV | 65 to 203 mV over the three corners, unmet | | | `cm_dc` |
+| comparator decisions at +-0.5 mV and the G = 10.1 and 9.9 cases, 16 samples | 1, 0, 1, 0 | every sample right | every sample right | every sample right | `comparator_check` |
+| uncalibrated gain at mid code | 9.2 to 10.8 | 9.90 | 9.96 | 9.54 | `mismatch` |
+| its column-to-column sigma over mean, 16 samples | at most 3% | 1.27% | not measured, listed | | `mismatch` |
+| spread of FD's reset level over the 10x reads | at most 10 mV | 3.8 mV | 2.2 mV | 1.5 mV | `column` |
+| first 10x read after a 1x read, against the 10x read of the same charge | within 1% | -0.02% | -0.00% | -0.03% | `column` |
+| bias start-up with `vref` 20 us late | at most 10 us | 1.07 us | 1.68 us | 0.61 us | `startup` |
+
+The noise at tt is 113.0 uV against 161.7 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.70); MCS gives 66 uV of it, the common-mode loop 55 uV, the loads 45 uV and the bias 41 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 25.8 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 41), with the uncalibrated gain 4.6% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
+
+The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim-span row is listed. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
+
+![The drawn core](doc/layout_core.png)
 
 ## Ports of `column`
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | `vdda`, `vddd`, `vss` | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 | analog and logic supplies |
-| `vref` | input | 3.0 V | top of the ladder (15 uA), and through it the bias's supply sense |
+| `vref` | input | 3.0 V | top of the ladder (2 uA) and of its buffers' bias, and through it the bias's supply sense |
 | `line_d`, `line_s` | inout | analog | drain and source lines of the pixel array |
 | `rd` | output | analog | reset drain of the pixel array |
 | `rs_drv`, `rst_drv`, `tx_drv` | output | `vdda` logic | row signals for the selected row |
@@ -67,11 +83,18 @@ A start-up time of 0 us means that every bias current was already within 2% of i
 
 ## Operation
 
-In a 10x read the row is selected, FD is reset, and the pair is balanced: `bal` ties MCG's gate to its drain and opens the cg-side load resistor, so MCG takes exactly its own current source's current and the common-mode loop sets the cs side to the same. The gate is then held on a 1.5 pF cap_cmim. `az`, high from the start of the balance, holds the sampling plates while the outputs step and stores the reset levels when it opens; `tx` transfers the charge, and the comparator decides against the reference. In a 1x read both loads' bypass switches tie the outputs to `vdda`, MCG is off, the tail is reduced to its 1x leg, and MCS follows FD onto the source line.
+In a 10x read the row is selected and FD is reset from rd at VB. The balance starts during the reset: `bal` ties MCG's gate to the cascode's drain and opens the cg-side load resistor, so MCG takes exactly its own source's current and the common-mode loop sets the cs side to the same; the source line settles while FD is still on rd. After the release the balance goes on for 6 clocks and the gate is held on a 1.5 pF cap_cmim. `az`, high from the start, holds the sampling plates and stores the reset levels when it opens; `tx` transfers the charge, and 4 us later the comparator decides against the reference. In a 1x read rd takes the ladder's top code, both loads' bypass switches tie the outputs to `vdda`, the 10x tail's current is steered to `vdda`, MCG's gate is pulled low, a separate 1x tail at low density carries the follower, and MCS follows FD onto the source line. Between reads the column holds the last read's mode; a read in the other mode first waits 16 clocks in hard reset while rd moves, and a wait into 10x balances throughout.
 
-At power-up `column_ctrl` waits for `bias_ok` and 20 clocks, holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB, stores the reset levels at VB - 5 mV, and compares at VB - 35 mV while the reference falls by ten 30 mV units; `comp` high means a gain above 10 and clears the bit. A half step closes after the search, one more cycle verifies, and `cal_fail` is raised at code 0 or 63.
+| rd code | Level | Use |
+|---|---|---|
+| 0 | VB, 1.71 V | 10x reads |
+| 1 | VB_cal, 1.615 V | calibration balance and stored reset |
+| 2 | VB_cal - 30 mV | calibration's second sample |
+| 3 | 2.55 V | 1x reads (soft reset) |
 
-The vote counts per bit are parameters of `column_ctrl` (defaults 1 on the upper four bits and 5 on the last two). The whole-column transistor run uses one vote on every bit, which halves its length; the counts that hold against decision noise are to be set from the model's calibration over noise seeds.
+At power-up `column_ctrl` waits for `bias_ok` and 20 clocks, holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal and stores the reset levels there, then moves rd 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10 and clears the bit. A half step closes after the search, one more cycle verifies, and `cal_fail` is raised at code 0 or 63.
+
+The vote counts per bit are parameters of `column_ctrl` (defaults 1 on the upper four bits and 5 on the last two). The whole-column transistor run uses one vote on every bit, since every vote repeats the same decision in a noiseless transient; the counts that hold against decision noise are to be set from the model's calibration over noise seeds.
 
 ## Use
 
@@ -79,12 +102,12 @@ Two commands do all the set-up on a fresh machine of this kind and run the work:
 
 | Command | What it does |
 |---|---|
-| `make column` | netlists the schematics, builds the logic, and runs the whole column at tt: power-up, calibration, three 10x reads; it prints the final code, `gain` and `read_gain` |
-| `bash .ci/run` | what CI runs: builds everything from source, runs the Python tests, runs `signoff run signoff/column.toml`, and prints `signoff/pending` |
+| `make column` | netlists the schematics, builds the logic, draws the core, and runs the whole column at tt: power-up, calibration, three 10x reads, a 1x read and a 10x read after it; it prints the final code, `gain` and `read_gain` |
+| `bash .ci/run` | what CI runs: builds everything from source, runs the Python tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner.
+`make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's short bench at the five crossing corners of `crossings/corners.toml` and rewrites `doc/crossings.rst` from what the benches print.
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, xschem, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Folders
 
@@ -95,6 +118,8 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `benches/` | ngspice decks and bench models of the pixel array |
 | `rtl/`, `tb/` | `column_ctrl`, its d_cosim wrapper, and Icarus benches |
 | `flow/` | OpenROAD-flow-scripts configuration and the flow bench |
+| `layout/` | `core.tcl`, the Magic script that draws the pixel, `cg_amp`, `load` and `load_pair`, and its notes |
+| `crossings/` | the crossing corners and the scripts of `make crossings` |
 | `analysis/`, `tests/` | Python measurements with their pytest tests; planted faults in `tests/faults/` |
-| `signoff/` | configuration, the copy of the locked limits, and `pending` |
-| `doc/` | design review table and design failure notes |
+| `signoff/` | the column's configuration of kind models, one of kind analog for each drawn cell, the copy of the locked limits, and `pending` |
+| `doc/` | design review, design failure notes, crossing record, layout picture |
