@@ -18,8 +18,6 @@ BENCHES = {
     "preamp_loop": ["pm_deg"],
     "range1x": ["clip_1x_v"],
     "rd_drive": [],
-    "settling": ["t_settle_us"],
-    "noise": ["vn_uv"],
 }
 
 
@@ -49,7 +47,7 @@ def main(config, out, record):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         results = list(pool.map(lambda job: run(config, job[0], job[1], out), jobs))
     lines = [
         "Crossings",

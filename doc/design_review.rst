@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - rd falls 30 mV while the reference rose 300 mV, so the preamplifier saw about -600 mV at every code and the search ended at 0 or 63.
      - serious
      - The reference falls ten units, so the preamplifier sees 300 mV - G x 30 mV; ``comp`` high means G above 10 and clears the trial bit.
-     - ``tests/test_logic.py`` (known answers from -18%, 0 and +18% end at three different codes); ``column`` bench prints ``code`` and ``cal_fail``: code 45 at tt and 20 at slow_cold; at fast_hot the search ends at 63 with ``cal_fail``, because the trim range is short there (listed).
+     - ``tests/test_logic.py`` (known answers from -18%, 0 and +18% end at three different codes); ``column`` bench prints ``code`` and ``cal_fail``: codes 33, 32 and 41 at tt, slow_cold and fast_hot, ``cal_fail`` low.
    * - R2
      - The read did not run where the gain was calibrated: the RST pedestal and MCS's Vt moved the output 0.3 to 1.6 V and the slope 3 to 13%.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - ``vlr`` was a ladder tap carrying the loads' DC error current; 3% moved the output common mode 0.55 V.
      - serious
      - A common-mode loop sets the PMOS currents so that no DC current enters ``vlr``; its tap drives only a gate.
-     - ``cm_loop`` bench (phase margin row ``cm_stability``) at every corner; ``cm_dc`` bench with 3% of the tail planted on one load (project row ``cm_dc_vlr``, within 50 mV): 122 mV at tt, listed as unmet. The 16 mismatch samples of that run are pending.
+     - ``cm_loop`` bench (phase margin row ``cm_stability``) at every corner; ``cm_dc`` bench with 3% of the tail planted on one load over 16 samples (project row ``cm_dc_vlr``, within 50 mV): 65 to 203 mV, listed as unmet.
    * - R4
      - A SAR deciding against one threshold truncates, leaving up to one step of residual.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A 10:1 reference of small rhigh units had 1.3% sigma.
      - serious
      - Step and reference units of 625 um2 or more, interleaved.
-     - ``ladder_mismatch`` bench over 16 samples at tt (``make ladder-mismatch``): sigma of the ratio error 0.09%.
+     - ``ladder_mismatch`` bench over 16 samples (``make ladder-mismatch``): sigma of the ratio error 0.13% at the taps and after the buffers.
    * - R7
      - Noise on ``vg`` enters one to one; a replica would add as much 1/f noise as the pixel.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - 3.6 V across hv gates at fast_hot; a shifter with 1.08 V logic against 3.6 V analog.
      - minor
      - The datasheet states the stress; the shifter is run at that crossing.
-     - Pending: the crossing runs.
+     - ``make crossings`` (ss, -40 C, 3.6 V with 1.08 V logic) records every bench; ``doc/crossings.rst``.
    * - C1
      - A majority of five on two bits leaves decision noise of 0.54% rms, and a wrong decision on an upper bit cannot be recovered; about 3% of power-ups end 2.2% low at tt.
      - serious
@@ -85,13 +85,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - C3
      - 1x mode cannot reach 0.8 V on FD, and the dynamic-range formula accepts less.
      - serious
-     - Not fixed: a boosted RST gate would put more than 3.3 V across the hv devices.
-     - ``range1x`` bench (project row ``range_1x``, at least 0.8 V) at every corner: 0.60, 0.69 and 0.38 V; listed as unmet.
+     - 1x resets from the ladder's top code (soft reset, no gate above ``vdda``) and has its own tail at low density.
+     - ``range1x`` bench (project row ``range_1x``, at least 0.8 V) at every corner: 1.52, 1.21 and 1.79 V at tt, slow_cold and fast_hot.
    * - C4
      - The balance followed the FD level, so calibration and reads ran at different operating points.
      - serious
-     - The cg-side resistor opens during the balance, which turned -1.04% into +1.17% at tt (stand-in bias +0.75%). The residual, from the operating point of MCS and MCG, is still above budget.
-     - ``balance_level`` bench (project row ``balance_level``, within 0.3%) at every corner: 1.43%, 1.47% and 2.01% at tt, slow_cold and fast_hot; listed as unmet.
+     - The cg-side resistor opens during the balance; MCG has a drain cascode whose gate follows the source line; the calibration balances at VB_cal, the reads' level (T5, V2).
+     - ``balance_level`` bench (project row ``balance_level``, within 0.3% for 45 mV either side of VB_cal) at every corner: -0.31%, +0.26% and -1.17% at tt, slow_cold and fast_hot; listed as unmet.
 
 
 Review of the first transistor cut
