@@ -125,3 +125,39 @@ Common-mode amplifier's reference noise in the output
 
 Linearity peak at the first point of the record
    The 0.4 V figure was 1.23% at tt because the record started at the ramp's start, where the output lags. Started 2 us into the ramp, the same run gives 0.15%.
+
+Comparator
+----------
+
+Second stage stored only part of the first stage's release step
+   The feedback switches put a 13 mV common-mode step on the sampling plates, whose bottom networks differ, so it became differential and relaxed through RL long after the second stage released (530 uV held at the column at tt). Fixed with half-size dummy switches and switches half as wide.
+
+Second stage released before the chain settled
+   With the loads raised for gain, the held offset grew to -249 uV at tt. Fixed with 37.5 fF and 0.1 pF on the stages and a release 210 ns after the first.
+
+Storage discharged through the reset switch's junction
+   Resetting the latch inputs to ``vdda`` let one rise 0.45 V above it at the calibration step and forward-bias the reset PMOS. Fixed by resetting to ``level``, the stage's own output common mode.
+
+Bias block in the comparator benches
+   With the real bias block and ladder in ``comparator_check``, 11 of 16 samples at tt failed their operating point. The benches stand in for the bias with a current source into its 4u/4u diode, chosen from the supply, and this stays listed.
+
+Ladder and rd drive
+-------------------
+
+Ladder taps kicked through ref
+   At 2 uA the taps are 300 to 400 kOhm, and sample_sub pushed the ``ref`` tap 127 mV at each reset, which moved rd and ``vlr_ref`` too. Fixed by buffering ``ref`` like rd.
+
+Mux inner node held the top level
+   A two-level select tree switched a node that had been at 2.55 V onto VB_cal - 30 mV at every calibration step. Fixed with one switch per tap from a one-hot decoder.
+
+Reads after 1x started from a collapsed core
+   1x pulls MCG's gate low, and the first 10x read after it started with the source line near ground; its own balance then pulled the floating FD up 0.5 V through MCS's gate (read gain 6.99 at tt). Fixed in the logic: a wait into 10x balances in hard reset, and every 10x balance starts during the reset.
+
+Layout
+------
+
+Coupling from out_cg into the held gate
+   The first drawn ``cg_amp`` had 24 fF between the ``out_cg`` and ``vg`` tracks, and the trim search at tt ended at code 62 instead of 45. The two nets are never on neighbouring tracks now (2.5 fF).
+
+rppd and rhigh under one EXTBlock
+   The kit's deck counted the contacts of every resistor under an EXTBlock over an rppd as rppd contacts (Rppd.c, Rhi.d). Each group of one resistor kind now has its own EXTBlock, and only the rhigh groups get nSD.
