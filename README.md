@@ -13,15 +13,15 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
     rs  rst  tx                line_d                       line_s                rd
      |   |    |                  |                            |                    |
  +---|---|----|------------------|----------------------------|--------------------|----+
- |  level_up x3 (row drivers)    |                            |                 ladder  |
+ |  level_up x3 (row drivers)    |                            |        ladder, buffers  |
  |                         load (cs side)  vlr  load (cg side)|        vref -> rd, ref, |
  |                         PMOS || RL ------+------ RL || PMOS |        vlr_ref, vtap    |
- |                               |                 |         |                         |
- |                            out_cs            out_cg ---- cg_amp: MCG units, tail,    |
- |  bias: beta multiplier,       |                 |         balance switch, vg hold,   |
- |  start-up, ok (vdda > 2.9 V)  +--- sample_sub --+         common-mode loop          |
+ |                               |    cm_amp       |         |                         |
+ |                            out_cs            out_cg ---- cg_amp: MCG stack, cascode,  |
+ |  bias: constant gm, start-up, |                 |         tail, balance, vg hold;    |
+ |  ok (vdda > 2.9 V)            +--- sample_sub --+         tail_1x                    |
  |                                    (cap_cmim)                                        |
- |                                  inp, inn -> comparator (preamp, latch) -> comp      |
+ |                         inp, inn -> comparator (two preamps, latch) -> comp          |
  |  level_up x16 <- trim, half, gain_hi, bal, az, latch, rd_sel, ref_step               |
  +--------------------------------------------------------------------------------------+
                   column_ctrl (SystemVerilog, 1.2 V): calibration SAR, read sequencer
