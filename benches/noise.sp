@@ -24,6 +24,9 @@ vhold_p hold_p 0 dc 1.5
 rhold_p hold_p inp 1g noisy=0
 vhold_n hold_n 0 dc 1.5
 rhold_n hold_n inn 1g noisy=0
+* the latch inputs float behind the second stage's open reset switches in the signal phase
+rhold_lp xcolumn.xcomp.latch_p xcolumn.xcomp.xsecond.level 1g noisy=0
+rhold_ln xcolumn.xcomp.latch_n xcolumn.xcomp.xsecond.level 1g noisy=0
 
 * the die temperature as a node, for the sampled noise below
 btemperature temperature 0 v = temper

@@ -161,3 +161,6 @@ Coupling from out_cg into the held gate
 
 rppd and rhigh under one EXTBlock
    The kit's deck counted the contacts of every resistor under an EXTBlock over an rppd as rppd contacts (Rppd.c, Rhi.d). Each group of one resistor kind now has its own EXTBlock, and only the rhigh groups get nSD.
+
+Noise bench at slow_cold
+   The ``.noise`` operating point, in the signal phase with ``az`` low, failed at slow_cold: the latch inputs float behind the second stage's open reset switches. They are pinned through noiseless 1 GOhm to the stage's reset level, as ``inp``, ``inn`` and ``vg`` are; slow_cold then gives 110.9 uV, and tt and fast_hot read as before.

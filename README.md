@@ -29,7 +29,7 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/column.toml` on commit 81da98d, whose circuits and benches are those of this revision. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from one run of `signoff run signoff/column.toml` on commit 81da98d, whose circuits are those of this revision; the noise at slow_cold comes from `signoff sim signoff/column.toml noise --corner slow_cold` after the noise bench pinned the latch inputs, which the clean-clone CI run of this revision repeats. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from one run of `signoff run signoff/column.toml` on co
 | gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.11 | 10.15 | 10.19 | `column` |
 | nonlinearity, 0.4 V swing | at most 1.0% | 0.15% | 0.07% | 0.38% | `linearity` |
 | nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.18% | 0.18% | 0.47% | `linearity` |
-| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 113.0 | not measured, listed | 143.9 | `noise` |
+| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 113.0 | 110.9 | 143.9 | `noise` |
 | settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.68 us | 2.56 us | 1.00 us | `settling` |
 | pixel-to-pixel gain sigma, 16 samples | at most 1% | 0.16% | | | `mismatch` |
 | power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 145.6 uW | 57.6 uW | 471.3 uW, unmet stretch | `power` |
