@@ -7,7 +7,7 @@ CORNER ?= tt
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings
+.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp
 
 all: netlist
 
@@ -49,3 +49,12 @@ clean:
 crossings: netlist rtl layout
 	python3 crossings/configure.py . build/crossings/column.toml
 	python3 crossings/run.py build/crossings/column.toml build/crossings doc/crossings.rst
+
+# the whole column over 8 mismatch samples at tt and at slow_cold, code, gain and read gain of each
+column-mismatch: netlist rtl layout
+	signoff sim signoff/column.toml column --corner tt --samples 8 --out build/column-mismatch/tt
+	signoff sim signoff/column.toml column --corner slow_cold --samples 8 --out build/column-mismatch/slow_cold
+
+# the whole column after a 1 ms supply ramp
+column-slow-ramp: netlist rtl layout
+	signoff sim signoff/column.toml column --corner tt --at tramp=1m --out build/column-slow-ramp
