@@ -7,7 +7,7 @@ CORNER ?= tt
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp
+.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp soa
 
 all: netlist
 
@@ -58,3 +58,13 @@ column-mismatch: netlist rtl layout
 # the whole column after a 1 ms supply ramp
 column-slow-ramp: netlist rtl layout
 	signoff sim signoff/column.toml column --corner tt --at tramp=1m --out build/column-slow-ramp
+
+# the kit's safe-operating-area warnings over a 10x read cycle at 3.6 V; the power row
+# misses at fast_hot (a stretch row), so the run's exit status is not the target's
+soa_runs := build/soa/power_fast_hot/spec/power/fast_hot_soa_1.0/run.log
+
+soa: netlist rtl layout
+	-signoff sim signoff/column.toml power --corner fast_hot --at soa=1 --out build/soa/power_fast_hot
+	python3 -m analysis.soa "Safe operating area at fast_hot" $(soa_runs) > build/soa/soa.rst
+	mv build/soa/soa.rst doc/soa.rst
+

@@ -5,6 +5,10 @@ power of one column over a 10x read cycle, trim fixed at mid code
 .include controls.spice
 
 .param code=32 halfstep=1
+
+* the kit's safe-operating-area warnings, off unless a run sets soa=1
+.param soa=0
+.param swsoa={soa}
 .param period=12u
 
 vdda vdda 0 {vdd}

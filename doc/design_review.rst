@@ -171,8 +171,8 @@ The first transistor cut was read by three reviewers, one on the circuit, one on
    * - T13
      - No bench watched the safe-operating-area warnings at 3.6 V; the 1.08 V against 3.6 V shifter was not run.
      - minor
-     - The shifter runs at ss, -40 C, 3.6 V and 1.08 V in ``make crossings``; the warnings are not switched on yet.
-     - ``doc/crossings.rst``; the SOA listing is pending.
+     - The shifter runs at ss, -40 C, 3.6 V and 1.08 V in ``make crossings``. ``make soa`` runs the ``power`` bench (a 10x read cycle) at fast_hot with the kit's SWSOA switch set and lists the warnings. Every hv device exceeds the limits that the kit's model lists (3.0 V for Vgs, Vgd, Vgb and Vds, 1.6 V for Vdb and Vsb) at 3.6 V, so the datasheet states the stress.
+     - ``doc/crossings.rst``; ``doc/soa.rst`` (``make soa``, run once, schematic).
 
 Review of the revised plan
 --------------------------

@@ -75,6 +75,9 @@ Start-up slowed by the decoupling capacitors
 Ladder 4% high
    The string came out at 2.08 MOhm with a 0.39% ratio error, because the effective width of rhigh is w - 0.08 um, not w - 0.04 um. Fixed by sizing from R = 160/w + 1360 l/(w - 0.08) (um, ohm).
 
+``bias_ok`` rises before a late ``vref`` (open)
+   With ``vref`` 20 us late, ``bias_ok`` rises 0.3 us after ``vdda``, because the supply comparator sees ``vtap`` at 0 V as a supply above threshold. Three attempts put a third input on the ``ok`` gate, an inverter on ``vtap`` that holds ``ok`` low while ``vref`` is absent (``startup`` bench, schematic). A 0.3 um by 100 um pull-up from ``vdda`` gave ``bias_ok`` 19.9 us after ``vdda`` at tt, but the operating point at slow_cold was no longer solved (gmin and source stepping failed, zero current). A 2 um by 4 um pull-up on ``vbp`` solved it, and the detector's edge then kept the bias currents out of their 2% band until ``vref`` arrived, 20.0 us at slow_cold against the row's 10 us. A cascoded pull-up on ``vbp`` and ``vbpc`` lost the operating point again. The ``ok`` gate is left as it was, and the item stays open.
+
 Comparator path
 ---------------
 
