@@ -7,7 +7,7 @@ CORNER ?= tt
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp soa
+.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp soa nodeset
 
 all: netlist
 
@@ -67,4 +67,16 @@ soa: netlist rtl layout
 	-signoff sim signoff/column.toml power --corner fast_hot --at soa=1 --out build/soa/power_fast_hot
 	python3 -m analysis.soa "Safe operating area at fast_hot" $(soa_runs) > build/soa/soa.rst
 	mv build/soa/soa.rst doc/soa.rst
+
+# the operating-point seed that every bench of the column includes through hookup.spice;
+# the mismatch bench's nominal run at slow_cold gives the deck, an operating point its nodes
+nodeset_run := build/nodeset/spec/mismatch/slow_cold
+
+nodeset: netlist rtl layout
+	signoff sim signoff/column.toml mismatch --corner slow_cold --out build/nodeset
+	python3 -m analysis.nodeset deck $(nodeset_run)/run.sp > $(nodeset_run)/op.sp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(nodeset_run)/.spiceinit
+	echo "set num_threads=1" >> $(nodeset_run)/.spiceinit
+	cd $(nodeset_run) && PDK=ihp-sg13g2 ngspice -b op.sp > op.log 2>&1
+	python3 -m analysis.nodeset write $(nodeset_run)/opall.txt xcolumn. benches/nodeset.spice
 

@@ -15,6 +15,9 @@ Gain 8% low at mid code
 Operating point did not converge
    Every bench of the whole column failed its operating point (gmin and source stepping both failed, then "timestep too small"). The held gate ``vg`` sees only the leakage of its open switches, and ``inp``/``inn`` only the sampling capacitors while ``az`` is low, so gmin stepping pulled them to ground and the core collapsed. Fixed in the benches: every transient starts balanced and sampling (``bal`` and ``az`` high), which ties both nodes to driven ones, and the ``.noise`` bench pins ``vg`` through 1 GOhm to the level that a transient balance left, which holds it above 1 kHz.
 
+Mismatch samples without an operating point at slow_cold
+   At slow_cold 4 of 16 samples of the ``mismatch`` bench had no operating point (gmin and source stepping failed, then the transient fallback stopped with "timestep too small"), and the rest reached it only through the fallback. The three nodes of the bias in ``hookup.spice`` were not enough. ``make nodeset`` now writes ``benches/nodeset.spice``, every named node of the column at the bench's nominal slow_cold operating point, and the ``mismatch`` bench includes it. All 16 samples then solve directly (uncalibrated gain spread 2.03% sigma over mean), and tt and fast_hot give the same figures as before to the printed digit. Included in ``hookup.spice`` for every bench, the same seed cost the ``settling`` bench its operating point in the third trial of its trim search at slow_cold, so it stays with the mismatch bench alone.
+
 Calibrated gain depended on the FD level of the balance
    Tying MCG's gate to its drain let the split between the two sides follow the source line, through the resistor current into ``vlr``. Balanced at 1.71 V and at 1.57 V on FD, the gain differed by -1.04% (``balance_level`` bench with the tie forced). Fixed by opening the cg-side resistor during the balance, so MCG takes exactly its own source's current and the common-mode loop sets the cs side to the same. The residual, from the operating point of MCS and MCG, is +1.17% over the same 140 mV and stays listed.
 
