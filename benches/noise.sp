@@ -99,6 +99,10 @@ let vn_uv = inoise_total * 1e6
 print vn_uv
 print onoise_total
 print all > shares.txt
+* the densities are in the plot before the totals
+setplot previous
+wrdata noise_column.txt inoise_spectrum
+setplot next
 set vn_value = $&vn_uv
 
 * the plain follower, over the same band
@@ -106,6 +110,9 @@ noise v(follower) vfd dec 20 1k 1meg 1
 let follower_uv = inoise_total * 1e6
 let ratio_to_follower = $vn_value / follower_uv
 print follower_uv ratio_to_follower
+setplot previous
+wrdata noise_follower.txt inoise_spectrum
+setplot next
 
 * outside .noise: the reset levels sampled on the comparator's inputs when az opens, once
 * a read, referred to fd through the sampling attenuation and the gain

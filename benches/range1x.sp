@@ -42,6 +42,7 @@ idischarge fd_a 0 pwl(0 0 7.5u 0 7.51u 0.4n)
 .control
 save v(fd_a) v(line_s_col) v(rd)
 tran 20n 45u
+wrdata range1x.txt v(fd_a) v(line_s_col)
 let slope = deriv(v(line_s_col)) / deriv(v(fd_a))
 meas tran fd_before find v(fd_a) at=4.9u
 meas tran rd_top find v(rd) at=4.9u
