@@ -3,11 +3,13 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER ?= tt
+RUN ?= build/signoff
 
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
 .PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp
+.PHONY: symbols plots results
 
 all: netlist
 
@@ -58,3 +60,14 @@ column-mismatch: netlist rtl layout
 # the whole column after a 1 ms supply ramp
 column-slow-ramp: netlist rtl layout
 	signoff sim signoff/column.toml column --corner tt --at tramp=1m --out build/column-slow-ramp
+
+# symbols of the leaf schematics, pins in the order of their ports
+symbols:
+	python3 xschem/symbols.py $(schematics)
+
+# the datasheet's curves and results table from a sign-off run: make plots RUN=build/signoff
+plots:
+	python3 doc/plots.py $(RUN)/column/spec
+
+results:
+	python3 doc/results.py $(RUN) doc/results.rst

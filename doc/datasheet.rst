@@ -1,0 +1,373 @@
+vicoda column readout
+=====================
+
+The vicoda column readout is the column amplifier of an automotive image sensor on IHP SG13G2. It reads a 4T pixel at a gain of 10 that calibrates itself at power-up, or at a gain of 1 as a source follower, and decides each read against a reference with a clocked comparator. The IP is the ``column`` subcircuit (``netlist/column.spice``) with its controller ``column_ctrl`` (``rtl/column_ctrl.sv``), which runs from the 1.2 V logic supply at 2 MHz.
+
+Design
+------
+
+Each column reads its pixel as a noise-coupled amplifier, the principle of "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixel Noise Reduction Using Noise-Coupled Amplifier" (C. Park, I. Park, W. Jo, J. Cheon, Y. Chae), Section III. The pixel's sg13_hv NMOS (MCS) is a common-source stage into a composite load on the drain line. Its source, the source line, is shared with the common-gate device MCG in the column, and a tail current holds the source line up. Photo-charge lowers the floating diffusion (FD) and moves current from MCS to MCG, so the drain line rises and ``out_cg`` falls. The output is ``out_cg`` minus the drain line, and its gain is
+
+.. math::
+
+   G = \frac{2 R_L}{1/g_{m,cs} + 1/g_{m,cg}} = g_m R_L \quad \text{for } g_{m,cs} = g_{m,cg} = g_m
+
+The noise of the tail and of the bias behind it splits between the two sides in the ratio of their transconductances and cancels in the difference where the two are equal. MCG is therefore a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so its transconductance matches MCS's while its own 1/f noise is small. A plain source-follower column sees the tail's noise in full.
+
+Each load is a cascoded PMOS current source in parallel with a segmented resistor of rhigh units (a fifth of it rppd) returned to ``vlr``, a node near 1.45 V. A common-mode loop sets the PMOS currents so that no DC current flows into ``vlr`` and ``vlr`` equals its ladder tap. A constant-gm bias whose reference is stacked from the same 1 um units as MCS sets gm RB, and RB is built of the load's own rhigh units, so the gain follows the ratio RL/RB. The rppd fifth of each load (+170 ppm/K against rhigh's -2300 ppm/K) cancels the residual temperature slope of gm RB.
+
+The pair is balanced at every reset. ``bal`` ties MCG's gate to the cascode's drain and opens the cg-side load resistor, so MCG takes exactly its own source's current. The gate voltage is then held on a 1.5 pF cap_cmim for the rest of the read, and its sampled noise is common to the reset and signal samples. ``sample_sub`` stores the reset levels of both outputs and of the reference on cap_cmim when ``az`` opens, and presents the difference of the changes to the comparator, which chains two autozeroed preamplifiers ahead of a StrongARM latch.
+
+A 6-bit trim of both load resistors calibrates the gain at power-up. The pixel is held in hard reset, and rd, its reset drain, steps 30 mV down from VB_cal while the reference falls by ten 30 mV units, so the comparator sees 300 mV - G x 30 mV. A successive-approximation search over the trim ends with a half-step segment closed, which centres the residual. The rd levels and the reference come from an rhigh ladder on ``vref`` through unity buffers.
+
+Ports
+-----
+
+.. list-table:: Ports of ``column``
+   :header-rows: 1
+   :widths: 30 10 18 42
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``vdda``, ``vddd``, ``vss``
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, 0
+     - analog supply, logic supply, ground
+   * - ``vref``
+     - input
+     - 3.0 V
+     - top of the ladder (2 uA) and of its buffers' bias, and the supply sense of ``bias_ok``
+   * - ``line_d``, ``line_s``
+     - inout
+     - analog
+     - drain and source lines of the pixel array (``line_d`` is ``out_cs``)
+   * - ``rd``
+     - output
+     - analog
+     - reset drain of the pixel array
+   * - ``rs_drv``, ``rst_drv``, ``tx_drv``
+     - output
+     - ``vdda`` logic
+     - row select, reset and transfer of the selected row
+   * - ``trim0`` to ``trim5``, ``half``
+     - input
+     - ``vddd`` logic
+     - load trim and the half-step segment
+   * - ``gain_hi``
+     - input
+     - ``vddd`` logic
+     - 10x when high, 1x when low
+   * - ``bal``, ``az``, ``latch``
+     - input
+     - ``vddd`` logic
+     - balance, autozero and sampling, comparator clock
+   * - ``rd_sel0``, ``rd_sel1``, ``ref_step``
+     - input
+     - ``vddd`` logic
+     - rd level and the reference step of the calibration
+   * - ``rs``, ``rst``, ``tx``
+     - input
+     - ``vddd`` logic
+     - row signals before their level shifters
+   * - ``comp``
+     - output
+     - ``vddd`` logic
+     - comparator decision
+   * - ``bias_ok``
+     - output
+     - ``vddd`` logic
+     - bias running and ``vdda`` above 2.9 V
+   * - ``out_cg``, ``inp``, ``inn``
+     - output
+     - analog
+     - observation points
+
+.. list-table:: Ports of ``column_ctrl``
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - 2 MHz clock
+   * - ``rst_n``
+     - input
+     - reset, asserted asynchronously and released on the clock
+   * - ``bias_ok``, ``comp``
+     - input
+     - from ``column``, with ``bias_ok`` synchronized in two flops
+   * - ``start``, ``mode``
+     - input
+     - starts a read, 10x when ``mode`` is high
+   * - ``trim[5:0]``, ``half``, ``gain_hi``, ``bal``, ``az``, ``latch``, ``rd_sel[1:0]``, ``ref_step``, ``rs``, ``rst``, ``tx``
+     - output
+     - to the inputs of ``column`` of the same names
+   * - ``cal_done``, ``cal_fail``
+     - output
+     - calibration finished, and finished at code 0 or 63
+   * - ``busy``, ``verify_comp``
+     - output
+     - a calibration or read in progress, and the decision of the verification
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Corner names
+   * - analog supply ``vdda``
+     - 3.0 to 3.6 V (3.3 V typical)
+     - slow_cold at 3.0 V, tt at 3.3 V, fast_hot at 3.6 V
+   * - logic supply ``vddd``
+     - 1.08 to 1.32 V (1.2 V typical)
+     - 1.08, 1.2 and 1.32 V at the same corners
+   * - reference ``vref``
+     - 3.0 V
+     -
+   * - temperature
+     - -40 to 105 C
+     - slow_cold at -40 C, tt at 27 C, fast_hot at 105 C
+   * - clock
+     - 2 MHz
+     -
+
+slow_cold is the ss process with resistors and capacitors at wcs, fast_hot the ff process with bcs. The kit rates its hv devices at 3.3 V. At a ``vdda`` of 3.6 V every device of the column can see the full supply across its gate or drain, which is 0.3 V above that rating. The benches at fast_hot run at 3.6 V, but the kit's safe-operating-area warnings (its ``SWSOA`` switch) are not switched on in them, so the stress has not been checked against the kit's limits.
+
+Modes and timing
+----------------
+
+``column_ctrl`` counts every phase in clocks of its parameters. At 2 MHz a clock is 0.5 us.
+
+.. list-table:: Parameters of ``column_ctrl``
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Parameter
+     - Clocks
+     - Use
+   * - ``WAIT_CLOCKS``
+     - 20
+     - wait after ``bias_ok`` before the calibration
+   * - ``RST_CLOCKS``
+     - 2
+     - reset pulse of a read
+   * - ``BAL_CLOCKS``
+     - 6
+     - balance after the reset
+   * - ``PRESAMPLE_CLOCKS``
+     - 2
+     - calibration, from the end of the balance to the reset sample
+   * - ``AZ_CLOCKS``
+     - 2
+     - reset sample at the end of ``az``
+   * - ``TX_CLOCKS``
+     - 2
+     - transfer pulse
+   * - ``SETTLE_CLOCKS``
+     - 8
+     - from the end of the transfer to ``latch``
+   * - ``MODE_CLOCKS``
+     - 16
+     - hard reset before a read in the other mode
+
+rd takes four levels from the ladder, selected by ``rd_sel``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 55
+
+   * - ``rd_sel``
+     - Level
+     - Use
+   * - 0
+     - VB, 1.71 V
+     - 10x reads
+   * - 1
+     - VB_cal, 1.615 V
+     - calibration balance and stored reset
+   * - 2
+     - VB_cal - 30 mV
+     - calibration's second sample
+   * - 3
+     - 2.55 V
+     - 1x reads (soft reset)
+
+10x read
+~~~~~~~~
+
+The row is selected (``rs`` high throughout) and FD is reset from rd at VB. The balance starts with the reset, so the source line settles while FD is still on rd. ``az`` holds the sampling plates from the start and stores the reset levels when it opens, ``tx`` transfers the charge, and the comparator decides 4 us after the transfer.
+
+.. list-table:: 10x read, clocks from the start of ``rst``
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Signal
+     - Clocks
+     - Time
+   * - ``rst``
+     - 0 to 1
+     - 0 to 1 us
+   * - ``bal``
+     - 0 to 8
+     - 0 to 4.5 us
+   * - ``az``
+     - 0 to 11
+     - 0 to 6 us
+   * - ``tx``
+     - 13 to 14
+     - 6.5 to 7.5 us
+   * - ``latch``
+     - 23
+     - 11.5 us, read ends after 12 us
+
+1x read
+~~~~~~~
+
+rd takes the ladder's top code, both loads' bypass switches tie the outputs to ``vdda``, the 10x tail's current is steered to ``vdda``, MCG's gate is pulled low, and a separate 1x tail carries MCS as a source follower onto the source line.
+
+.. list-table:: 1x read, clocks from the start of ``rst``
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Signal
+     - Clocks
+     - Time
+   * - ``rst``
+     - 0 to 1
+     - 0 to 1 us
+   * - ``az``
+     - 0 to 4
+     - 0 to 2.5 us
+   * - ``tx``
+     - 6 to 7
+     - 3 to 4 us
+   * - ``latch``
+     - 16
+     - 8 us, read ends after 8.5 us
+
+Between reads the column holds the last read's mode. A read in the other mode first waits 16 clocks (8 us) in hard reset while rd moves, and a wait into 10x balances throughout.
+
+Calibration
+~~~~~~~~~~~
+
+After reset release the controller waits for ``bias_ok`` and 20 clocks (10 us), then holds the pixel in hard reset and searches the trim from code 32, one bit at a time from the top. Every decision takes 21 clocks (10.5 us) from the rising edge of ``bal``:
+
+.. list-table:: One calibration decision, clocks from the start of ``bal``
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Signal
+     - Clocks
+     - Time
+   * - ``bal`` (rd at VB_cal)
+     - 0 to 5
+     - 0 to 3 us
+   * - ``az``
+     - 0 to 10
+     - 0 to 5.5 us
+   * - ``rd_sel`` = 2, ``ref_step``
+     - from 12
+     - from 6 us
+   * - ``latch``
+     - 20
+     - 10 us
+
+``comp`` high means a gain above 10 and clears the trial bit. Each bit is the majority of N decisions, and after the search the half-step segment closes and a two-sided verification takes two codes of N decisions each. The calibration therefore takes about 8 N decisions, 8 N x 10.5 us = 84 N us after the 10 us wait. The shipped vote count N is set by the model's calibration over noise seeds, recorded in ``doc/calibration.rst``. ``cal_fail`` is raised when the search ends at code 0 or 63. A fall of ``bias_ok`` restarts the calibration.
+
+Results
+-------
+
+The binding rows are held to the specification's limits in ``signoff/column.limits.toml``. The tables below are generated from one ``signoff run`` of every configuration and are regenerated by ``make results`` after a full run. Every figure of the column comes from a simulation of the schematic in which ``pixel``, ``cg_amp`` and ``load`` are simulated from their extracted layouts (capacitance only, from ``make layout``) and every other cell from its schematic with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. The Source column names the extracted cells of each bench. The figures of the drawn cells' own configurations are extracted, and no figure yet comes from the model, since the model is not built.
+
+Noise is an estimate from ``.noise`` in the signal phase, since ngspice has no periodic noise analysis. The sampled kT/C of the comparator's inputs is outside ``.noise`` and is printed beside it (``ktc_uv``). Nonlinearity is the largest distance from the least-squares line over the swing.
+
+.. include:: results.rst
+
+The noise row was not measured in that run, because the noise bench at slow_cold failed its operating point. The noise bench pins the latch inputs since then, and was run at each corner on commit e4306b1 with ``signoff sim signoff/column.toml noise --corner CORNER --out build/sim_noise_CORNER``:
+
+.. list-table:: Input-referred noise, 1 kHz to 1 MHz, schematic with the extracted core
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - column (``vn_uv``), uVrms
+     - 113.0
+     - 110.9
+     - 143.9
+   * - plain source follower of the same pixel device on half the tail (``follower_uv``), uVrms
+     - 161.7
+     - 131.2
+     - 192.6
+   * - ratio
+     - 0.70
+     - 0.85
+     - 0.75
+   * - sampled kT/C outside ``.noise``, referred to FD (``ktc_uv``), uVrms
+     - 25.8
+     - 21.3
+     - 35.6
+   * - calibrated code of the bench's own search
+     - 38
+     - 36
+     - 47
+
+At tt and fast_hot these figures equal those that the noise bench printed in the run of the tables (113.0 and 143.9 uVrms).
+
+Power
+~~~~~
+
+Power is taken from ``vdda``, ``vddd`` and ``vref`` over one 10x read cycle after start-up with the trim fixed. It is 145.6 uW at tt, against the specification's 200 uW, 57.6 uW at slow_cold and 471.3 uW at fast_hot. The fast_hot figure misses the 200 uW of the stretch row, because the constant-gm bias raises the currents about three times at that corner.
+
+Calibration over corners, mismatch and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the whole-column run of the tables (``column`` bench, one vote on every bit, since a transient is noiseless and every vote would repeat the same decision) the calibration ends at code 33 at tt, 32 at slow_cold and 41 at fast_hot, with ``cal_fail`` low. The uncalibrated gain at mid code is 9.90, 9.96 and 9.54, and its column-to-column sigma is 1.27% of the mean at tt over 16 mismatch samples (``mismatch`` bench). At slow_cold 4 of 16 mismatch samples fail their operating point, so the spread there is not measured.
+
+The calibration over 64 mismatch samples and 100 noise seeds per corner is a run of the model, recorded in ``doc/calibration.rst``. The model is not built yet, so that record and the vote count derived from it are open (``calibration_noise`` in ``signoff/pending``). The whole column over 8 mismatch samples at tt and at slow_cold (``make column-mismatch``) and after a 1 ms supply ramp (``make column-slow-ramp``) are written but have not been run.
+
+Crossings
+~~~~~~~~~
+
+Each block's short bench was run once at the five crossing corners of ``crossings/corners.toml`` (``make crossings``), and ``doc/crossings.rst`` records every figure. The following did not hold there and are listed in ``signoff/pending``:
+
+- At ss with resistors and capacitors at bcs (-40 C, 3.0 V) the bias did not reach its operating point within the start-up run, and ``cm_loop`` and ``cm_dc`` failed their operating point.
+- ``comparator_check`` at ss, -40 C, 3.6 V found no latch edge, with its bias stand-in at 3 uA.
+- ``balance_level`` gave -1.40% at ff, 105 C, 3.0 V, -0.85% at tt, 105 C, 3.0 V and -0.66% at ff with resistors and capacitors at wcs, against the project's 0.3%.
+
+The 1x range held at every crossing (1.09 V at the least, at ss with bcs passives), and the preamplifier's phase margin stayed above 100 deg.
+
+Curves
+------
+
+.. figure:: nonlinearity.png
+
+   Distance from the least-squares line over the 0.4 V and 0.6 V swings, at each corner. Schematic with the extracted core, from the ``linearity`` bench of the run of the tables (commit 81da98d, ``signoff run signoff/column.toml``), drawn by ``python3 doc/plots.py build/signoff/column/spec --only nonlinearity settling``.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density of the column and of a plain source follower of the same pixel device on half the tail, at each corner. Schematic with the extracted core, from the ``noise`` runs on commit e4306b1 named above, drawn by ``python3 doc/plots.py build/sim_noise_tt/spec build/sim_noise_slow_cold/spec build/sim_noise_fast_hot/spec --only noise``.
+
+.. figure:: range_1x.png
+
+   Source line against FD in 1x mode as FD is discharged, with the measured top and clipping levels dotted. Schematic with the extracted core, from ``signoff sim signoff/column.toml range1x --corner tt --out build/sim_range1x_tt`` and ``signoff sim signoff/column.toml range1x --corner slow_cold,fast_hot -j 1 --out build/sim_range1x_corners`` on commit e4306b1, drawn by ``python3 doc/plots.py build/sim_range1x_tt/spec build/sim_range1x_corners/spec --only range1x``.
+
+.. figure:: settling.png
+
+   Settling of the differential output after the transfer step, following a saturated 10x row and a 1x row, as error from the final value in percent of the step, with the 0.5% band. Schematic with the extracted core, from the ``settling`` bench of the run of the tables (commit 81da98d).
+
+The gain against trim code at each corner is drawn by ``python3 doc/plots.py ROOT --only gain_code`` into ``doc/gain_code.png`` from the model bench's ``gain_code.txt``. The model bench has not been run, so that curve is not drawn yet.
+
+.. figure:: layout_core.png
+
+   The drawn core: the pixel, ``cg_amp`` and ``load``, drawn by ``layout/core.tcl`` and pictured by ``doc/layout_plot.py``. The drawn cells pass the kit's KLayout DRC and LVS in their own configurations.

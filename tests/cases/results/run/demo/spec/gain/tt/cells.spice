@@ -1,0 +1,4 @@
+* The cells of bench gain
+* pixel, extracted by Magic
+.subckt pixel a b
+.ends

@@ -68,6 +68,8 @@ The drawn cells pass the kit's KLayout DRC and LVS in their analog configuration
 
 ![The drawn core](doc/layout_core.png)
 
+The datasheet, `doc/datasheet.rst`, is the reference manual of the IP: its ports, modes and timing, operating conditions, the results table of a full sign-off run and the curves.
+
 ## Ports of `column`
 
 | Port | Direction | Level | Function |
@@ -107,13 +109,15 @@ Two commands do all the set-up on a fresh machine of this kind and run the work:
 
 `make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's short bench at the five crossing corners of `crossings/corners.toml` and rewrites `doc/crossings.rst` from what the benches print.
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+`make plots` draws the datasheet's curves into `doc/` from the run folders of a sign-off run (`RUN=build/signoff` by default), and fails on any curve whose bench output is missing. `make results` rewrites `doc/results.rst`, the datasheet's results table, from the same run. `make symbols` rewrites the xschem symbols from the leaf schematics' ports.
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under `$PDK_ROOT`, with Python 3.11, pytest and matplotlib (`.ci/run` installs the last two from PyPI when they are missing). Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics, one block a file |
+| `xschem/` | leaf schematics, one block a file, and their symbols from `symbols.py` |
 | `netlist/` | SPICE levels above the leaves: `column`, `comparator`, and `ctrl` (the logic in d_cosim) |
 | `benches/` | ngspice decks and bench models of the pixel array |
 | `rtl/`, `tb/` | `column_ctrl`, its d_cosim wrapper, and Icarus benches |
@@ -122,4 +126,4 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `crossings/` | the crossing corners and the scripts of `make crossings` |
 | `analysis/`, `tests/` | Python measurements with their pytest tests; planted faults in `tests/faults/` |
 | `signoff/` | the column's configuration of kind models, one of kind analog for each drawn cell, the copy of the locked limits, and `pending` |
-| `doc/` | design review, design failure notes, crossing record, layout picture |
+| `doc/` | datasheet (`datasheet.rst`, with `results.rst` from `results.py` and its curves from `plots.py`), design review, design failure notes, crossing record, layout picture |
