@@ -75,3 +75,10 @@ def test_commit_found_from_input_hashes():
     assert head in results.matching_commits({"benches/../Makefile": digest})
     assert results.matching_commits({"Makefile": "0" * 64}) == []
     assert results.matching_commits({"build/xschem/pixel.spice": digest}) == []
+
+
+def test_many_values_give_their_range_in_either_order():
+    entries = [(f"tt sample {index}", value, "mV", "schematic") for index, value in enumerate([65.1, 202.9, 90.0, 120.0])]
+    assert results.cell(entries) == "65.1 to 202.9 (4 values)"
+    assert results.cell(entries[::-1]) == "65.1 to 202.9 (4 values)"
+    assert results.cell(entries[:2]) == "65.1, 202.9"
