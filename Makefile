@@ -3,11 +3,13 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER ?= tt
+RUN ?= build/signoff
 
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
 .PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp soa nodeset
+.PHONY: symbols plots results
 
 all: netlist
 
@@ -68,8 +70,8 @@ soa: netlist rtl layout
 	python3 -m analysis.soa "Safe operating area at fast_hot" $(soa_runs) > build/soa/soa.rst
 	mv build/soa/soa.rst doc/soa.rst
 
-# the operating-point seed that every bench of the column includes through hookup.spice;
-# the mismatch bench's nominal run at slow_cold gives the deck, an operating point its nodes
+# the mismatch bench's operating-point seed; its nominal run at slow_cold gives the deck,
+# and an operating point of that deck the nodes
 nodeset_run := build/nodeset/spec/mismatch/slow_cold
 
 nodeset: netlist rtl layout
@@ -80,3 +82,13 @@ nodeset: netlist rtl layout
 	cd $(nodeset_run) && PDK=ihp-sg13g2 ngspice -b op.sp > op.log 2>&1
 	python3 -m analysis.nodeset write $(nodeset_run)/opall.txt xcolumn. benches/nodeset.spice
 
+# symbols of the leaf schematics, pins in the order of their ports
+symbols:
+	python3 xschem/symbols.py $(schematics)
+
+# the datasheet's curves and results table from a sign-off run: make plots RUN=build/signoff
+plots:
+	python3 doc/plots.py $(RUN)/column/spec
+
+results:
+	python3 doc/results.py $(RUN) doc/results.rst
