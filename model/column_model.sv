@@ -1,0 +1,322 @@
+`timescale 1ns / 1ps
+
+module column_model #(
+  parameter string PARAMS = "",      // "name value" lines from the model bench; "" keeps typical defaults
+  parameter int    SEED = 1,         // noise sequence
+  parameter int    DRAW = 0,         // mismatch draw, 0 is the nominal column
+  parameter real   GAIN_ERROR = 0.0, // fractional error of the uncalibrated gain (0.18 = +18%)
+  parameter real   NOISE_SCALE = 1.0 // 0 silences the noise
+) (
+  input  logic [5:0] trim,
+  input  logic       half, gain_hi, bal, az, latch, ref_step, rs, rst, tx,
+  input  logic [1:0] rd_sel,
+  input  real        charge_v,       // FD's drop at the next tx, volts
+  output logic       comp,
+  output real        out_v           // differential output change since az fell, volts
+);
+
+  localparam real PI = 3.141592653589793;
+  localparam int FLICKER_SECTIONS = 14;
+
+  // pair at the balanced point, siemens
+  real gm_cs = 41.5e-6;
+  real gm_cg = 40.0e-6;
+  real g_out = 0.2e-6;
+
+  // load resistance, ohms: the base with every bit clear, the increment of each set bit
+  // and of the half-step segment
+  real rl_base = 231.0e3;
+  real rl_bit [0:5] = '{1.88e3, 3.75e3, 7.47e3, 14.9e3, 29.9e3, 59.8e3};
+  real rl_half = 0.94e3;
+
+  // output = -G (x + nl_a2 x^2 + nl_a3 x^3) for a drop x of FD from its balanced level
+  real nl_a2 = 0.0;
+  real nl_a3 = 0.0;
+
+  // input-referred noise density: noise_white + noise_flicker / f (V^2/Hz)
+  real noise_white = 6.4e-15;
+  real noise_flicker = 9.3e-10;
+  real noise_pole = 0.637e6;
+  real flicker_low = 10.0;
+  real ktc_v = 30.0e-6;
+
+  // comparator, at the preamplifier input
+  real attenuation = 0.46;
+  real comp_offset_sigma = 0.5e-3;
+  real comp_noise = 0.1e-3;
+
+  // column-to-column spread of the uncalibrated gain, relative
+  real gain_sigma = 0.0127;
+
+  // calibration steps and levels on rd, volts
+  real rd_step = 0.030;
+  real ref_units = 10.0;
+  real ref_ratio_error = 0.0;
+  real vb = 1.71;
+  real vb_cal = 1.615;
+  real v_top = 2.0;
+
+  // 1x follower
+  real follower_gain = 0.85;
+  real clip_1x_v = 1.2;
+
+  // read range at 10x, on FD
+  real read_range = 0.040;
+
+  // state
+  real gain_draw = 1.0;
+  real offset_draw = 0.0;
+  real fd = 1.71;
+  real fd_az = 1.71;
+  real ref_level = 0.0;
+  real ref_az = 0.0;
+  real noise_az = 0.0;
+  real noise_held = 0.0;
+  real flicker_state [0:FLICKER_SECTIONS-1];
+  real flicker_tau [0:FLICKER_SECTIONS-1];
+  real flicker_sigma = 0.0;
+  real white_state = 0.0;
+  real noise_time = 0.0;
+  integer noise_seed = SEED;
+  integer draw_seed = DRAW;
+
+  function automatic real load_resistance(input int code, input bit half_closed);
+    real resistance;
+    resistance = rl_base + (half_closed ? rl_half : 0.0);
+    for (int k = 0; k < 6; k++)
+      if (code[k]) resistance += rl_bit[k];
+    return resistance;
+  endfunction
+
+  // G = gm RL with gm the series value of the two sides, 2 / (1/gm_cs + 1/gm_cg)
+  function automatic real gain_at(input int code, input bit half);
+    real load_eff;
+    load_eff = 1.0 / (1.0 / load_resistance(code, half) + g_out);
+    return 2.0 * load_eff / (1.0 / gm_cs + 1.0 / gm_cg) * (1.0 + GAIN_ERROR) * gain_draw;
+  endfunction
+
+  function automatic real transfer(input real drop);
+    return drop + nl_a2 * drop ** 2 + nl_a3 * drop ** 3;
+  endfunction
+
+  // slope between reads at a quarter and three quarters of the range, as the gain row
+  function automatic real read_gain(input int code, input bit half);
+    real low, high;
+    low = 0.25 * read_range;
+    high = 0.75 * read_range;
+    return gain_at(code, half) * (transfer(high) - transfer(low)) / (high - low);
+  endfunction
+
+  // the calibration's chord, one rd step from the balanced level
+  function automatic real chord_gain(input int code, input bit half);
+    return gain_at(code, half) * transfer(rd_step) / rd_step;
+  endfunction
+
+  // input-referred noise from 1 kHz to 1 MHz as .noise integrates it, with the sampled kT/C
+  function automatic real input_noise();
+    return $sqrt(noise_white * (1.0e6 - 1.0e3) + noise_flicker * $ln(1.0e3) + ktc_v ** 2);
+  endfunction
+
+  function automatic real dynamic_range_db();
+    real full_scale;
+    full_scale = (clip_1x_v < 0.8) ? clip_1x_v : 0.8;
+    return 20.0 * $log10(full_scale / input_noise());
+  endfunction
+
+  function automatic real noise_gaussian();
+    return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real draw_gaussian();
+    return $dist_normal(draw_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real rd_level(input logic [1:0] select);
+    case (select)
+      2'd0: return vb;
+      2'd1: return vb_cal;
+      2'd2: return vb_cal - rd_step;
+      default: return v_top;
+    endcase
+  endfunction
+
+  // parameters from the model bench
+  task automatic set_parameter(input string name, input real value);
+    case (name)
+      "gm_cs": gm_cs = value;
+      "gm_cg": gm_cg = value;
+      "g_out": g_out = value;
+      "rl_base": rl_base = value;
+      "rl_bit0": rl_bit[0] = value;
+      "rl_bit1": rl_bit[1] = value;
+      "rl_bit2": rl_bit[2] = value;
+      "rl_bit3": rl_bit[3] = value;
+      "rl_bit4": rl_bit[4] = value;
+      "rl_bit5": rl_bit[5] = value;
+      "rl_half": rl_half = value;
+      "nl_a2": nl_a2 = value;
+      "nl_a3": nl_a3 = value;
+      "noise_white": noise_white = value;
+      "noise_flicker": noise_flicker = value;
+      "noise_pole": noise_pole = value;
+      "flicker_low": flicker_low = value;
+      "ktc_v": ktc_v = value;
+      "attenuation": attenuation = value;
+      "comp_offset_sigma": comp_offset_sigma = value;
+      "comp_noise": comp_noise = value;
+      "gain_sigma": gain_sigma = value;
+      "rd_step": rd_step = value;
+      "ref_units": ref_units = value;
+      "ref_ratio_error": ref_ratio_error = value;
+      "vb": vb = value;
+      "vb_cal": vb_cal = value;
+      "v_top": v_top = value;
+      "follower_gain": follower_gain = value;
+      "clip_1x_v": clip_1x_v = value;
+      "read_range": read_range = value;
+      default: $fatal(1, "column_model: unknown parameter %s", name);
+    endcase
+  endtask
+
+  task automatic read_line(input string line);
+    string name;
+    real value;
+    int count;
+    if (line.len() == 0) return;
+    count = $sscanf(line, "%s %f", name, value);
+    if (count <= 0 || name.len() == 0 || name[0] == "#") return;
+    if (count != 2) $fatal(1, "column_model: no value in \"%s\"", line);
+    set_parameter(name, value);
+  endtask
+
+  // PARAMS holds the lines themselves (separated by newlines or semicolons) or, with no
+  // blank in it, the name of a file of such lines
+  task automatic read_parameters();
+    int start, file;
+    reg [8*256-1:0] buffer;
+    string given, text;
+    bit is_file;
+
+    // Icarus passes an empty string override as NUL characters, which are dropped here
+    given = PARAMS;
+    text = "";
+    for (int i = 0; i < given.len(); i++)
+      if (given[i] != 8'd0) text = {text, given.substr(i, i)};
+
+    is_file = text.len() > 0;
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] == " " || text[i] == "\t" || text[i] == "\n" || text[i] == ";")
+        is_file = 0;
+
+    if (is_file) begin
+      file = $fopen(text, "r");
+      if (file == 0) $fatal(1, "column_model: cannot open %s", text);
+      while ($fgets(buffer, file) > 0) begin
+        string line;
+        line = string'(buffer);
+        for (int i = 0; i < line.len(); i++)
+          if (line[i] == "\n" || line[i] == "\r") line = line.substr(0, i - 1);
+        read_line(line);
+      end
+      $fclose(file);
+    end else begin
+      start = 0;
+      for (int i = 0; i <= text.len(); i++)
+        if (i == text.len() || text[i] == "\n" || text[i] == ";") begin
+          if (i > start) read_line(text.substr(start, i - 1));
+          start = i + 1;
+        end
+    end
+  endtask
+
+  // noise as first-order sections advanced exactly to the present time: one at noise_pole
+  // for the white part, and equal-variance sections two a decade from flicker_low up for
+  // the 1/f part, whose sum approaches noise_flicker / f
+  task automatic start_noise();
+    real sections_per_neper;
+    sections_per_neper = 2.0 / $ln(10.0);
+    flicker_sigma = $sqrt(noise_flicker / sections_per_neper);
+    for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+      flicker_tau[k] = 1.0 / (2.0 * PI * flicker_low * 10.0 ** (0.5 * k));
+      flicker_state[k] = flicker_sigma * noise_gaussian();
+    end
+    white_state = $sqrt(noise_white * PI * noise_pole / 2.0) * noise_gaussian();
+    noise_time = $realtime * 1.0e-9;
+  endtask
+
+  task automatic sample_noise(output real value);
+    real now, step, decay, white_sigma;
+    now = $realtime * 1.0e-9;
+    step = now - noise_time;
+    noise_time = now;
+    value = 0.0;
+    for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+      decay = $exp(-step / flicker_tau[k]);
+      flicker_state[k] = flicker_state[k] * decay
+                         + flicker_sigma * $sqrt(1.0 - decay ** 2) * noise_gaussian();
+      value += flicker_state[k];
+    end
+    white_sigma = $sqrt(noise_white * PI * noise_pole / 2.0);
+    decay = $exp(-2.0 * PI * noise_pole * step);
+    white_state = white_state * decay + white_sigma * $sqrt(1.0 - decay ** 2) * noise_gaussian();
+    value = NOISE_SCALE * (value + white_state + ktc_v * noise_gaussian());
+  endtask
+
+  initial begin
+    read_parameters();
+    if (DRAW != 0) begin
+      draw_seed = 7919 * DRAW + 17;
+      gain_draw = 1.0 + gain_sigma * draw_gaussian();
+      offset_draw = comp_offset_sigma * draw_gaussian();
+    end
+    fd = vb;
+    fd_az = vb;
+    start_noise();
+    comp = 1'b0;
+  end
+
+  // floating diffusion: on rd in reset, lowered by the charge at each transfer
+  always @(rst, rd_sel, vb, vb_cal, rd_step, v_top)
+    if (rst) fd = rd_level(rd_sel);
+
+  always @(posedge tx)
+    if (!rst) fd = fd - charge_v;
+
+  always @(ref_step, ref_units, rd_step, ref_ratio_error)
+    ref_level = ref_step ? -ref_units * rd_step * (1.0 + ref_ratio_error) : 0.0;
+
+  // reset sample
+  always @(negedge az) begin
+    fd_az = fd;
+    ref_az = ref_level;
+    sample_noise(noise_az);
+    noise_held = 0.0;
+  end
+
+  // output: the signal since az fell, and the noise sampled at the last latch
+  function automatic real output_now();
+    real drop;
+    drop = fd_az - fd;
+    if (az)
+      return 0.0;
+    else if (gain_hi)
+      return -gain_at(trim, half) * (transfer(drop) + noise_held);
+    else
+      return -follower_gain * (((drop > clip_1x_v) ? clip_1x_v : drop) + noise_held);
+  endfunction
+
+  always @(az, gain_hi, trim, half, fd, fd_az, noise_held)
+    out_v = output_now();
+
+  // decision: the preamplifier sees the output step less the reference step, and comp
+  // high means the output fell further than the reference (G above 10 in calibration)
+  always @(posedge latch) begin
+    real noise_latch, preamp_input;
+    sample_noise(noise_latch);
+    noise_held = noise_latch - noise_az;
+    preamp_input = attenuation * (output_now() - (ref_level - ref_az)) + offset_draw
+                   + NOISE_SCALE * comp_noise * noise_gaussian();
+    comp <= preamp_input < 0.0;
+  end
+
+endmodule
