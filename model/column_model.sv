@@ -140,42 +140,42 @@ module column_model #(
     endcase
   endfunction
 
-  // parameters from the model bench
+  // parameters from the model bench, by name
+  // Icarus fails at run time on a case statement over a string, so the names are compared
+  // one by one
   task automatic set_parameter(input string name, input real value);
-    case (name)
-      "gm_cs": gm_cs = value;
-      "gm_cg": gm_cg = value;
-      "g_out": g_out = value;
-      "rl_base": rl_base = value;
-      "rl_bit0": rl_bit[0] = value;
-      "rl_bit1": rl_bit[1] = value;
-      "rl_bit2": rl_bit[2] = value;
-      "rl_bit3": rl_bit[3] = value;
-      "rl_bit4": rl_bit[4] = value;
-      "rl_bit5": rl_bit[5] = value;
-      "rl_half": rl_half = value;
-      "nl_a2": nl_a2 = value;
-      "nl_a3": nl_a3 = value;
-      "noise_white": noise_white = value;
-      "noise_flicker": noise_flicker = value;
-      "noise_pole": noise_pole = value;
-      "flicker_low": flicker_low = value;
-      "ktc_v": ktc_v = value;
-      "attenuation": attenuation = value;
-      "comp_offset_sigma": comp_offset_sigma = value;
-      "comp_noise": comp_noise = value;
-      "gain_sigma": gain_sigma = value;
-      "rd_step": rd_step = value;
-      "ref_units": ref_units = value;
-      "ref_ratio_error": ref_ratio_error = value;
-      "vb": vb = value;
-      "vb_cal": vb_cal = value;
-      "v_top": v_top = value;
-      "follower_gain": follower_gain = value;
-      "clip_1x_v": clip_1x_v = value;
-      "read_range": read_range = value;
-      default: $fatal(1, "column_model: unknown parameter %s", name);
-    endcase
+    if (name == "gm_cs") gm_cs = value;
+    else if (name == "gm_cg") gm_cg = value;
+    else if (name == "g_out") g_out = value;
+    else if (name == "rl_base") rl_base = value;
+    else if (name == "rl_bit0") rl_bit[0] = value;
+    else if (name == "rl_bit1") rl_bit[1] = value;
+    else if (name == "rl_bit2") rl_bit[2] = value;
+    else if (name == "rl_bit3") rl_bit[3] = value;
+    else if (name == "rl_bit4") rl_bit[4] = value;
+    else if (name == "rl_bit5") rl_bit[5] = value;
+    else if (name == "rl_half") rl_half = value;
+    else if (name == "nl_a2") nl_a2 = value;
+    else if (name == "nl_a3") nl_a3 = value;
+    else if (name == "noise_white") noise_white = value;
+    else if (name == "noise_flicker") noise_flicker = value;
+    else if (name == "noise_pole") noise_pole = value;
+    else if (name == "flicker_low") flicker_low = value;
+    else if (name == "ktc_v") ktc_v = value;
+    else if (name == "attenuation") attenuation = value;
+    else if (name == "comp_offset_sigma") comp_offset_sigma = value;
+    else if (name == "comp_noise") comp_noise = value;
+    else if (name == "gain_sigma") gain_sigma = value;
+    else if (name == "rd_step") rd_step = value;
+    else if (name == "ref_units") ref_units = value;
+    else if (name == "ref_ratio_error") ref_ratio_error = value;
+    else if (name == "vb") vb = value;
+    else if (name == "vb_cal") vb_cal = value;
+    else if (name == "v_top") v_top = value;
+    else if (name == "follower_gain") follower_gain = value;
+    else if (name == "clip_1x_v") clip_1x_v = value;
+    else if (name == "read_range") read_range = value;
+    else $fatal(1, "column_model: unknown parameter %s", name);
   endtask
 
   task automatic read_line(input string line);
@@ -193,8 +193,8 @@ module column_model #(
   // blank in it, the name of a file of such lines
   task automatic read_parameters();
     int start, file;
-    reg [8*256-1:0] buffer;
-    string given, text;
+    string given, text, name;
+    real value;
     bit is_file;
 
     // Icarus passes an empty string override as NUL characters, which are dropped here
@@ -211,12 +211,9 @@ module column_model #(
     if (is_file) begin
       file = $fopen(text, "r");
       if (file == 0) $fatal(1, "column_model: cannot open %s", text);
-      while ($fgets(buffer, file) > 0) begin
-        string line;
-        line = string'(buffer);
-        for (int i = 0; i < line.len(); i++)
-          if (line[i] == "\n" || line[i] == "\r") line = line.substr(0, i - 1);
-        read_line(line);
+      while ($fscanf(file, "%s", name) == 1) begin
+        if ($fscanf(file, "%f", value) != 1) $fatal(1, "column_model: no value for %s in %s", name, text);
+        set_parameter(name, value);
       end
       $fclose(file);
     end else begin

@@ -1,0 +1,231 @@
+"""Parameters of the real-number column model from the model bench's block runs."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from analysis import waveform
+
+BOLTZMANN = 1.380649e-23
+CMIM_DENSITY = 1.5e-3  # F/m2, the kit's cap_cmim
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def read_figures(path, names):
+    """The named "name = value" figures of a file; a missing, repeated or garbled one is an error."""
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} is not a number: {word!r}") from None
+        if math.isnan(value) or math.isinf(value):
+            raise ValueError(f"{path}:{number}: {name} is {word}")
+        if name in figures and figures[name] != value:
+            raise ValueError(f"{path}:{number}: {name} given twice")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return figures
+
+
+def noise_fit(frequency, density):
+    """White level and flicker coefficient (V2/Hz, V2) of density**2 = white + flicker / f, by least
+    squares on the relative error, from a density in V/sqrt(Hz)."""
+    if len(frequency) != len(density) or len(frequency) < 5:
+        raise ValueError("too few points in the noise density")
+    if min(frequency) <= 0 or min(density) <= 0:
+        raise ValueError("the noise density has a point at or below zero")
+
+    # weighted normal equations in (white, flicker)
+    sums = [[0.0, 0.0], [0.0, 0.0]]
+    right = [0.0, 0.0]
+    for f, value in zip(frequency, density):
+        power = value ** 2
+        basis = (1.0 / power, 1.0 / (f * power))
+        for row in range(2):
+            right[row] += basis[row]
+            for column in range(2):
+                sums[row][column] += basis[row] * basis[column]
+    determinant = sums[0][0] * sums[1][1] - sums[0][1] * sums[1][0]
+    if determinant == 0:
+        raise ValueError("the noise density does not separate white and flicker")
+    white = (right[0] * sums[1][1] - right[1] * sums[0][1]) / determinant
+    flicker = (sums[0][0] * right[1] - sums[1][0] * right[0]) / determinant
+    if white < 0 or flicker < 0:
+        raise ValueError(f"the noise density fits a negative term (white {white:.3g}, flicker {flicker:.3g})")
+    return white, flicker
+
+
+def band_noise(white, flicker, low=1e3, high=1e6):
+    """Root of the density integrated over the band, volts."""
+    return math.sqrt(white * (high - low) + flicker * math.log(high / low))
+
+
+def polynomial_fit(drop, output):
+    """Gain and normalised terms (G, a2, a3) of output = c0 + G (drop + a2 drop^2 + a3 drop^3)."""
+    if len(drop) != len(output) or len(drop) < 8:
+        raise ValueError("too few points in the sweep")
+    count = len(drop)
+    scale = max(abs(value) for value in drop)
+    if scale == 0:
+        raise ValueError("the sweep does not move")
+    powers = [[(value / scale) ** order for order in range(4)] for value in drop]
+    matrix = [[sum(row[i] * row[j] for row in powers) for j in range(4)] for i in range(4)]
+    vector = [sum(row[i] * y for row, y in zip(powers, output)) for i in range(4)]
+    coefficients = solve(matrix, vector)
+    gain = coefficients[1] / scale
+    if gain == 0 or count < 8:
+        raise ValueError("the sweep has no gain")
+    return gain, coefficients[2] / scale ** 2 / gain, coefficients[3] / scale ** 3 / gain
+
+
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise ValueError("singular fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def load_segments(resistance, half_resistance):
+    """Base, the six bit increments and the half step from the resistance of every code (half
+    open) and of code 0 with the half step; also the worst share by which a code misses the sum."""
+    if sorted(resistance) != list(range(64)):
+        raise ValueError("the load run lacks codes")
+    base = resistance[0]
+    bits = [resistance[1 << bit] - base for bit in range(6)]
+    if min(bits) <= 0:
+        raise ValueError(f"a trim bit does not raise the load: {bits}")
+    half = half_resistance - base
+    worst = 0.0
+    for code, value in resistance.items():
+        composed = base + sum(bits[bit] for bit in range(6) if code >> bit & 1)
+        worst = max(worst, abs(composed - value) / value)
+    return base, bits, half, worst
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", word.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {word!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def sampling_capacitance(netlist, nodes=("inp", "inn")):
+    """cap_cmim area on each of the comparator's sampled nodes in sample_sub, farads."""
+    match = re.search(r"^\.subckt\s+sample_sub\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not match:
+        raise ValueError("no sample_sub in the netlist")
+    capacitance = {node: 0.0 for node in nodes}
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if len(words) < 4 or "cap_cmim" not in [word.lower() for word in words]:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        area = spice_number(values["w"]) * spice_number(values["l"]) * int(spice_number(values.get("m", "1")))
+        for node in words[1:3]:
+            if node in capacitance:
+                capacitance[node] += CMIM_DENSITY * area
+    empty = [node for node, value in capacitance.items() if value == 0]
+    if empty:
+        raise ValueError(f"no sampling capacitor on {', '.join(empty)}")
+    return capacitance
+
+
+def sampled_noise(capacitance, celsius, attenuation, gain):
+    """kT/C left on the sampled nodes when az opens, referred to the floating diffusion."""
+    variance = sum(BOLTZMANN * (celsius + 273.15) / value for value in capacitance.values())
+    return math.sqrt(variance) / attenuation / gain
+
+
+def derive(figures, ramp, frequency, density, netlist):
+    """Model parameters, and the checks printed beside them."""
+    resistance = {code: figures[f"r_{code}"] for code in range(64)}
+    base, bits, half, additive_error = load_segments(resistance, figures["r_half"])
+
+    # the pair: short-circuit current of each side per volt on fd, and the share of fd that
+    # reaches the source line, which splits the series value into its two devices
+    if figures["i_cs"] <= 0 or figures["i_cg"] <= 0:
+        raise ValueError(f"pair currents out of range: i_cs {figures['i_cs']}, i_cg {figures['i_cg']}")
+    transconductance = (figures["i_cs"] + figures["i_cg"]) / 2
+    share = figures["source_share"]
+    if not 0 < share < 1:
+        raise ValueError(f"source share out of range: {share}")
+    gm_cs = transconductance / (1 - share)
+    gm_cg = transconductance / share
+
+    # output conductance beside the load, from the impedance of each side at the pair's code
+    code = int(figures["pair_code"])
+    g_out = 1 / figures["z_side"] - 1 / resistance[code]
+    if g_out < 0:
+        raise ValueError(f"output impedance {figures['z_side']:.4g} above the load's {resistance[code]:.4g}")
+    composed = 2 * transconductance * figures["z_side"]
+
+    gain, a2, a3 = polynomial_fit(ramp[0], ramp[1])
+    white, flicker = noise_fit(frequency, density)
+    capacitance = sampling_capacitance(netlist)
+    ktc = sampled_noise(capacitance, figures["celsius"], figures["attenuation"], figures["gain_ac"])
+
+    parameters = {
+        "gm_cs": gm_cs, "gm_cg": gm_cg, "g_out": g_out, "rl_base": base,
+        **{f"rl_bit{bit}": bits[bit] for bit in range(6)}, "rl_half": half,
+        "nl_a2": a2, "nl_a3": a3,
+        "noise_white": white, "noise_flicker": flicker, "ktc_v": ktc,
+        "attenuation": figures["attenuation"],
+        "follower_gain": figures["follower_gain"], "clip_1x_v": figures["clip_1x_v"],
+    }
+    checks = {
+        "load_additive_error_pct": 100 * additive_error,
+        "pair_imbalance_pct": 100 * (figures["i_cs"] - figures["i_cg"]) / transconductance,
+        "ac_composition_error_pct": 100 * (composed / figures["gain_ac"] - 1),
+        "ramp_gain": gain,
+        "noise_band_uv": 1e6 * band_noise(white, flicker),
+        "noise_spectrum_uv": 1e6 * figures["inoise_total"],
+        "ktc_uv": 1e6 * ktc,
+    }
+    return parameters, checks
+
+
+def read_density(path):
+    vectors = waveform.read(path, ["density"])
+    return vectors["scale"], vectors["density"]
+
+
+def read_ramp(path, level):
+    vectors = waveform.read(path, ["fd", "out"])
+    drop = [level - value for value in vectors["fd"]]
+    output = [-value for value in vectors["out"]]
+    return drop, output
+
+
+def main(figures_path, ramp_path, density_path, netlist_path, out_path):
+    names = [f"r_{code}" for code in range(64)] + [
+        "r_half", "i_cs", "i_cg", "source_share", "z_side", "pair_code", "gain_ac", "attenuation",
+        "inoise_total", "celsius", "follower_gain", "clip_1x_v", "ramp_level"]
+    figures = read_figures(figures_path, names)
+    ramp = read_ramp(ramp_path, figures["ramp_level"])
+    frequency, density = read_density(density_path)
+    parameters, checks = derive(figures, ramp, frequency, density, Path(netlist_path).read_text())
+    Path(out_path).write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    for name, value in {**parameters, **checks}.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 6:
+        sys.exit("usage: python3 -m analysis.model_fit FIGURES RAMP DENSITY NETLIST PARAMETERS")
+    main(*sys.argv[1:])

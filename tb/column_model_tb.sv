@@ -1,0 +1,77 @@
+`timescale 1ns / 1ps
+
+// Icarus takes a string parameter override only as a literal, so the parameter file comes
+// in as a macro
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS ""
+`endif
+
+module column_model_tb;
+
+  localparam int READS = 400;
+  localparam real STEP = 0.030;
+
+  logic [5:0] trim = 6'd32;
+  logic half = 1'b0, gain_hi = 1'b1, bal = 1'b0, az = 1'b1, latch = 1'b0, ref_step = 1'b0;
+  logic rs = 1'b1, rst = 1'b1, tx = 1'b0;
+  logic [1:0] rd_sel = 2'd1;
+  real charge_v = 0.0;
+  logic quiet_comp, noisy_comp;
+  real quiet_out, noisy_out;
+
+  column_model #(.PARAMS(`MODEL_PARAMS), .NOISE_SCALE(0.0)) quiet (
+    .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
+    .charge_v, .comp(quiet_comp), .out_v(quiet_out)
+  );
+
+  column_model #(.PARAMS(`MODEL_PARAMS), .SEED(7)) noisy (
+    .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
+    .charge_v, .comp(noisy_comp), .out_v(noisy_out)
+  );
+
+  initial begin
+    string path;
+    int file, best;
+    real gain, sum_square;
+
+    // gain of every code, half step open
+    if (!$value$plusargs("gain_code=%s", path)) path = "gain_code.txt";
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "cannot write %s", path);
+    best = 0;
+    for (int code = 0; code < 64; code++) begin
+      $fdisplay(file, "%0d %.6f", code, quiet.gain_at(code, 1'b0));
+      if ($abs(quiet.gain_at(code, 1'b0) - 10.0) < $abs(quiet.gain_at(best, 1'b0) - 10.0))
+        best = code;
+    end
+    $fclose(file);
+
+    // one step of fd after the reset sample at the code nearest 10
+    trim = 6'(best);
+    #1000 rst = 1'b0;
+    #1000 az = 1'b0;
+    #1000 charge_v = STEP;
+    #500 tx = 1'b1;
+    #1000 tx = 1'b0;
+    #1000 gain = -quiet_out / STEP;
+    $display("step_code = %0d", best);
+    $display("model_gain = %.6f", gain);
+    $display("small_signal_gain = %.6f", quiet.gain_at(best, 1'b0));
+    $display("input_noise_uv = %.3f", 1.0e6 * quiet.input_noise());
+    $display("dr_db = %.4f", quiet.dynamic_range_db());
+
+    // read noise through the two samples, no charge
+    charge_v = 0.0;
+    sum_square = 0.0;
+    for (int read = 0; read < READS; read++) begin
+      az = 1'b1;
+      #2000 az = 1'b0;
+      #5000 latch = 1'b1;
+      #500 latch = 1'b0;
+      sum_square += (noisy_out / noisy.gain_at(best, 1'b0)) ** 2;
+    end
+    $display("read_noise_uv = %.3f", 1.0e6 * $sqrt(sum_square / READS));
+    $finish;
+  end
+
+endmodule
