@@ -7,7 +7,8 @@ CORNER ?= tt
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp
+.PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp \
+	calibration-noise
 
 all: netlist
 
@@ -58,3 +59,14 @@ column-mismatch: netlist rtl layout
 # the whole column after a 1 ms supply ramp
 column-slow-ramp: netlist rtl layout
 	signoff sim signoff/column.toml column --corner tt --at tramp=1m --out build/column-slow-ramp
+
+# calibration in the model over 100 noise seeds and 64 mismatch draws at each corner, for vote
+# counts 1, 3, 5 and up until the decision noise holds its budget line; doc/calibration.rst
+calibration-noise: netlist rtl layout
+	@status=0; for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/column.toml model --corner $$corner --out build/calibration-noise/$$corner; \
+		tclsh benches/calibration_noise.tcl $$corner \
+			build/calibration-noise/$$corner/spec/model/$$corner/params.txt \
+			build/calibration-noise/$$corner/runs || status=1; \
+	done; \
+	cat build/calibration-noise/*/runs/results.txt; exit $$status

@@ -9,6 +9,7 @@ from analysis import waveform
 
 BOLTZMANN = 1.380649e-23
 CMIM_DENSITY = 1.5e-3  # F/m2, the kit's cap_cmim
+NOISE_FIT_TOP = 2e5
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -66,6 +67,15 @@ def noise_fit(frequency, density):
 def band_noise(white, flicker, low=1e3, high=1e6):
     """Root of the density integrated over the band, volts."""
     return math.sqrt(white * (high - low) + flicker * math.log(high / low))
+
+
+def white_pole(white, flicker, total, low=1e3, high=1e6):
+    """Pole (Hz) of a first-order white section whose variance, white pi pole / 2, is what the
+    band's integral leaves beside the flicker term."""
+    rest = total ** 2 - flicker * math.log(high / low)
+    if rest <= 0 or white <= 0:
+        raise ValueError(f"the flicker term alone exceeds the band's noise of {total:.4g} V")
+    return 2 * rest / (math.pi * white)
 
 
 def polynomial_fit(drop, output):
@@ -176,7 +186,12 @@ def derive(figures, ramp, frequency, density, netlist):
     composed = 2 * transconductance * figures["z_side"]
 
     gain, a2, a3 = polynomial_fit(ramp[0], ramp[1])
-    white, flicker = noise_fit(frequency, density)
+    # the density rises above the output pole, where the gain falls faster than the noise, so
+    # white and flicker come from the lower band and the white section's pole is set to give
+    # the band's integral of .noise
+    lower = [(f, value) for f, value in zip(frequency, density) if f <= NOISE_FIT_TOP]
+    white, flicker = noise_fit([f for f, _ in lower], [value for _, value in lower])
+    pole = white_pole(white, flicker, figures["inoise_total"])
     capacitance = sampling_capacitance(netlist)
     ktc = sampled_noise(capacitance, figures["celsius"], figures["attenuation"], figures["gain_ac"])
 
@@ -184,7 +199,7 @@ def derive(figures, ramp, frequency, density, netlist):
         "gm_cs": gm_cs, "gm_cg": gm_cg, "g_out": g_out, "rl_base": base,
         **{f"rl_bit{bit}": bits[bit] for bit in range(6)}, "rl_half": half,
         "nl_a2": a2, "nl_a3": a3,
-        "noise_white": white, "noise_flicker": flicker, "ktc_v": ktc,
+        "noise_white": white, "noise_flicker": flicker, "noise_pole": pole, "ktc_v": ktc,
         "attenuation": figures["attenuation"],
         "follower_gain": figures["follower_gain"], "clip_1x_v": figures["clip_1x_v"],
     }
@@ -193,7 +208,7 @@ def derive(figures, ramp, frequency, density, netlist):
         "pair_imbalance_pct": 100 * (figures["i_cs"] - figures["i_cg"]) / transconductance,
         "ac_composition_error_pct": 100 * (composed / figures["gain_ac"] - 1),
         "ramp_gain": gain,
-        "noise_band_uv": 1e6 * band_noise(white, flicker),
+        "noise_fit_band_uv": 1e6 * band_noise(white, flicker),
         "noise_spectrum_uv": 1e6 * figures["inoise_total"],
         "ktc_uv": 1e6 * ktc,
     }

@@ -40,8 +40,8 @@ module column_model #(
   real flicker_low = 10.0;
   real ktc_v = 30.0e-6;
 
-  // comparator, at the preamplifier input
-  real attenuation = 0.46;
+  // comparator offset and noise, referred to the differential output ahead of sample_sub
+  real attenuation = 0.42;
   real comp_offset_sigma = 0.5e-3;
   real comp_noise = 0.1e-3;
 
@@ -112,9 +112,10 @@ module column_model #(
     return gain_at(code, half) * transfer(rd_step) / rd_step;
   endfunction
 
-  // input-referred noise from 1 kHz to 1 MHz as .noise integrates it, with the sampled kT/C
+  // input-referred noise from 1 kHz to 1 MHz with the sampled kT/C; the white section's pole
+  // is set so that its variance is what .noise integrates beside the flicker term
   function automatic real input_noise();
-    return $sqrt(noise_white * (1.0e6 - 1.0e3) + noise_flicker * $ln(1.0e3) + ktc_v ** 2);
+    return $sqrt(noise_white * PI * noise_pole / 2.0 + noise_flicker * $ln(1.0e3) + ktc_v ** 2);
   endfunction
 
   function automatic real dynamic_range_db();
@@ -311,8 +312,8 @@ module column_model #(
     real noise_latch, preamp_input;
     sample_noise(noise_latch);
     noise_held = noise_latch - noise_az;
-    preamp_input = attenuation * (output_now() - (ref_level - ref_az)) + offset_draw
-                   + NOISE_SCALE * comp_noise * noise_gaussian();
+    preamp_input = attenuation * (output_now() - (ref_level - ref_az) + offset_draw
+                                  + NOISE_SCALE * comp_noise * noise_gaussian());
     comp <= preamp_input < 0.0;
   end
 

@@ -1,0 +1,161 @@
+import math
+
+import pytest
+
+from analysis import calibration_errors, model_fit
+
+
+def spectrum(white, flicker):
+    frequency = [1e3 * 10 ** (i / 10) for i in range(31)]
+    return frequency, [math.sqrt(white + flicker / f) for f in frequency]
+
+
+def test_noise_fit_recovers_white_and_flicker():
+    white, flicker = model_fit.noise_fit(*spectrum(6e-15, 7e-10))
+    assert white == pytest.approx(6e-15, rel=1e-6)
+    assert flicker == pytest.approx(7e-10, rel=1e-6)
+
+
+def test_noise_fit_follows_a_doubled_density():
+    frequency, density = spectrum(6e-15, 7e-10)
+    white, flicker = model_fit.noise_fit(frequency, [2 * value for value in density])
+    assert white == pytest.approx(24e-15, rel=1e-6)
+    assert flicker == pytest.approx(28e-10, rel=1e-6)
+
+
+def test_noise_rising_with_frequency_fails():
+    frequency, density = spectrum(6e-15, 7e-10)
+    with pytest.raises(ValueError):
+        model_fit.noise_fit(frequency, list(reversed(density)))
+
+
+def test_noise_fit_needs_points():
+    with pytest.raises(ValueError):
+        model_fit.noise_fit([1e3, 1e4], [1e-7, 1e-8])
+    with pytest.raises(ValueError):
+        model_fit.noise_fit(*spectrum(6e-15, 7e-10)[:1], [0.0] * 31)
+
+
+def test_white_pole_gives_the_band_integral():
+    white, flicker = 6e-15, 7e-10
+    total = 110e-6
+    pole = model_fit.white_pole(white, flicker, total)
+    assert white * math.pi * pole / 2 + flicker * math.log(1e3) == pytest.approx(total ** 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        model_fit.white_pole(white, 1e-7, total)
+
+
+def test_band_noise_of_white_alone():
+    assert model_fit.band_noise(1e-14, 0.0) == pytest.approx(math.sqrt(1e-14 * 999e3))
+
+
+def test_polynomial_fit_recovers_gain_and_curvature():
+    drop = [0.06 * i / 200 for i in range(201)]
+    output = [0.3 + 10 * (x + 0.5 * x ** 2 - 3 * x ** 3) for x in drop]
+    gain, a2, a3 = model_fit.polynomial_fit(drop, output)
+    assert gain == pytest.approx(10, rel=1e-6)
+    assert a2 == pytest.approx(0.5, rel=1e-4)
+    assert a3 == pytest.approx(-3, rel=1e-3)
+    gain, a2, a3 = model_fit.polynomial_fit(drop, [-value for value in output])
+    assert gain == pytest.approx(-10, rel=1e-6)
+    assert a2 == pytest.approx(0.5, rel=1e-4)
+
+
+def test_polynomial_fit_needs_a_sweep():
+    with pytest.raises(ValueError):
+        model_fit.polynomial_fit([0.01] * 20, [0.1] * 20)
+    with pytest.raises(ValueError):
+        model_fit.polynomial_fit([0.0, 0.01], [0.0, 0.1])
+
+
+def segments(base=230e3, lsb=1.85e3):
+    return {code: base + lsb * code for code in range(64)}
+
+
+def test_load_segments_split_the_codes():
+    base, bits, half, worst = model_fit.load_segments(segments(), 230e3 + 0.92e3)
+    assert base == pytest.approx(230e3)
+    assert bits == pytest.approx([1.85e3 * 2 ** bit for bit in range(6)])
+    assert half == pytest.approx(0.92e3)
+    assert worst == pytest.approx(0, abs=1e-12)
+
+
+def test_load_segments_report_the_worst_code_either_way():
+    for offset in (+500.0, -500.0):
+        resistance = segments()
+        resistance[37] += offset
+        _, _, _, worst = model_fit.load_segments(resistance, 231e3)
+        assert worst == pytest.approx(500 / resistance[37], rel=1e-9)
+
+
+def test_load_segments_refuse_a_short_or_inverted_run():
+    resistance = segments()
+    del resistance[5]
+    with pytest.raises(ValueError):
+        model_fit.load_segments(resistance, 231e3)
+    with pytest.raises(ValueError):
+        model_fit.load_segments(segments(lsb=-1.85e3), 231e3)
+
+
+SAMPLE_SUB = """.subckt sample_sub out_cg out_cs line_s ref inp inn az azb gain_hi gain_hib vdda vss
+XC1 inp out_cs cap_cmim w=16.3u l=16.3u m=1
+XC2 inp ref cap_cmim w=16.3u l=16.3u m=1
+XC3 inn selected cap_cmim w=10u l=10u m=1
+XC4 inn vss cap_cmim w=10u l=10u m=1
+.ends
+"""
+
+
+def test_sampling_capacitance_and_its_noise():
+    capacitance = model_fit.sampling_capacitance(SAMPLE_SUB)
+    assert capacitance["inp"] == pytest.approx(2 * 1.5e-3 * 16.3e-6 ** 2)
+    assert capacitance["inn"] == pytest.approx(2 * 1.5e-3 * 100e-12)
+    noise = model_fit.sampled_noise({"inp": 1e-12}, 27, 0.5, 10)
+    assert noise == pytest.approx(math.sqrt(1.380649e-23 * 300.15 / 1e-12) / 5)
+
+
+def test_sampling_capacitance_needs_its_cell():
+    with pytest.raises(ValueError):
+        model_fit.sampling_capacitance(SAMPLE_SUB.replace("sample_sub", "other"))
+    with pytest.raises(ValueError):
+        model_fit.sampling_capacitance(SAMPLE_SUB.replace("inn", "inx"))
+
+
+def test_figures_must_be_present_and_numbers(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("gain_ac = 9.5\ni_cs = 2e-5\n")
+    assert model_fit.read_figures(path, ["gain_ac"])["i_cs"] == 2e-5
+    with pytest.raises(ValueError):
+        model_fit.read_figures(path, ["z_side"])
+    path.write_text("gain_ac = nine\n")
+    with pytest.raises(ValueError):
+        model_fit.read_figures(path, ["gain_ac"])
+
+
+def record(seed, draw, error, failed=0):
+    return (f"calibration seed {seed} draw {draw} code 33 half 1 fail {failed} verify 1 "
+            f"error_pct {error:.4f}\n")
+
+
+def test_calibration_summary_takes_the_worst_either_order(tmp_path):
+    errors = [0.1 * i for i in range(100)] + [-12.0]
+    for ordered in (errors, list(reversed(errors))):
+        path = tmp_path / "calibration.log"
+        path.write_text("".join(record(seed, 1, error) for seed, error in enumerate(ordered)))
+        summary = calibration_errors.summary(calibration_errors.read(path, 101))
+        assert summary["cal_error_worst_pct"] == pytest.approx(12.0)
+        assert summary["cal_error_p99_pct"] == pytest.approx(9.9)
+        assert summary["cal_beyond_2pct"] == 80
+
+
+def test_calibration_log_must_be_whole(tmp_path):
+    path = tmp_path / "calibration.log"
+    path.write_text(record(1, 1, 0.2) + record(2, 1, 0.3))
+    with pytest.raises(ValueError):
+        calibration_errors.read(path, 3)
+    path.write_text(record(1, 1, 0.2) + record(1, 1, 0.3))
+    with pytest.raises(ValueError):
+        calibration_errors.read(path, 2)
+    path.write_text(record(1, 1, 0.2) + "calibration seed 2 draw 1 code 33 half 1 fail 0\n")
+    with pytest.raises(ValueError):
+        calibration_errors.read(path, 2)
