@@ -1,4 +1,4 @@
-whole column: power-up, calibration by the logic, then three 10x reads
+whole column: power-up, calibration by the logic, then three 10x reads, a 1x read and a 10x read
 .include ../netlist/column.spice
 .include ../netlist/ctrl.spice
 .include array.spice
@@ -25,8 +25,12 @@ rstart cal_done start 1k
 bmode mode_src 0 v = {vddd} * (1 - (v(since) > 30) * (v(since) < 45))
 rmode mode_src mode 1k
 
-xctrl clk rst_n bias_ok comp start mode trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch
-+ rd_sel0 rd_sel1 ref_step rs rst tx cal_done cal_fail vddd 0 ctrl
+* one vote a decision: an ngspice transient is noiseless, so every further vote would repeat
+* the same decision and only lengthen the run
+vvote_lsb vote_lsb 0 {vddd}
+xctrl clk rst_n bias_ok comp start mode vote_lsb 0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5
++ half gain_hi bal az latch rd_sel0 rd_sel1 ref_step rs rst tx cal_done cal_fail busy verify
++ vddd 0 ctrl
 
 * pixel b idles in reset with its row off
 vrs_b rs_b 0 0
@@ -47,7 +51,7 @@ bcharge charge 0 v = pwl(v(since), 0, 0.085, 12.2, 0.085, 12.3, 0.25, 24.7, 0.25
 
 .control
 save v(fd_a) v(out_cg) v(line_d_col) v(line_s_col) v(rd) v(az) v(latch) v(bal) v(rst_a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-+ v(half) v(cal_done) v(cal_fail) v(bias_ok)
++ v(half) v(cal_done) v(cal_fail) v(bias_ok) v(busy) v(verify) v(comp)
 tran 50n 220u
 let diff = v(out_cg) - v(line_d_col)
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
@@ -109,10 +113,28 @@ let final = length(v(trim0)) - 1
 let code = (v(trim0)[final] gt 0.6) + 2 * (v(trim1)[final] gt 0.6) + 4 * (v(trim2)[final] gt 0.6) + 8 * (v(trim3)[final] gt 0.6) + 16 * (v(trim4)[final] gt 0.6) + 32 * (v(trim5)[final] gt 0.6)
 let half_on = v(half)[final] gt 0.6
 let cal_fail = v(cal_fail)[final] gt 0.6
+let busy_end = v(busy)[final] gt 0.6
+
+* verification: comp of each check, taken at the last point before its latch falls
+let verify_on = v(verify) gt 0.6
+let latch_on = v(latch) gt 0.6
+let verify_rises = verify_on[1,final] * (1 - verify_on[0,final-1])
+let verify_runs = mean(verify_rises) * length(verify_rises)
+let trim_code = (v(trim0) gt 0.6) + 2 * (v(trim1) gt 0.6) + 4 * (v(trim2) gt 0.6) + 8 * (v(trim3) gt 0.6) + 16 * (v(trim4) gt 0.6) + 32 * (v(trim5) gt 0.6)
+let checks = latch_on[0,final-1] * (1 - latch_on[1,final]) * verify_on[0,final-1]
+let comp_high = v(comp)[0,final-1] gt 0.6
+let checks_above = checks * (trim_code[0,final-1] gt code)
+let checks_below = checks * (trim_code[0,final-1] lt code)
+let verify_above = mean(checks_above) * length(checks)
+let verify_above_high = mean(checks_above * comp_high) * length(checks)
+let verify_below = mean(checks_below) * length(checks)
+let verify_below_high = mean(checks_below * comp_high) * length(checks)
+
 let fd_after_reset = fd_reset1
 let t_cal_done_us = t_cal_done * 1e6
 let t_bias_ok_us = t_bias_ok * 1e6
-print code half_on cal_fail t_bias_ok_us t_cal_done_us fd_after_reset out_cg_balanced out_cs_balanced
+print code half_on cal_fail busy_end verify_runs verify_above verify_above_high verify_below verify_below_high
+print t_bias_ok_us t_cal_done_us fd_after_reset out_cg_balanced out_cs_balanced
 print step1 step2 step3 swing1 swing2 swing3
 print step4 step5 swing5 follower_gain_1x
 print gain read_gain read_gain_after_1x gain_after_1x_pct fd_reset_spread_mv

@@ -1,8 +1,7 @@
 `timescale 1ns / 1ns
 
 module column_ctrl #(
-  parameter int VOTES_UPPER = 1,
-  parameter int VOTES_LOWER = 5,
+  parameter int MAX_VOTES = 31,
   parameter int WAIT_CLOCKS = 20,
   parameter int RST_CLOCKS = 2,
   parameter int BAL_CLOCKS = 6,
@@ -12,76 +11,122 @@ module column_ctrl #(
   parameter int SETTLE_CLOCKS = 8,
   parameter int MODE_CLOCKS = 16
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       bias_ok,
-  input  logic       comp,
-  input  logic       start,
-  input  logic       mode,
-  output logic [5:0] trim,
-  output logic       half,
-  output logic       gain_hi,
-  output logic       bal,
-  output logic       az,
-  output logic       latch,
-  output logic [1:0] rd_sel,
-  output logic       ref_step,
-  output logic       rs,
-  output logic       rst,
-  output logic       tx,
-  output logic       cal_done,
-  output logic       cal_fail,
-  output logic       busy,
-  output logic       verify_comp
+  input  logic                             clk,
+  input  logic                             rst_n,
+  input  logic                             bias_ok,
+  input  logic                             comp,
+  input  logic                             start,
+  input  logic                             mode,
+  input  logic [$clog2(MAX_VOTES + 1)-1:0] votes,
+  output logic [5:0]                       trim,
+  output logic                             half,
+  output logic                             gain_hi,
+  output logic                             bal,
+  output logic                             az,
+  output logic                             latch,
+  output logic [1:0]                       rd_sel,
+  output logic                             ref_step,
+  output logic                             rs,
+  output logic                             rst,
+  output logic                             tx,
+  output logic                             cal_done,
+  output logic                             cal_fail,
+  output logic                             busy,
+  output logic                             verify
 );
 
-  // calibration cycle, clocks from the rising edge of bal
-  localparam int CAL_STEP1 = BAL_CLOCKS + 1;
-  localparam int CAL_AZ = CAL_STEP1 + PRESAMPLE_CLOCKS;
+  // decision cycle, clocks from the rising edge of bal
+  localparam int CAL_AZ = BAL_CLOCKS + 1 + PRESAMPLE_CLOCKS;
   localparam int CAL_STEP2 = CAL_AZ + AZ_CLOCKS + 1;
   localparam int CAL_LATCH = CAL_STEP2 + SETTLE_CLOCKS;
+  localparam int CAL_DECIDE = CAL_LATCH + 1;
 
   // read, clocks from the start of the rst pulse
   localparam int READ_BAL = RST_CLOCKS + 1;
   localparam int READ_AZ_1X = READ_BAL;
   localparam int READ_AZ_10X = READ_BAL + BAL_CLOCKS + 1;
+  localparam int READ_LATCH_1X = READ_AZ_1X + AZ_CLOCKS + 1 + TX_CLOCKS + SETTLE_CLOCKS;
+  localparam int READ_LATCH_10X = READ_AZ_10X + AZ_CLOCKS + 1 + TX_CLOCKS + SETTLE_CLOCKS;
+
+  // counter widths
+  localparam int VOTE_BITS = $clog2(MAX_VOTES + 1);
+  localparam int TICK_MAX = (CAL_DECIDE > READ_LATCH_10X) ? CAL_DECIDE : READ_LATCH_10X;
+  localparam int TICK_BITS = $clog2(TICK_MAX + 1);
+  localparam int WAIT_BITS = $clog2(WAIT_CLOCKS + 1);
+  localparam int MODE_BITS = $clog2(MODE_CLOCKS + 1);
+
+  localparam logic [TICK_BITS-1:0] T_CAL_AZ_END = TICK_BITS'(CAL_AZ + AZ_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_CAL_STEP2 = TICK_BITS'(CAL_STEP2);
+  localparam logic [TICK_BITS-1:0] T_CAL_LATCH = TICK_BITS'(CAL_LATCH);
+  localparam logic [TICK_BITS-1:0] T_CAL_DECIDE = TICK_BITS'(CAL_DECIDE);
+  localparam logic [TICK_BITS-1:0] T_BAL = TICK_BITS'(BAL_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_RST = TICK_BITS'(RST_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_READ_BAL_END = TICK_BITS'(READ_BAL + BAL_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_AZ = TICK_BITS'(AZ_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_TX_GAP = TICK_BITS'(AZ_CLOCKS + 1);
+  localparam logic [TICK_BITS-1:0] T_TX = TICK_BITS'(TX_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_TX_TO_LATCH = TICK_BITS'(TX_CLOCKS + SETTLE_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_READ_AZ_1X = TICK_BITS'(READ_AZ_1X);
+  localparam logic [TICK_BITS-1:0] T_READ_AZ_10X = TICK_BITS'(READ_AZ_10X);
+  localparam logic [WAIT_BITS-1:0] W_LAST = WAIT_BITS'(WAIT_CLOCKS - 1);
+  localparam logic [MODE_BITS-1:0] M_WAIT = MODE_BITS'(MODE_CLOCKS);
 
   localparam logic [5:0] TRIM_MID = 6'b100000;
+  localparam int VERIFY_STEPS = 2;
 
-  if (VOTES_UPPER % 2 == 0 || VOTES_LOWER % 2 == 0 || VOTES_UPPER > 15 || VOTES_LOWER > 15)
-  begin : votes_check
-    $error("vote counts must be odd and at most 15");
+  // elaboration checks
+  if (MAX_VOTES < 1 || MAX_VOTES % 2 == 0) begin : max_votes_check
+    $error("MAX_VOTES must be odd and at least 1");
   end
 
-  if (MODE_CLOCKS > 31) begin : mode_wait_check
-    $error("the mode-change wait counter holds at most 31 clocks");
+  if (WAIT_CLOCKS < 1 || MODE_CLOCKS < 1 || BAL_CLOCKS < 1 || AZ_CLOCKS < 1
+      || TX_CLOCKS < 1 || SETTLE_CLOCKS < 1 || RST_CLOCKS < 1) begin : clocks_check
+    $error("every phase takes at least one clock");
   end
 
-  typedef enum logic [1:0] {WAITING, CALIBRATING, IDLE, READING} state_t;
+  typedef enum logic [2:0] {WAITING, SEARCHING, VERIFYING, IDLE, READING} state_t;
 
   logic [1:0] reset_sync;
   logic       reset_n;
   logic [1:0] bias_sync;
   logic       bias_good;
+  logic       comp_q;
 
-  state_t     state, state_next;
-  logic [5:0] tick, tick_next;
-  logic [4:0] wait_count, wait_count_next;
-  logic [4:0] mode_wait, mode_wait_next;
-  logic [2:0] bit_index, bit_index_next;
-  logic [3:0] vote_count, vote_count_next;
-  logic [3:0] high_count, high_count_next;
-  logic [3:0] high_total;
-  logic [3:0] votes;
-  logic       verifying, verifying_next;
-  logic       mode_read, mode_read_next;
-  logic [5:0] trim_next;
-  logic       half_next, cal_done_next, cal_fail_next, verify_comp_next;
+  // sequence
+  state_t                 state, state_next;
+  logic [TICK_BITS-1:0]   tick, tick_next;
+  logic [WAIT_BITS-1:0]   wait_count, wait_count_next;
 
-  logic [5:0] read_az, read_tx, read_latch;
-  logic       gain_hi_next, bal_next, az_next, latch_next, ref_step_next;
-  logic       rst_next, tx_next, busy_next;
-  logic [1:0] rd_sel_next;
+  // search
+  logic [5:0]             code, code_next;
+  logic [2:0]             bit_index, bit_index_next;
+  logic [VOTE_BITS-1:0]   vote_count, vote_count_next;
+  logic [VOTE_BITS-1:0]   high_count, high_count_next;
+  logic                   half_closed, half_closed_next;
+  logic                   verify_low, verify_low_next;
+  logic                   retried, retried_next;
+  logic                   done, done_next;
+  logic                   failed, failed_next;
+
+  // read
+  logic                   mode_read, mode_read_next;
+  logic [MODE_BITS-1:0]   mode_wait, mode_wait_next;
+
+  // decisions
+  logic [VOTE_BITS-1:0]   vote_total;
+  logic [VOTE_BITS-1:0]   high_total;
+  logic                   deciding, last_vote, majority_high;
+  logic [5:0]             decided_code;
+  logic                   end_code, contradiction, restart;
+
+  // outputs
+  logic [5:0]             trim_next;
+  logic [6:0]             code_up, code_down;
+  logic [5:0]             code_above, code_below;
+  logic [TICK_BITS-1:0]   read_az, read_tx, read_latch;
+  logic                   gain_hi_next, bal_next, az_next, latch_next, ref_step_next;
+  logic                   rst_next, tx_next, busy_next, verify_next;
+  logic [1:0]             rd_sel_next;
 
   // reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -99,101 +144,74 @@ module column_ctrl #(
 
   assign bias_good = bias_sync[1];
 
-  // sequence
-  assign votes = (bit_index >= 3'd2) ? 4'(VOTES_UPPER) : 4'(VOTES_LOWER);
-  // comp needs no synchroniser, since the comparator has held its decision since latch rose
-  assign high_total = high_count + {3'b000, comp};
+  // comp is stable from the latch edge on, so one flop takes it without a synchroniser
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) comp_q <= 1'b0;
+    else          comp_q <= comp;
+  end
 
+  // an even strap counts one vote more, so that every majority is decided
+  assign vote_total = {votes[VOTE_BITS-1:1], 1'b1};
+  assign high_total = high_count + VOTE_BITS'(comp_q);
+
+  assign deciding = (state == SEARCHING || state == VERIFYING) && tick == T_CAL_DECIDE;
+  assign last_vote = deciding && vote_count == vote_total - VOTE_BITS'(1);
+  // comp high means a gain above 10
+  assign majority_high = {high_total, 1'b0} > {1'b0, vote_total};
+  assign decided_code = majority_high ? (code & ~(6'd1 << bit_index)) : code;
+  assign end_code = decided_code == 6'd0 || decided_code == 6'd63;
+  assign contradiction = verify_low ? majority_high : !majority_high;
+  assign restart = state == VERIFYING && last_vote && contradiction && !retried;
+
+  // sequence
   always_comb begin
     state_next = state;
     tick_next = tick;
     wait_count_next = wait_count;
-    bit_index_next = bit_index;
-    vote_count_next = vote_count;
-    high_count_next = high_count;
-    verifying_next = verifying;
-    mode_read_next = mode_read;
-    mode_wait_next = mode_wait;
-    trim_next = trim;
-    half_next = half;
-    cal_done_next = cal_done;
-    cal_fail_next = cal_fail;
-    verify_comp_next = verify_comp;
 
     if (!bias_good) begin
       state_next = WAITING;
       tick_next = '0;
       wait_count_next = '0;
-      bit_index_next = 3'd5;
-      vote_count_next = '0;
-      high_count_next = '0;
-      verifying_next = 1'b0;
-      trim_next = TRIM_MID;
-      half_next = 1'b0;
-      cal_done_next = 1'b0;
-      cal_fail_next = 1'b0;
-      verify_comp_next = 1'b0;
     end else begin
       case (state)
         WAITING: begin
-          if (wait_count == 5'(WAIT_CLOCKS - 1)) begin
-            state_next = CALIBRATING;
+          if (wait_count == W_LAST) begin
+            state_next = SEARCHING;
             tick_next = '0;
-            bit_index_next = 3'd5;
-            vote_count_next = '0;
-            high_count_next = '0;
-            verifying_next = 1'b0;
-            trim_next = TRIM_MID;
-            half_next = 1'b0;
           end else begin
-            wait_count_next = wait_count + 5'd1;
+            wait_count_next = wait_count + WAIT_BITS'(1);
           end
         end
 
-        CALIBRATING: begin
-          if (tick == 6'(CAL_LATCH)) begin
-            tick_next = '0;
-            if (verifying) begin
-              state_next = IDLE;
-              verify_comp_next = comp;
-              cal_done_next = 1'b1;
-              cal_fail_next = (trim == 6'd0) || (trim == 6'd63);
-            end else if (vote_count == votes - 4'd1) begin
-              // a majority of comp high (gain above 10) clears the trial bit
-              if ({high_total, 1'b0} > {1'b0, votes}) trim_next[bit_index] = 1'b0;
-              vote_count_next = '0;
-              high_count_next = '0;
-              if (bit_index == 3'd0) begin
-                half_next = 1'b1;
-                verifying_next = 1'b1;
-              end else begin
-                bit_index_next = bit_index - 3'd1;
-                trim_next[bit_index - 3'd1] = 1'b1;
-              end
-            end else begin
-              vote_count_next = vote_count + 4'd1;
-              high_count_next = high_total;
-            end
-          end else begin
-            tick_next = tick + 6'd1;
+        SEARCHING: begin
+          if (deciding) tick_next = '0;
+          else          tick_next = tick + TICK_BITS'(1);
+          if (last_vote && bit_index == 3'd0) begin
+            if (end_code) state_next = IDLE;
+            else          state_next = VERIFYING;
           end
         end
 
-        // a read in the other mode first waits in hard reset while rd moves to that
-        // mode's level, which takes up to 7 us at the slow corner
+        VERIFYING: begin
+          if (deciding) tick_next = '0;
+          else          tick_next = tick + TICK_BITS'(1);
+          if (last_vote && contradiction && !retried) state_next = SEARCHING;
+          else if (last_vote && (contradiction || verify_low)) state_next = IDLE;
+        end
+
         IDLE: begin
           if (start) begin
             state_next = READING;
             tick_next = '0;
-            mode_read_next = mode;
-            mode_wait_next = (mode != mode_read) ? 5'(MODE_CLOCKS) : '0;
           end
         end
 
         READING: begin
-          if (mode_wait != '0)         mode_wait_next = mode_wait - 5'd1;
-          else if (tick == read_latch) state_next = IDLE;
-          else                         tick_next = tick + 6'd1;
+          if (mode_wait == '0) begin
+            if (tick == read_latch) state_next = IDLE;
+            else                    tick_next = tick + TICK_BITS'(1);
+          end
         end
 
         default: state_next = WAITING;
@@ -201,12 +219,83 @@ module column_ctrl #(
     end
   end
 
+  // search
+  always_comb begin
+    code_next = code;
+    bit_index_next = bit_index;
+    vote_count_next = vote_count;
+    high_count_next = high_count;
+    half_closed_next = half_closed;
+    verify_low_next = verify_low;
+    retried_next = retried;
+    done_next = done;
+    failed_next = failed;
+
+    if (!bias_good || (state == WAITING && wait_count == W_LAST) || restart) begin
+      code_next = TRIM_MID;
+      bit_index_next = 3'd5;
+      vote_count_next = '0;
+      high_count_next = '0;
+      half_closed_next = 1'b0;
+      verify_low_next = 1'b0;
+      retried_next = restart;
+      done_next = 1'b0;
+      failed_next = 1'b0;
+    end else if (deciding && !last_vote) begin
+      vote_count_next = vote_count + VOTE_BITS'(1);
+      high_count_next = high_total;
+    end else if (last_vote) begin
+      vote_count_next = '0;
+      high_count_next = '0;
+      if (state == SEARCHING) begin
+        code_next = decided_code;
+        if (bit_index != 3'd0) begin
+          bit_index_next = bit_index - 3'd1;
+          code_next[bit_index - 3'd1] = 1'b1;
+        end else begin
+          // a code at either end of the trim has nothing beyond it to verify against
+          half_closed_next = 1'b1;
+          done_next = end_code;
+          failed_next = end_code;
+        end
+      end else if (contradiction) begin
+        done_next = 1'b1;
+        failed_next = 1'b1;
+      end else if (verify_low) begin
+        done_next = 1'b1;
+      end else begin
+        verify_low_next = 1'b1;
+      end
+    end
+  end
+
+  // read; a read in the other mode first waits in hard reset while rd moves to that
+  // mode's level, which takes up to 7 us at the slow corner
+  always_comb begin
+    mode_read_next = mode_read;
+    mode_wait_next = mode_wait;
+
+    if (bias_good && state == IDLE && start) begin
+      mode_read_next = mode;
+      mode_wait_next = (mode != mode_read) ? M_WAIT : '0;
+    end else if (bias_good && state == READING && mode_wait != '0) begin
+      mode_wait_next = mode_wait - MODE_BITS'(1);
+    end
+  end
+
   // outputs decoded from the next state
-  assign read_az = mode_read_next ? 6'(READ_AZ_10X) : 6'(READ_AZ_1X);
-  assign read_tx = read_az + 6'(AZ_CLOCKS + 1);
-  assign read_latch = read_tx + 6'(TX_CLOCKS + SETTLE_CLOCKS);
+  assign read_az = mode_read_next ? T_READ_AZ_10X : T_READ_AZ_1X;
+  assign read_tx = read_az + T_TX_GAP;
+  assign read_latch = read_tx + T_TX_TO_LATCH;
+
+  // verification codes, clamped to the trim's range at codes 1 and 62
+  assign code_up = {1'b0, code_next} + 7'(VERIFY_STEPS);
+  assign code_down = {1'b0, code_next} - 7'(VERIFY_STEPS);
+  assign code_above = code_up[6] ? 6'd63 : code_up[5:0];
+  assign code_below = code_down[6] ? 6'd0 : code_down[5:0];
 
   always_comb begin
+    trim_next = code_next;
     gain_hi_next = 1'b1;
     rst_next = 1'b1;
     tx_next = 1'b0;
@@ -216,30 +305,34 @@ module column_ctrl #(
     rd_sel_next = 2'd0;
     ref_step_next = 1'b0;
     busy_next = 1'b1;
+    verify_next = 1'b0;
 
     case (state_next)
-      CALIBRATING: begin
-        bal_next = tick_next < 6'(BAL_CLOCKS);
+      SEARCHING, VERIFYING: begin
+        if (state_next == VERIFYING) begin
+          verify_next = 1'b1;
+          trim_next = verify_low_next ? code_below : code_above;
+        end
+        bal_next = tick_next < T_BAL;
         // the autozero holds the sampling plates from the start of the balance, so that the
         // output steps of the balance do not reach the reference tap through the capacitors
-        az_next = tick_next < 6'(CAL_AZ + AZ_CLOCKS);
-        latch_next = tick_next == 6'(CAL_LATCH);
-        ref_step_next = tick_next >= 6'(CAL_STEP2);
+        az_next = tick_next < T_CAL_AZ_END;
+        latch_next = tick_next == T_CAL_LATCH;
+        ref_step_next = tick_next >= T_CAL_STEP2;
         // the balance and the stored reset sit at VB_cal, the second sample 30 mV lower
-        rd_sel_next = (tick_next >= 6'(CAL_STEP2)) ? 2'd2 : 2'd1;
+        rd_sel_next = (tick_next >= T_CAL_STEP2) ? 2'd2 : 2'd1;
       end
 
       READING: begin
         gain_hi_next = mode_read_next;
         rd_sel_next = mode_read_next ? 2'd0 : 2'd3;
-        rst_next = tick_next < 6'(RST_CLOCKS);
+        rst_next = tick_next < T_RST;
         // the balance starts in hard reset, so the source line settles while fd is still on rd
         // and moves fd through mcs's gate only by the pedestal's share after the release; a wait
         // into 10x balances throughout, since 1x left mcg off and the source line low
-        bal_next = mode_read_next && ((mode_wait_next != '0)
-                   || (tick_next < 6'(READ_BAL + BAL_CLOCKS)));
-        az_next = tick_next < read_az + 6'(AZ_CLOCKS);
-        tx_next = tick_next >= read_tx && tick_next < read_tx + 6'(TX_CLOCKS);
+        bal_next = mode_read_next && ((mode_wait_next != '0) || (tick_next < T_READ_BAL_END));
+        az_next = tick_next < read_az + T_AZ;
+        tx_next = tick_next >= read_tx && tick_next < read_tx + T_TX;
         latch_next = tick_next == read_latch;
       end
 
@@ -254,23 +347,60 @@ module column_ctrl #(
     endcase
   end
 
-  // registers
+  // sequence registers
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state <= WAITING;
       tick <= '0;
       wait_count <= '0;
-      mode_wait <= '0;
+    end else begin
+      state <= state_next;
+      tick <= tick_next;
+      wait_count <= wait_count_next;
+    end
+  end
+
+  // search registers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code <= TRIM_MID;
       bit_index <= 3'd5;
       vote_count <= '0;
       high_count <= '0;
-      verifying <= 1'b0;
+      half_closed <= 1'b0;
+      verify_low <= 1'b0;
+      retried <= 1'b0;
+      done <= 1'b0;
+      failed <= 1'b0;
+    end else begin
+      code <= code_next;
+      bit_index <= bit_index_next;
+      vote_count <= vote_count_next;
+      high_count <= high_count_next;
+      half_closed <= half_closed_next;
+      verify_low <= verify_low_next;
+      retried <= retried_next;
+      done <= done_next;
+      failed <= failed_next;
+    end
+  end
+
+  // read registers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       mode_read <= 1'b1;
+      mode_wait <= '0;
+    end else begin
+      mode_read <= mode_read_next;
+      mode_wait <= mode_wait_next;
+    end
+  end
+
+  // output registers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       trim <= TRIM_MID;
       half <= 1'b0;
-      cal_done <= 1'b0;
-      cal_fail <= 1'b0;
-      verify_comp <= 1'b0;
       gain_hi <= 1'b1;
       rs <= 1'b1;
       rst <= 1'b1;
@@ -280,22 +410,13 @@ module column_ctrl #(
       latch <= 1'b0;
       rd_sel <= 2'd0;
       ref_step <= 1'b0;
+      cal_done <= 1'b0;
+      cal_fail <= 1'b0;
       busy <= 1'b1;
+      verify <= 1'b0;
     end else begin
-      state <= state_next;
-      tick <= tick_next;
-      wait_count <= wait_count_next;
-      mode_wait <= mode_wait_next;
-      bit_index <= bit_index_next;
-      vote_count <= vote_count_next;
-      high_count <= high_count_next;
-      verifying <= verifying_next;
-      mode_read <= mode_read_next;
       trim <= trim_next;
-      half <= half_next;
-      cal_done <= cal_done_next;
-      cal_fail <= cal_fail_next;
-      verify_comp <= verify_comp_next;
+      half <= half_closed_next;
       gain_hi <= gain_hi_next;
       rs <= 1'b1;
       rst <= rst_next;
@@ -305,7 +426,10 @@ module column_ctrl #(
       latch <= latch_next;
       rd_sel <= rd_sel_next;
       ref_step <= ref_step_next;
+      cal_done <= done_next;
+      cal_fail <= failed_next;
       busy <= busy_next;
+      verify <= verify_next;
     end
   end
 

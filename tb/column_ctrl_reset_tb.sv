@@ -10,12 +10,13 @@ module column_ctrl_reset_tb;
   logic comp = 1'bx;
   logic start = 1'bx;
   logic mode = 1'bx;
+  logic [4:0] votes = 5'd1;
   logic [OUTPUTS-1:0] ctrl_out;
   logic [OUTPUTS-1:0] unknown = '0;
   int samples = 0;
 
   column_ctrl_cosim dut (
-    .ctrl_in({clk, rst_n, bias_ok, comp, start, mode}),
+    .ctrl_in({clk, rst_n, bias_ok, comp, start, mode, votes[0], votes[1], votes[2], votes[3], votes[4]}),
     .ctrl_out
   );
 

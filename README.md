@@ -92,9 +92,17 @@ In a 10x read the row is selected and FD is reset from rd at VB. The balance sta
 | 2 | VB_cal - 30 mV | calibration's second sample |
 | 3 | 2.55 V | 1x reads (soft reset) |
 
-At power-up `column_ctrl` waits for `bias_ok` and 20 clocks, holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal and stores the reset levels there, then moves rd 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10 and clears the bit. A half step closes after the search, one more cycle verifies, and `cal_fail` is raised at code 0 or 63.
+At power-up `column_ctrl` waits for `bias_ok` and 20 clocks, holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal and stores the reset levels there, then moves rd 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10. A decision takes 22 clocks. Every bit takes the majority of `votes` decisions, and a majority high clears the bit. After the search the half step closes and the verification checks the code two steps above the result, which must decide high, and the code two steps below, which must decide low, with the same votes. A contradiction restarts the search once, and a second one raises `cal_fail`. A search that ends at code 0 or 63 raises `cal_fail` at once, since no code lies beyond it. At codes 1 and 62 the check on the open side is made at the end code, one step away. If `bias_ok` falls, the calibration starts again.
 
-The vote counts per bit are parameters of `column_ctrl` (defaults 1 on the upper four bits and 5 on the last two). The whole-column transistor run uses one vote on every bit, since every vote repeats the same decision in a noiseless transient; the counts that hold against decision noise are to be set from the model's calibration over noise seeds.
+| Port | Direction | Function |
+|---|---|---|
+| `votes` | input | decisions a bit, strapped; odd, its width set by the parameter `MAX_VOTES` (31, five bits); an even strap counts one vote more |
+| `verify` | output | high during the verification |
+| `busy` | output | low only while the column waits for a read |
+| `cal_done` | output | the calibration has ended, with `trim` and `half` at its result |
+| `cal_fail` | output | the gain is beyond the trim, or the verification contradicted the search twice |
+
+A calibration takes 8 N decisions of 11 us, where N is the vote count. The shipped count comes from the model's calibration over noise seeds. The whole-column transistor run straps one vote, because an ngspice transient is noiseless and every vote there repeats the same decision.
 
 ## Use
 
