@@ -1,26 +1,55 @@
 set work [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/rtl"}]
 file mkdir $work
-set bench [file join $work column_ctrl_reset_tb.vvp]
 
-exec iverilog -g2012 -Wall -s column_ctrl_reset_tb -o $bench \
-    rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv tb/column_ctrl_reset_tb.sv >@ stdout 2>@ stderr
-set log [exec vvp -n $bench 2>@ stderr]
+proc fail {message} {
+  puts stderr $message
+  exit 1
+}
 
-set channel [open [file join $work column_ctrl_reset.log] w]
-puts $channel $log
-close $channel
+# compile and run one Icarus bench, keeping its log
+proc simulate {work top sources} {
+  set bench [file join $work $top.vvp]
+  exec iverilog -g2012 -Wall -s $top -o $bench {*}$sources >@ stdout 2>@ stderr
+  set log [exec vvp -n $bench 2>@ stderr]
+  set channel [open [file join $work $top.log] w]
+  puts $channel $log
+  close $channel
+  return $log
+}
 
-# the count alone is printed, and only when the bench ran to its verdict
+proc count {log name bench} {
+  set found [regexp -all -line -inline "^$name = (\\d+)\$" $log]
+  if {[llength $found] != 2} {
+    fail "$bench printed [expr {[llength $found] / 2}] counts of $name"
+  }
+  return [lindex $found 1]
+}
+
+set rtl {rtl/column_ctrl.sv rtl/column_ctrl_cosim.sv}
+
+# calibration and reads around the model
+set log [simulate $work column_ctrl_tb [concat $rtl model/column_model.sv tb/column_ctrl_tb.sv]]
+if {![regexp -line {^(PASS|FAIL) bench$} $log -> verdict]} {
+  fail "the model bench ended without a verdict"
+}
+set failures [count $log failures "the model bench"]
+if {($verdict eq "PASS") != ($failures == 0)} {
+  fail "the model bench's verdict and failure count disagree"
+}
+if {![regexp -line {^worst_residual_pct = (\S+)$} $log -> residual]} {
+  fail "the model bench printed no residual"
+}
+
+# outputs after reset, through the d_cosim wrapper
+set log [simulate $work column_ctrl_reset_tb [concat $rtl tb/column_ctrl_reset_tb.sv]]
 if {![regexp -line {^(PASS|FAIL) reset$} $log -> verdict]} {
-    puts stderr "reset bench ended without a verdict"
-    exit 1
+  fail "the reset bench ended without a verdict"
 }
-if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]} {
-    puts stderr "reset bench printed no count of unknown outputs"
-    exit 1
-}
+set unknown [count $log unknown_outputs "the reset bench"]
 if {$verdict eq "FAIL" && $unknown == 0} {
-    puts stderr "reset bench failed with every output known, so it did not run through"
-    exit 1
+  fail "the reset bench failed with every output known, so it did not run through"
 }
+
+puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+puts "worst_residual_pct = $residual"
