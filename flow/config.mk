@@ -17,14 +17,14 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # corners, with typ for the power report
 export CORNERS = slow typ fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.3
 
 # timing repair after the tree moves to post_cts.tcl, where the port delays follow the tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export COLUMN_SDC = $(SDC_FILE)
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -17,3 +17,16 @@ if {$markers == 0 && [string trim $text] ne ""} {
 }
 puts "drc_markers = $markers"
 puts "antenna_nets = $antenna_nets"
+
+# area of the placed cells without fill, and of the die
+set block [ord::get_db_block]
+set cells 0.0
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  if {[$master isFiller]} continue
+  set cells [expr {$cells + [$master getWidth] * [$master getHeight]}]
+}
+set units [[ord::get_db_tech] getDbUnitsPerMicron]
+set die [$block getDieArea]
+puts [format "cell_area_um2 = %.1f" [expr {$cells / $units / $units}]]
+puts [format "die_area_um2 = %.1f" [expr {double([$die dx]) * [$die dy] / $units / $units}]]

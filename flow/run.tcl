@@ -64,32 +64,46 @@ set env(FLOW_RESULTS) $results
 set env(FLOW_WORK) $work
 set env(FLOW_SDC) [file join $project flow constraint.sdc]
 
+proc flow_variable {flow name} {
+  set printed [exec {*}$flow --no-print-directory print-$name]
+  if {![regexp -line "^$name: (.+)\$" $printed -> value] || [llength $value] == 0} {
+    fail "the flow names no $name"
+  }
+  return $value
+}
+
 # timing, one corner a session
+set env(RCX_RULES) [flow_variable $flow RCX_RULES]
 set setup {}
 set hold {}
+set electrical {slew_violations {} capacitance_violations {} fanout_violations {}}
 foreach corner {slow fast} {
-  set variable [string toupper $corner]_LIB_FILES
-  set printed [exec {*}$flow --no-print-directory print-$variable]
-  if {![regexp -line "^$variable: (.+)\$" $printed -> libraries] || [llength $libraries] == 0} {
-    fail "the flow names no $variable"
-  }
   set env(FLOW_CORNER) $corner
-  set env(FLOW_LIBRARIES) $libraries
+  set env(FLOW_LIBRARIES) [flow_variable $flow [string toupper $corner]_LIB_FILES]
   set log [file join $work timing_$corner.log]
   run $log openroad -no_init -no_splash -exit -threads 1 [file join $project flow timing.tcl]
-  set slacks [figures $log {setup_slack_ns hold_slack_ns}]
-  lappend setup [dict get $slacks setup_slack_ns]
-  lappend hold [dict get $slacks hold_slack_ns]
+  set found [figures $log {setup_slack_ns hold_slack_ns slew_violations capacitance_violations fanout_violations}]
+  lappend setup [dict get $found setup_slack_ns]
+  lappend hold [dict get $found hold_slack_ns]
+  foreach kind [dict keys $electrical] {
+    dict lappend electrical $kind [dict get $found $kind]
+  }
 }
 
 # violations, from the detailed route and again on the final database
 # each kind takes the larger of its two counts, because both see the same markers
 set log [file join $work layout.log]
 run $log openroad -no_init -no_splash -exit -threads 1 [file join $project flow layout.tcl]
-set final [figures $log {drc_markers antenna_nets}]
+set final [figures $log {drc_markers antenna_nets cell_area_um2 die_area_um2}]
 set route [file join $logs 5_2_route.json]
 set drc [expr {max([metric $route detailedroute__route__drc_errors], [dict get $final drc_markers])}]
 set antenna [expr {max([metric $route detailedroute__antenna__violating__nets], [dict get $final antenna_nets])}]
+
+# slew, capacitance and fanout, each at its worse corner
+set violations [expr {$drc + $antenna}]
+dict for {kind counts} $electrical {
+  incr violations [tcl::mathfunc::max {*}$counts]
+}
 
 # typical power from the flow's final report
 set finish [file join $reports 6_finish.rpt]
@@ -110,7 +124,9 @@ if {![string is double -strict $power]} {
 }
 
 puts stderr "flow and reports took [expr {[clock seconds] - $started}] s"
-puts "violations = [expr {$drc + $antenna}]"
+puts "violations = $violations"
 puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup]]
 puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold]]
 puts [format "logic_power_uw = %.2f" [expr {$power * 1e6}]]
+puts [format "logic_cell_area_um2 = %.1f" [dict get $final cell_area_um2]]
+puts [format "logic_die_area_um2 = %.1f" [dict get $final die_area_um2]]
