@@ -113,7 +113,13 @@ let final = length(v(trim0)) - 1
 let code = (v(trim0)[final] gt 0.6) + 2 * (v(trim1)[final] gt 0.6) + 4 * (v(trim2)[final] gt 0.6) + 8 * (v(trim3)[final] gt 0.6) + 16 * (v(trim4)[final] gt 0.6) + 32 * (v(trim5)[final] gt 0.6)
 let half_on = v(half)[final] gt 0.6
 let cal_fail = v(cal_fail)[final] gt 0.6
-let busy_end = v(busy)[final] gt 0.6
+
+* busy: high through the calibration, and low once after it and after every read
+let busy_on = v(busy) gt 0.6
+let in_calibration = (time gt 2e-6) * (time lt t_cal_done - 1e-6)
+let busy_in_calibration = 1 - vecmax((1 - busy_on) * in_calibration)
+let busy_falls = busy_on[0,final-1] * (1 - busy_on[1,final])
+let reads_done = mean(busy_falls) * length(busy_falls) - 1
 
 * verification: comp of each check, taken at the last point before its latch falls
 let verify_on = v(verify) gt 0.6
@@ -133,7 +139,7 @@ let verify_below_high = mean(checks_below * comp_high) * length(checks)
 let fd_after_reset = fd_reset1
 let t_cal_done_us = t_cal_done * 1e6
 let t_bias_ok_us = t_bias_ok * 1e6
-print code half_on cal_fail busy_end verify_runs verify_above verify_above_high verify_below verify_below_high
+print code half_on cal_fail busy_in_calibration reads_done verify_runs verify_above verify_above_high verify_below verify_below_high
 print t_bias_ok_us t_cal_done_us fd_after_reset out_cg_balanced out_cs_balanced
 print step1 step2 step3 swing1 swing2 swing3
 print step4 step5 swing5 follower_gain_1x

@@ -99,6 +99,9 @@ Hold misses at the clock tree
 Power figure a million times too large
    The first flow run printed 7000000 uW. The expression that read the power table mixed greedy and non-greedy quantifiers, which Tcl applies with one greediness to the whole expression. The table is now read line by line.
 
+Clock root beyond the fanout limit
+   Once the flow counted fanout, it found one violation at both corners: the root buffer of the clock tree drove 16 leaf buffers against the Liberty limit of 8. With 100 um between buffers on a 110 um core, the tree builder placed no buffer at the branch points. With ``CTS_BUF_DISTANCE`` at 50 it adds a level, and the flow bench counts no violation.
+
 Redesign of the core
 --------------------
 

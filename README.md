@@ -102,7 +102,7 @@ At power-up `column_ctrl` waits for `bias_ok` and 20 clocks, holds the pixel in 
 | `cal_done` | output | the calibration has ended, with `trim` and `half` at its result |
 | `cal_fail` | output | the gain is beyond the trim, or the verification contradicted the search twice |
 
-A calibration takes 8 N decisions of 11 us, where N is the vote count. The shipped count comes from the model's calibration over noise seeds. The whole-column transistor run straps one vote, because an ngspice transient is noiseless and every vote there repeats the same decision.
+With one vote, a wrong decision on bit 1 or bit 0 leaves the code one step off, which the verification's two steps cannot see, so only the majority removes it. A calibration takes 8 N decisions of 11 us, where N is the vote count. The shipped count comes from the model's calibration over noise seeds. The whole-column transistor run straps one vote, because an ngspice transient is noiseless and every vote there repeats the same decision.
 
 ## Use
 
