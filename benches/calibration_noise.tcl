@@ -8,7 +8,7 @@ if {$out eq "" || ![file exists $parameters]} {
 set seeds 100
 set draws 64
 set budget_pct 0.3
-set largest_count 15
+set largest_count 31
 file mkdir $out
 
 proc fail {message} {

@@ -33,13 +33,13 @@ module calibration_tb #(
     logic [5:0] trim;
     logic [1:0] rd_sel;
     logic half, gain_hi, bal, az, latch, ref_step, rs, rst, tx, comp;
-    logic cal_done, cal_fail, busy, verify_comp;
+    logic cal_done, cal_fail, busy, verify;
     real  out_v;
 
-    column_ctrl #(.VOTES_UPPER(VOTES), .VOTES_LOWER(VOTES)) ctrl (
-      .clk, .rst_n, .bias_ok(1'b1), .comp, .start(1'b0), .mode(1'b1),
+    column_ctrl ctrl (
+      .clk, .rst_n, .bias_ok(1'b1), .comp, .start(1'b0), .mode(1'b1), .votes(5'(VOTES)),
       .trim, .half, .gain_hi, .bal, .az, .latch, .rd_sel, .ref_step, .rs, .rst, .tx,
-      .cal_done, .cal_fail, .busy, .verify_comp
+      .cal_done, .cal_fail, .busy, .verify
     );
 
     column_model #(
@@ -53,7 +53,7 @@ module calibration_tb #(
     always @(posedge cal_done) begin
       $display("calibration seed %0d draw %0d code %0d half %0d fail %0d verify %0d error_pct %.4f",
                FIRST_SEED + index % SEEDS, FIRST_DRAW + index / SEEDS, trim, half, cal_fail,
-               verify_comp, 100.0 * (model.read_gain(trim, half) / 10.0 - 1.0));
+               verify, 100.0 * (model.read_gain(trim, half) / 10.0 - 1.0));
       finished++;
     end
   end
