@@ -167,3 +167,15 @@ rppd and rhigh under one EXTBlock
 
 Noise bench at slow_cold
    The ``.noise`` operating point, in the signal phase with ``az`` low, failed at slow_cold: the latch inputs float behind the second stage's open reset switches. They are pinned through noiseless 1 GOhm to the stage's reset level, as ``inp``, ``inn`` and ``vg`` are; slow_cold then gives 110.9 uV, and tt and fast_hot read as before.
+
+Model
+-----
+
+Held gate off its level in the small-signal runs
+   The model bench pinned ``vg`` through noiseless 1 GOhm to the level that the transient balance left, as the ``noise`` bench does. In the operating point of the AC runs the gate then sat at 1.549 V instead of its held 1.608 V at tt, because the open balance and 1x switches leak against the pin, and the AC gain at code 32 read 9.07 against about 9.9 in a transient. The model bench now sets the pin's level by two secant steps, so that the operating point has the gate within 1 mV of its held value, and fails when it does not. The ``noise`` bench still pins at the held level itself and is listed in pending.
+
+Noise density rising above the output pole
+   Input-referred, the .noise density falls as 1/f to about 88 nV/rtHz near 250 kHz and rises again to 102 nV/rtHz at 1 MHz, where the gain falls faster than the output noise. A white plus 1/f fit over the whole band gave 101.6 uV against the 111.0 uV that .noise integrates at tt. The fit now takes the band below 200 kHz, and the pole of the model's white section is set so that the model's noise integrates to the .noise figure.
+
+Model gain above the transistor step at the outer corners
+   The model's 30 mV step gain is 0.62% above the transistors at tt, 1.54% at slow_cold and 1.69% at fast_hot. The small-signal gain that the model composes from the pair and the load is within 0.11% (tt), 0.06% (slow_cold) and 1.1% (fast_hot) of an AC run of the same column. The rest is the curvature of the cubic fitted to the slow ramp, which adds 0.8% between the balanced level and the end of the 30 mV step, while the 3 us step after the balance shows less. The specification holds the model to the transistors at typical only, so the outer corners are printed and not judged.

@@ -18,27 +18,29 @@ module column_model #(
   localparam real PI = 3.141592653589793;
   localparam int FLICKER_SECTIONS = 14;
 
+  // defaults are the model bench's figures at tt
+
   // pair at the balanced point, siemens
-  real gm_cs = 41.5e-6;
-  real gm_cg = 40.0e-6;
-  real g_out = 0.2e-6;
+  real gm_cs = 31.0e-6;
+  real gm_cg = 47.6e-6;
+  real g_out = 0.37e-6;
 
   // load resistance, ohms: the base with every bit clear, the increment of each set bit
   // and of the half-step segment
-  real rl_base = 231.0e3;
-  real rl_bit [0:5] = '{1.88e3, 3.75e3, 7.47e3, 14.9e3, 29.9e3, 59.8e3};
-  real rl_half = 0.94e3;
+  real rl_base = 232.2e3;
+  real rl_bit [0:5] = '{1.85e3, 3.66e3, 7.21e3, 14.68e3, 29.61e3, 59.49e3};
+  real rl_half = 0.93e3;
 
   // output = -G (x + nl_a2 x^2 + nl_a3 x^3) for a drop x of FD from its balanced level
-  real nl_a2 = 0.0;
-  real nl_a3 = 0.0;
+  real nl_a2 = 0.334;
+  real nl_a3 = -1.96;
 
   // input-referred noise density: noise_white + noise_flicker / f (V^2/Hz)
-  real noise_white = 6.4e-15;
-  real noise_flicker = 9.3e-10;
-  real noise_pole = 0.637e6;
+  real noise_white = 3.45e-15;
+  real noise_flicker = 7.16e-10;
+  real noise_pole = 1.36e6;
   real flicker_low = 10.0;
-  real ktc_v = 30.0e-6;
+  real ktc_v = 24.3e-6;
 
   // comparator offset and noise, referred to the differential output ahead of sample_sub
   real attenuation = 0.42;
@@ -57,8 +59,8 @@ module column_model #(
   real v_top = 2.0;
 
   // 1x follower
-  real follower_gain = 0.85;
-  real clip_1x_v = 1.2;
+  real follower_gain = 0.808;
+  real clip_1x_v = 1.52;
 
   // read range at 10x, on FD
   real read_range = 0.040;
