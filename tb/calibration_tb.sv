@@ -16,19 +16,19 @@ module calibration_tb #(
   parameter real   NOISE_SCALE = 1.0
 );
 
-  localparam int COLUMNS = SEEDS * DRAWS;
+  localparam int COLUMNS = DRAWS;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   int   finished = 0;
+  int   seed = FIRST_SEED;
+  event reseed;
 
   // 2 MHz clock
   always #250 clk = ~clk;
 
-  initial begin
-    #1000 rst_n = 1'b1;
-  end
-
+  // one column a mismatch draw, calibrated again from reset for each noise seed, since Icarus
+  // elaborates thousands of instances far too slowly
   for (genvar index = 0; index < COLUMNS; index++) begin : columns
     logic [5:0] trim;
     logic [1:0] rd_sel;
@@ -43,31 +43,43 @@ module calibration_tb #(
     );
 
     column_model #(
-      .PARAMS(`MODEL_PARAMS), .SEED(FIRST_SEED + index % SEEDS), .DRAW(FIRST_DRAW + index / SEEDS),
+      .PARAMS(`MODEL_PARAMS), .SEED(FIRST_SEED), .DRAW(FIRST_DRAW + index),
       .GAIN_ERROR(GAIN_ERROR), .NOISE_SCALE(NOISE_SCALE)
     ) model (
       .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
       .charge_v(0.0), .comp, .out_v
     );
 
+    always @(reseed) begin
+      model.noise_seed = 7919 * seed + index;
+      model.start_noise();
+    end
+
     always @(posedge cal_done) begin
       $display("calibration seed %0d draw %0d code %0d half %0d fail %0d verify %0d error_pct %.4f",
-               FIRST_SEED + index % SEEDS, FIRST_DRAW + index / SEEDS, trim, half, cal_fail,
+               seed, FIRST_DRAW + index, trim, half, cal_fail,
                verify, 100.0 * (model.read_gain(trim, half) / 10.0 - 1.0));
       finished++;
     end
   end
 
   initial begin
-    wait (finished == COLUMNS);
-    $display("calibrations = %0d", COLUMNS);
+    for (int round = 0; round < SEEDS; round++) begin
+      rst_n = 1'b0;
+      seed = FIRST_SEED + round;
+      -> reseed;
+      #1000 rst_n = 1'b1;
+      wait (finished == COLUMNS * (round + 1));
+      @(posedge clk);
+    end
+    $display("calibrations = %0d", COLUMNS * SEEDS);
     $finish;
   end
 
   // a calibration that never ends is counted by what it printed
   initial begin
-    #(64'd20_000_000);
-    $display("timeout after %0d of %0d calibrations", finished, COLUMNS);
+    #(64'd20_000_000 * SEEDS);
+    $display("timeout after %0d of %0d calibrations", finished, COLUMNS * SEEDS);
     $finish;
   end
 
