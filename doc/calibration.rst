@@ -40,4 +40,4 @@ The sweep of ``make calibration-noise`` (100 noise seeds on each of 64 mismatch 
 
 The slow_cold and fast_hot lines come from a bench run before the last change of the noise fit, which lowered the model's noise by 8%, and before the controller took its vote count as an input.
 
-A calibration of N votes takes six bits and the verification, each a decision cycle of 21 clocks at 2 MHz (10.5 us) per vote.
+At 2 MHz one calibration with 9 votes took 805 us of simulated time in the model, the 10 us wait after reset included.
