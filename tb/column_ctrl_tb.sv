@@ -1,67 +1,179 @@
 `timescale 1ns / 1ps
 
-module column_ctrl_tb;
+// one column: controller, model and the checkers that watch them
+module column_bench #(
+  parameter string       NAME = "column",
+  parameter int          CASE = 0,
+  parameter real         GAIN_ERROR = 0.0,
+  parameter logic [63:0] FLIPS = '0,
+  parameter bit          COSIM = 1'b0
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       bias_ok,
+  input  logic       start,
+  input  logic       mode,
+  input  logic [4:0] votes,
+  input  real        charge_v,
+  output int         errors,
+  output int         calibrations,
+  output int         decisions,
+  output int         verify_runs,
+  output int         reads_10x,
+  output int         reads_1x,
+  output logic       failed,
+  output int         code_off,
+  output real        residual_pct,
+  output real        residual_steps
+);
 
-  localparam real CLOCK_NS = 500.0;
-  localparam real TRIM_STEP = 0.007;
-  localparam int CAL_CYCLE = 21;
-  localparam int CAL_DECISIONS = 15;
-  localparam int WAIT_CLOCKS = 20;
-  localparam int CAL_TIMEOUT = 600;
-
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic bias_ok = 1'b0;
-  logic comp = 1'b0;
-  logic start = 1'b0;
-  logic mode = 1'b1;
+  localparam int CAL_CYCLE = 22;
+  localparam int MODE_CLOCKS = 16;
 
   logic [5:0] trim;
   logic [1:0] rd_sel;
   logic half, gain_hi, bal, az, latch, ref_step, rs, rst, tx;
-  logic cal_done, cal_fail, busy, verify_comp;
+  logic cal_done, cal_fail, busy, verify;
+  logic comp, model_comp, flipping;
+  real  out_v;
 
-  column_ctrl dut (
-    .clk, .rst_n, .bias_ok, .comp, .start, .mode,
-    .trim, .half, .gain_hi, .bal, .az, .latch, .rd_sel, .ref_step,
-    .rs, .rst, .tx, .cal_done, .cal_fail, .busy, .verify_comp
+  // controller, directly or through the d_cosim wrapper's two vectors
+  if (COSIM) begin : wrapped
+    logic [10:0] ctrl_in;
+    logic [20:0] ctrl_out;
+
+    assign ctrl_in = {clk, rst_n, bias_ok, comp, start, mode,
+                      votes[0], votes[1], votes[2], votes[3], votes[4]};
+    assign {trim[0], trim[1], trim[2], trim[3], trim[4], trim[5],
+            half, gain_hi, bal, az, latch, rd_sel[0], rd_sel[1],
+            ref_step, rs, rst, tx, cal_done, cal_fail, busy, verify} = ctrl_out;
+
+    column_ctrl_cosim ctrl (.ctrl_in, .ctrl_out);
+  end else begin : direct
+    column_ctrl ctrl (
+      .clk, .rst_n, .bias_ok, .comp, .start, .mode, .votes,
+      .trim, .half, .gain_hi, .bal, .az, .latch, .rd_sel, .ref_step,
+      .rs, .rst, .tx, .cal_done, .cal_fail, .busy, .verify
+    );
+  end
+
+  column_model #(.GAIN_ERROR(GAIN_ERROR), .NOISE_SCALE(0.0)) model (
+    .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
+    .charge_v, .comp(model_comp), .out_v
   );
-
-  always #(CLOCK_NS / 2.0) clk = ~clk;
-
-  int errors = 0;
 
   task automatic fail(input string what);
     errors++;
-    $display("error at %0t: %s", $realtime, what);
+    $display("error in %s %0d (gain error %0.1f%%) at %0t: %s", NAME, CASE, 100.0 * GAIN_ERROR,
+             $realtime, what);
   endtask
 
-  // column stand-in
-  real gain_start = 10.0;
-  logic [31:0] flip_mask = '0;
-  int decisions = 0;
-  logic comp_next;
+  // decisions since the last reset or bias drop; the bench inverts those listed in FLIPS
+  assign comp = model_comp ^ flipping;
 
-  function automatic real column_gain();
-    return gain_start * (1.0 + TRIM_STEP * ($itor(trim) - 32.0) + (half ? 0.5 * TRIM_STEP : 0.0));
-  endfunction
-
-  // the comparator decides on the rising edge of latch and holds until the next one;
-  // a calibration latch outside the rd_sel = 2 window gives x, so the code is spoilt
-  always @(posedge latch) begin
-    if (!cal_done && !(rd_sel == 2'd2 && ref_step && !az && !bal)) comp_next = 1'bx;
-    else comp_next = (column_gain() > 10.0) ^ (decisions < 32 ? flip_mask[decisions] : 1'b0);
-    if (!cal_done) decisions++;
-    #50 comp = comp_next;
+  initial begin
+    errors = 0;
+    calibrations = 0;
+    decisions = 0;
+    verify_runs = 0;
+    reads_10x = 0;
+    reads_1x = 0;
+    residual_pct = 0.0;
+    residual_steps = 0.0;
+    failed = 1'b0;
+    code_off = 0;
+    flipping = 1'b0;
   end
 
-  // reference code, the largest one whose gain is not above 10
-  function automatic int expected_code(input real gain0);
-    int code = 0;
-    for (int c = 0; c < 64; c++)
-      if (gain0 * (1.0 + TRIM_STEP * (c - 32)) <= 10.0) code = c;
-    return code;
-  endfunction
+  always @(negedge rst_n or negedge bias_ok) begin
+    decisions = 0;
+    verify_runs = 0;
+    flipping = 1'b0;
+  end
+
+  always @(posedge latch) begin
+    if (rst_n && bias_ok && cal_done === 1'b0) begin
+      flipping = (decisions < 64) ? FLIPS[decisions] : 1'b0;
+      decisions++;
+    end
+  end
+
+  always @(posedge verify) verify_runs++;
+
+  // reference calibration, from the model's gain and the same flipped decisions
+  task automatic majority(input int code, input bit closed, input int count, input bit flips,
+                          inout int index, output bit decided_high);
+    int high = 0;
+    for (int v = 0; v < count; v++) begin
+      high += (model.gain_at(code, closed) > 10.0) ^ (flips && index < 64 && FLIPS[index]);
+      index++;
+    end
+    decided_high = 2 * high > count;
+  endtask
+
+  task automatic reference(input int count, input bit flips, output int code,
+                           output bit expect_fail, output int runs, output int index);
+    bit retried = 1'b0;
+    bit above, below, cleared;
+    runs = 0;
+    index = 0;
+    forever begin
+      code = 32;
+      for (int b = 5; b >= 0; b--) begin
+        code = code | (1 << b);
+        majority(code, 1'b0, count, flips, index, cleared);
+        if (cleared) code = code & ~(1 << b);
+      end
+      if (code == 0 || code == 63) begin
+        expect_fail = 1'b1;
+        return;
+      end
+      runs++;
+      majority((code + 2 > 63) ? 63 : code + 2, 1'b1, count, flips, index, above);
+      below = 1'b0;
+      if (above) majority((code - 2 < 0) ? 0 : code - 2, 1'b1, count, flips, index, below);
+      if (above && !below) begin
+        expect_fail = 1'b0;
+        return;
+      end
+      if (retried) begin
+        expect_fail = 1'b1;
+        return;
+      end
+      retried = 1'b1;
+    end
+  endtask
+
+  // outcome of every calibration
+  always @(posedge cal_done) begin : outcome
+    int code, runs, count, clean_code, clean_runs, clean_count;
+    bit expect_fail, clean_fail;
+    real step_up, step_down, gain;
+    @(negedge clk);
+    if (rst_n && bias_ok && cal_done === 1'b1) begin
+      calibrations++;
+      reference(votes | 5'd1, 1'b1, code, expect_fail, runs, count);
+      reference(votes | 5'd1, 1'b0, clean_code, clean_fail, clean_runs, clean_count);
+      failed = cal_fail;
+      code_off = int'(trim) - clean_code;
+      if (trim !== 6'(code)) fail($sformatf("code %0d, expected %0d", trim, code));
+      if (cal_fail !== expect_fail) fail($sformatf("cal_fail %b, expected %b", cal_fail, expect_fail));
+      if (half !== 1'b1) fail("half-step segment open after calibration");
+      if (verify_runs != runs) fail($sformatf("%0d verifications, expected %0d", verify_runs, runs));
+      if (decisions != count) fail($sformatf("%0d decisions, expected %0d", decisions, count));
+
+      // residual against the half-step segment at this code; a flipped decision that the
+      // verification cannot see leaves the code the reference gives, and is counted apart
+      gain = model.gain_at(trim, 1'b1);
+      step_down = gain - model.gain_at(trim, 1'b0);
+      step_up = (trim < 63) ? model.gain_at(trim + 1, 1'b0) - gain : step_down;
+      residual_pct = 100.0 * (gain / 10.0 - 1.0);
+      residual_steps = (gain - 10.0) / (step_up + step_down);
+      if (!expect_fail && code == clean_code && (gain - 10.0 > step_down * (1.0 + 1e-9)
+                           || 10.0 - gain > step_up * (1.0 + 1e-9)))
+        fail($sformatf("gain %0.4f after calibration, beyond the half-step segment", gain));
+    end
+  end
 
   // quiet clocks after a reset or a bias drop, while the checkers stand down
   int quiet = 0;
@@ -74,26 +186,24 @@ module column_ctrl_tb;
     return quiet > 0 || !rst_n || !bias_ok;
   endfunction
 
-  // calibration cycle checker
+  // decision cycle
   int cal_k = -1;
-  int cycles_checked = 0;
   logic [5:0] cycle_trim;
-  logic cycle_half;
+  logic cycle_half, cycle_verify;
   logic previous_bal = 1'b0;
 
   task automatic check_cal_point(input int k);
-    logic [1:0] rd_expected;
-    rd_expected = (k < 12) ? 2'd1 : 2'd2;
     if (bal !== (k < 6)) fail($sformatf("calibration bal at clock %0d", k));
-    if (rd_sel !== rd_expected) fail($sformatf("calibration rd_sel %0d at clock %0d", rd_sel, k));
+    if (rd_sel !== ((k < 12) ? 2'd1 : 2'd2)) fail($sformatf("calibration rd_sel %0d at clock %0d", rd_sel, k));
     if (az !== (k <= 10)) fail($sformatf("calibration az at clock %0d", k));
     if (ref_step !== (k >= 12)) fail($sformatf("calibration ref_step at clock %0d", k));
     if (latch !== (k == 20)) fail($sformatf("calibration latch at clock %0d", k));
     if (rs !== 1'b1 || rst !== 1'b1 || gain_hi !== 1'b1 || tx !== 1'b0)
       fail($sformatf("pixel not in hard reset at calibration clock %0d", k));
     if (busy !== 1'b1 || cal_done !== 1'b0) fail($sformatf("status at calibration clock %0d", k));
-    if (trim !== cycle_trim || half !== cycle_half)
-      fail($sformatf("trim changed inside a decision at clock %0d", k));
+    if (trim !== cycle_trim || half !== cycle_half || verify !== cycle_verify)
+      fail($sformatf("trim, half or verify changed inside a decision at clock %0d", k));
+    if (verify !== half) fail($sformatf("verify %b with the half step %b", verify, half));
   endtask
 
   always @(negedge clk) begin
@@ -102,12 +212,11 @@ module column_ctrl_tb;
     end else begin
       if (cal_k >= 0) cal_k++;
       if (cal_k == CAL_CYCLE) begin
-        cycles_checked++;
         if (bal === 1'b1 && cal_done === 1'b0) begin
           if (rd_sel !== 2'd1 || ref_step !== 1'b0) fail("next decision does not start at VB_cal");
           cal_k = 0;
         end else begin
-          if (!(cal_done === 1'b1 && busy === 1'b0 && bal === 1'b0))
+          if (!(cal_done === 1'b1 && busy === 1'b0 && bal === 1'b0 && verify === 1'b0))
             fail("calibration neither goes on nor ends after a decision");
           cal_k = -1;
         end
@@ -117,21 +226,21 @@ module column_ctrl_tb;
       if (cal_k == 0) begin
         cycle_trim = trim;
         cycle_half = half;
+        cycle_verify = verify;
       end
       if (cal_k >= 0) check_cal_point(cal_k);
     end
     previous_bal = bal;
   end
 
-  // read checker
+  // reads
   int read_k = -1;
-  int reads_checked = 0;
-  int reads_10x = 0;
-  int reads_1x = 0;
   logic read_mode;
   logic held_mode = 1'b1;
   int mode_wait = 0;
   logic previous_busy = 1'b0;
+
+  always @(negedge rst_n) held_mode = 1'b1;
 
   // a read in the other mode first waits in hard reset, looking like its first clock
   task automatic check_mode_wait(input int k, input logic high_gain);
@@ -156,8 +265,9 @@ module column_ctrl_tb;
     if (tx !== (k >= tx_at && k < tx_at + 2)) fail($sformatf("read tx at clock %0d", k));
     if (latch !== (k == latch_at)) fail($sformatf("read latch at clock %0d", k));
     if (gain_hi !== high_gain) fail($sformatf("read gain_hi at clock %0d", k));
-    if (rs !== 1'b1 || rd_sel !== (high_gain ? 2'd0 : 2'd3) || ref_step !== 1'b0 || busy !== 1'b1)
-      fail($sformatf("read rs, rd_sel, ref_step or busy at clock %0d", k));
+    if (rs !== 1'b1 || rd_sel !== (high_gain ? 2'd0 : 2'd3) || ref_step !== 1'b0 || busy !== 1'b1
+        || verify !== 1'b0)
+      fail($sformatf("read rs, rd_sel, ref_step, busy or verify at clock %0d", k));
   endtask
 
   always @(negedge clk) begin
@@ -168,14 +278,13 @@ module column_ctrl_tb;
       if (read_k < 0 && busy === 1'b1 && previous_busy === 1'b0 && cal_done === 1'b1) begin
         read_k = 0;
         read_mode = mode;
-        mode_wait = (mode != held_mode) ? 16 : 0;
+        mode_wait = (mode != held_mode) ? MODE_CLOCKS : 0;
         held_mode = mode;
       end
       if (read_k >= 0) begin
         if (read_k < mode_wait) check_mode_wait(read_k, read_mode);
         else check_read_point(read_k - mode_wait, read_mode);
         if (read_k == (read_mode ? 24 : 17) + mode_wait) begin
-          reads_checked++;
           if (read_mode) reads_10x++;
           else reads_1x++;
           read_k = -1;
@@ -185,280 +294,431 @@ module column_ctrl_tb;
     previous_busy = busy;
   end
 
+  // read value at the latch, from the model's gain at the calibrated code
+  always @(posedge latch) begin : read_value
+    real expected;
+    if (rst_n && bias_ok && cal_done === 1'b1) begin
+      #1;
+      if (gain_hi) begin
+        expected = -model.gain_at(trim, half) * charge_v;
+        if (out_v > expected * 0.99 || out_v < expected * 1.01)
+          fail($sformatf("10x read gives %0.5f V for %0.5f V", out_v, expected));
+      end else if (!(out_v < 0.0 && -out_v < charge_v && -out_v > 0.5 * charge_v)) begin
+        fail($sformatf("1x read gives %0.5f V for a charge of %0.5f V", out_v, charge_v));
+      end
+    end
+  end
+
   // rules that hold at every clock
   always @(negedge clk) begin
     if (!standing_down()) begin
       if ((^{trim, half, gain_hi, bal, az, latch, rd_sel, ref_step, rs, rst, tx,
-             cal_done, cal_fail, busy, verify_comp}) === 1'bx)
+             cal_done, cal_fail, busy, verify}) === 1'bx)
         fail("unknown output");
       if (cal_done !== 1'b1 && (rst !== 1'b1 || tx !== 1'b0 || rs !== 1'b1 || gain_hi !== 1'b1))
         fail("pixel left hard reset before calibration ended");
       if (ref_step === 1'b1 && rd_sel !== 2'd2) fail("ref_step without rd_sel = 2");
+      if (cal_done === 1'b1 && (verify !== 1'b0 || half !== 1'b1))
+        fail("verify or an open half step after calibration");
       if (cal_done === 1'b1 && busy === 1'b0
-          && (rst !== 1'b1 || rs !== 1'b1 || gain_hi !== held_mode || tx !== 1'b0))
-        fail("column not held in hard reset between reads");
+          && (rst !== 1'b1 || rs !== 1'b1 || gain_hi !== held_mode || tx !== 1'b0
+              || rd_sel !== (held_mode ? 2'd0 : 2'd3)))
+        fail("column not held in hard reset in the last read's mode between reads");
     end
   end
 
-  // stimulus helpers
-  task automatic power_up(input real error_pct);
-    rst_n = 1'b0;
-    bias_ok = 1'b0;
-    start = 1'b0;
-    mode = 1'b1;
-    flip_mask = '0;
-    gain_start = 10.0 * (1.0 + error_pct / 100.0);
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    bias_ok = 1'b1;
-    decisions = 0;
+endmodule
+
+
+module column_ctrl_tb;
+
+  localparam real CLOCK_NS = 500.0;
+  localparam int WAIT_CLOCKS = 20;
+  localparam int MODE_CLOCKS = 16;
+  localparam int TIMEOUT_CLOCKS = 2000;
+  localparam int SWEEP = 361;
+  localparam int FLIP_CASES = 16;
+
+  logic clk = 1'b0;
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+
+  int errors = 0;
+
+  task automatic fail(input string what);
+    errors++;
+    $display("error at %0t: %s", $realtime, what);
   endtask
 
-  task automatic wait_calibrated(output bit done);
-    int clocks = 0;
-    while (cal_done !== 1'b1 && clocks < CAL_TIMEOUT) begin
-      @(negedge clk);
-      clocks++;
-    end
-    done = (cal_done === 1'b1);
-    if (!done) fail("calibration did not end");
+  task automatic clocks(input int count);
+    repeat (count) @(negedge clk);
   endtask
 
-  task automatic wait_decisions(input int count);
-    int clocks = 0;
-    while (decisions < count && clocks < CAL_TIMEOUT) begin
-      @(negedge clk);
-      clocks++;
-    end
-    if (decisions < count) fail($sformatf("decision %0d never came", count));
+  // flip cases: cases 0 to 6 flip the first of three votes on bits 5 to 0 and on the check
+  // above, which the majority must outvote; cases 7 to 15 flip the single vote on bits 5
+  // to 0, the check above, the check below, and the check above in both searches
+  function automatic logic [63:0] flip_mask(input int index);
+    case (index)
+      0: return 64'h1 << 0;
+      1: return 64'h1 << 3;
+      2: return 64'h1 << 6;
+      3: return 64'h1 << 9;
+      4: return 64'h1 << 12;
+      5: return 64'h1 << 15;
+      6: return 64'h1 << 18;
+      15: return (64'h1 << 6) | (64'h1 << 13);
+      default: return 64'h1 << (index - 7);
+    endcase
+  endfunction
+
+  function automatic logic [4:0] flip_votes(input int index);
+    return (index < 7) ? 5'd3 : 5'd1;
+  endfunction
+
+  // columns that only calibrate share their controls
+  logic group_rst_n = 1'b0;
+  logic group_bias_ok = 1'b0;
+  logic low = 1'b0;
+  logic high = 1'b1;
+  real  no_charge = 0.0;
+
+  // sweep of the starting gain error from -18% to +18% in 0.1% steps
+  int   sweep_errors [SWEEP];
+  int   sweep_calibrations [SWEEP];
+  logic sweep_failed [SWEEP];
+  real  sweep_residual_pct [SWEEP];
+  real  sweep_residual_steps [SWEEP];
+
+  for (genvar i = 0; i < SWEEP; i++) begin : sweep
+    int decisions, verify_runs, reads_10x, reads_1x, code_off;
+    column_bench #(.NAME("sweep"), .CASE(i), .GAIN_ERROR(-0.18 + 0.001 * i)) bench (
+      .clk, .rst_n(group_rst_n), .bias_ok(group_bias_ok), .start(low), .mode(high),
+      .votes(5'd3), .charge_v(no_charge),
+      .errors(sweep_errors[i]), .calibrations(sweep_calibrations[i]),
+      .decisions, .verify_runs, .reads_10x, .reads_1x, .failed(sweep_failed[i]), .code_off,
+      .residual_pct(sweep_residual_pct[i]), .residual_steps(sweep_residual_steps[i])
+    );
+  end
+
+  int flip_errors [FLIP_CASES];
+  int flip_calibrations [FLIP_CASES];
+  int flip_verify_runs [FLIP_CASES];
+  int flip_code_off [FLIP_CASES];
+
+  for (genvar i = 0; i < FLIP_CASES; i++) begin : flip
+    int decisions, reads_10x, reads_1x;
+    logic failed;
+    real residual_pct, residual_steps;
+    localparam logic [63:0] MASK = flip_mask(i);
+    localparam logic [4:0] VOTES = flip_votes(i);
+    column_bench #(.NAME("flip"), .CASE(i), .GAIN_ERROR(-0.07), .FLIPS(MASK)) bench (
+      .clk, .rst_n(group_rst_n), .bias_ok(group_bias_ok), .start(low), .mode(high),
+      .votes(VOTES), .charge_v(no_charge),
+      .errors(flip_errors[i]), .calibrations(flip_calibrations[i]), .decisions,
+      .verify_runs(flip_verify_runs[i]), .reads_10x, .reads_1x, .failed,
+      .code_off(flip_code_off[i]),
+      .residual_pct, .residual_steps
+    );
+  end
+
+  // reads in both modes and the change between them
+  logic reads_rst_n = 1'b0, reads_bias_ok = 1'b0, reads_start = 1'b0, reads_mode = 1'b1;
+  real  reads_charge = 0.0;
+  int   reads_errors, reads_calibrations, reads_decisions, reads_verify_runs;
+  int   reads_10x, reads_1x;
+  logic reads_failed;
+  int   reads_code_off;
+  real  reads_residual_pct, reads_residual_steps;
+
+  column_bench #(.NAME("reads"), .GAIN_ERROR(0.03)) reads (
+    .clk, .rst_n(reads_rst_n), .bias_ok(reads_bias_ok), .start(reads_start), .mode(reads_mode),
+    .votes(5'd3), .charge_v(reads_charge),
+    .errors(reads_errors), .calibrations(reads_calibrations), .decisions(reads_decisions),
+    .verify_runs(reads_verify_runs), .reads_10x(reads_10x), .reads_1x(reads_1x),
+    .failed(reads_failed), .code_off(reads_code_off), .residual_pct(reads_residual_pct), .residual_steps(reads_residual_steps)
+  );
+
+  // bias_ok late, falling during a calibration and during a read
+  logic bias_rst_n = 1'b0, bias_bias_ok = 1'b0, bias_start = 1'b0, bias_mode = 1'b1;
+  real  bias_charge = 0.02;
+  int   bias_errors, bias_calibrations, bias_decisions, bias_verify_runs;
+  int   bias_10x, bias_1x;
+  logic bias_failed;
+  int   bias_code_off;
+  real  bias_residual_pct, bias_residual_steps;
+
+  column_bench #(.NAME("bias_ok"), .GAIN_ERROR(0.11)) bias (
+    .clk, .rst_n(bias_rst_n), .bias_ok(bias_bias_ok), .start(bias_start), .mode(bias_mode),
+    .votes(5'd3), .charge_v(bias_charge),
+    .errors(bias_errors), .calibrations(bias_calibrations), .decisions(bias_decisions),
+    .verify_runs(bias_verify_runs), .reads_10x(bias_10x), .reads_1x(bias_1x),
+    .failed(bias_failed), .code_off(bias_code_off), .residual_pct(bias_residual_pct), .residual_steps(bias_residual_steps)
+  );
+
+  // reset in the middle of a calibration
+  logic reset_rst_n = 1'b0, reset_bias_ok = 1'b0;
+  int   reset_errors, reset_calibrations, reset_decisions, reset_verify_runs;
+  int   reset_10x, reset_1x;
+  logic reset_failed;
+  int   reset_code_off;
+  real  reset_residual_pct, reset_residual_steps;
+
+  column_bench #(.NAME("reset"), .GAIN_ERROR(-0.12)) reset (
+    .clk, .rst_n(reset_rst_n), .bias_ok(reset_bias_ok), .start(low), .mode(high),
+    .votes(5'd3), .charge_v(no_charge),
+    .errors(reset_errors), .calibrations(reset_calibrations), .decisions(reset_decisions),
+    .verify_runs(reset_verify_runs), .reads_10x(reset_10x), .reads_1x(reset_1x),
+    .failed(reset_failed), .code_off(reset_code_off), .residual_pct(reset_residual_pct), .residual_steps(reset_residual_steps)
+  );
+
+  // the d_cosim wrapper's vectors, with a calibration and a read in each mode
+  logic cosim_rst_n = 1'b0, cosim_bias_ok = 1'b0, cosim_start = 1'b0, cosim_mode = 1'b1;
+  real  cosim_charge = 0.0;
+  int   cosim_errors, cosim_calibrations, cosim_decisions, cosim_verify_runs;
+  int   cosim_10x, cosim_1x;
+  logic cosim_failed;
+  int   cosim_code_off;
+  real  cosim_residual_pct, cosim_residual_steps;
+
+  column_bench #(.NAME("cosim"), .GAIN_ERROR(0.09), .COSIM(1'b1)) cosim (
+    .clk, .rst_n(cosim_rst_n), .bias_ok(cosim_bias_ok), .start(cosim_start), .mode(cosim_mode),
+    .votes(5'd3), .charge_v(cosim_charge),
+    .errors(cosim_errors), .calibrations(cosim_calibrations), .decisions(cosim_decisions),
+    .verify_runs(cosim_verify_runs), .reads_10x(cosim_10x), .reads_1x(cosim_1x),
+    .failed(cosim_failed), .code_off(cosim_code_off), .residual_pct(cosim_residual_pct), .residual_steps(cosim_residual_steps)
+  );
+
+  // sequences; every wait is bounded by a clock count
+  task automatic run_group();
+    clocks(3);
+    group_rst_n = 1'b1;
+    group_bias_ok = 1'b1;
+    clocks(1200);
   endtask
 
-  task automatic expect_result(input string label, input int code, input logic failed);
-    if (trim !== 6'(code)) fail($sformatf("%s: code %0d, expected %0d", label, trim, code));
-    if (cal_fail !== failed) fail($sformatf("%s: cal_fail %b, expected %b", label, cal_fail, failed));
-    if (half !== 1'b1) fail($sformatf("%s: half-step segment open", label));
-    if (busy !== 1'b0) fail($sformatf("%s: busy after calibration", label));
-    if (decisions != CAL_DECISIONS)
-      fail($sformatf("%s: %0d decisions, expected %0d", label, decisions, CAL_DECISIONS));
-    if (verify_comp !== (column_gain() > 10.0))
-      fail($sformatf("%s: verify_comp %b does not hold the last decision", label, verify_comp));
-  endtask
-
-  // tests
-  task automatic test_known();
-    real error_pct[3] = '{-18.0, 0.0, 18.0};
-    int code[3] = '{63, 32, 10};
-    logic failed[3] = '{1'b1, 1'b0, 1'b0};
-    bit done;
-    for (int i = 0; i < 3; i++) begin
-      power_up(error_pct[i]);
-      wait_calibrated(done);
-      expect_result($sformatf("start error %0.1f%%", error_pct[i]), code[i], failed[i]);
-      $display("code_%0d = %0d", i, trim);
-    end
-    if (cycles_checked < 3 * CAL_DECISIONS) fail("decision cycles not checked");
-  endtask
-
-  task automatic test_sweep();
-    real worst = 0.0;
-    real worst_steps = 0.0;
-    real worst_error = 0.0;
-    real residual, half_step;
-    bit done;
-    for (int tenths = -180; tenths <= 180; tenths++) begin
-      power_up(tenths / 10.0);
-      wait_calibrated(done);
-      if (trim !== 6'(expected_code(gain_start)))
-        fail($sformatf("start error %0.1f%%: code %0d, expected %0d", tenths / 10.0, trim,
-                       expected_code(gain_start)));
-      residual = column_gain() - 10.0;
-      half_step = 0.5 * TRIM_STEP * gain_start;
-      if (residual < 0.0) residual = -residual;
-      if (residual > half_step * (1.0 + 1e-9))
-        fail($sformatf("start error %0.1f%%: residual %0.4f beyond half a step", tenths / 10.0,
-                       residual));
-      if (residual * 10.0 > worst) begin
-        worst = residual * 10.0;
-        worst_error = tenths / 10.0;
-      end
-      if (residual / (2.0 * half_step) > worst_steps) worst_steps = residual / (2.0 * half_step);
-    end
-    $display("worst_residual_pct = %0.4f", worst);
-    $display("worst_residual_steps = %0.4f", worst_steps);
-    $display("worst_start_error_pct = %0.1f", worst_error);
-  endtask
-
-  task automatic test_bias_late();
-    int clocks;
-    bit done;
-    power_up(5.0);
-    bias_ok = 1'b0;
-    repeat (200) @(negedge clk);
-    if (bal !== 1'b0 || decisions != 0) fail("calibration ran without bias_ok");
-
-    // a short drop inside the wait restarts it
-    bias_ok = 1'b1;
-    repeat (12) @(negedge clk);
-    bias_ok = 1'b0;
-    @(negedge clk);
-    bias_ok = 1'b1;
-    clocks = 0;
-    while (bal !== 1'b1 && clocks < 100) begin
-      @(negedge clk);
-      clocks++;
-    end
-    $display("bias_wait_clocks = %0d", clocks);
-    // two of the clocks are the synchroniser on bias_ok
-    if (clocks < WAIT_CLOCKS + 2 || clocks > WAIT_CLOCKS + 3)
-      fail($sformatf("calibration started %0d clocks after bias_ok", clocks));
-    wait_calibrated(done);
-    expect_result("late bias_ok", expected_code(gain_start), 1'b0);
-  endtask
-
-  task automatic test_bias_drop();
-    bit done;
-    power_up(18.0);
-    wait_decisions(6);
-    bias_ok = 1'b0;
-    gain_start = 10.0 * (1.0 - 0.05);
-    repeat (4) @(negedge clk);
-    if (cal_done !== 1'b0 || trim !== 6'd32 || bal !== 1'b0) fail("calibration not abandoned");
-    bias_ok = 1'b1;
-    decisions = 0;
-    wait_calibrated(done);
-    expect_result("bias_ok drop during calibration", 39, 1'b0);
-
-    // a drop after the end starts a new calibration too
-    repeat (5) @(negedge clk);
-    bias_ok = 1'b0;
-    gain_start = 10.0 * (1.0 + 0.05);
-    repeat (4) @(negedge clk);
-    if (cal_done !== 1'b0 || busy !== 1'b1) fail("cal_done kept after bias_ok fell");
-    bias_ok = 1'b1;
-    decisions = 0;
-    wait_calibrated(done);
-    expect_result("bias_ok drop after calibration", 25, 1'b0);
-  endtask
-
-  task automatic test_reset_mid();
-    bit done;
-    power_up(-10.0);
-    wait_decisions(8);
-    @(posedge clk);
-    #120;
-    rst_n = 1'b0;
-    #1;
-    if (trim !== 6'd32 || half !== 1'b0 || cal_done !== 1'b0 || cal_fail !== 1'b0
-        || busy !== 1'b1 || rs !== 1'b1 || rst !== 1'b1 || gain_hi !== 1'b1
-        || tx !== 1'b0 || bal !== 1'b0 || az !== 1'b0 || latch !== 1'b0
-        || rd_sel !== 2'd0 || ref_step !== 1'b0 || verify_comp !== 1'b0)
-      fail("outputs not at their reset values as soon as rst_n fell");
-    gain_start = 10.0 * (1.0 + 0.1);
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
-    decisions = 0;
-    wait_calibrated(done);
-    expect_result("reset during calibration", expected_code(gain_start), 1'b0);
-    if (trim !== 6'd19) fail("reset during calibration: not the code of the new gain");
-  endtask
-
-  task automatic test_cal_fail();
-    bit done;
-    power_up(-25.0);
-    wait_calibrated(done);
-    expect_result("gain 25% low", 63, 1'b1);
-    power_up(30.0);
-    wait_calibrated(done);
-    expect_result("gain 30% high", 0, 1'b1);
-    power_up(2.0);
-    wait_calibrated(done);
-    expect_result("gain 2% high", 29, 1'b0);
-  endtask
-
-  task automatic test_reads();
-    bit done;
-    power_up(0.0);
+  task automatic run_reads();
+    int count;
+    clocks(3);
+    reads_rst_n = 1'b1;
+    reads_bias_ok = 1'b1;
 
     // a request before the end of calibration is not served
-    repeat (50) @(negedge clk);
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    wait_calibrated(done);
-    expect_result("before reads", 32, 1'b0);
-    repeat (10) @(negedge clk);
-    if (reads_checked != 0) fail("read ran before cal_done");
+    clocks(50);
+    reads_start = 1'b1;
+    clocks(1);
+    reads_start = 1'b0;
+    for (count = 0; count < TIMEOUT_CLOCKS && reads.cal_done !== 1'b1; count++) clocks(1);
+    if (reads.cal_done !== 1'b1) fail("reads: calibration did not end");
+    clocks(10);
+    if (reads_10x + reads_1x != 0) fail("reads: read ran before cal_done");
 
-    mode = 1'b1;
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    repeat (40) @(negedge clk);
+    reads_charge = 0.01;
+    reads_mode = 1'b1;
+    reads_start = 1'b1;
+    clocks(1);
+    reads_start = 1'b0;
+    clocks(40);
 
-    mode = 1'b0;
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    repeat (10) @(negedge clk);
-    mode = 1'b1;
-    repeat (30) @(negedge clk);
+    reads_charge = 0.03;
+    reads_start = 1'b1;
+    clocks(1);
+    reads_start = 1'b0;
+    clocks(40);
 
-    // a held request gives reads back to back; the first waits for the mode change
-    mode = 1'b1;
-    start = 1'b1;
-    repeat (50) @(negedge clk);
-    start = 1'b0;
-    repeat (30) @(negedge clk);
+    // a 1x read, held in idle, and the 10x read after it
+    reads_charge = 0.4;
+    reads_mode = 1'b0;
+    reads_start = 1'b1;
+    clocks(1);
+    reads_start = 1'b0;
+    clocks(10);
+    reads_mode = 1'b1;
+    clocks(40);
+    if (reads.gain_hi !== 1'b0 || reads.rd_sel !== 2'd3) fail("reads: 1x not held after a 1x read");
+
+    reads_charge = 0.02;
+    reads_start = 1'b1;
+    clocks(1);
+    reads_start = 1'b0;
+    clocks(50);
+
+    // a held request gives reads back to back, 25 clocks apart
+    reads_start = 1'b1;
+    clocks(50);
+    reads_start = 1'b0;
+    clocks(30);
 
     $display("reads_10x = %0d", reads_10x);
     $display("reads_1x = %0d", reads_1x);
-    if (reads_1x != 1) fail($sformatf("%0d 1x reads checked, expected 1", reads_1x));
-    if (reads_10x != 3) fail($sformatf("%0d 10x reads checked, expected 3", reads_10x));
-    if (trim !== 6'd32 || half !== 1'b1 || cal_done !== 1'b1) fail("calibration state lost in reads");
+    if (reads_1x != 1) fail($sformatf("reads: %0d 1x reads checked, expected 1", reads_1x));
+    if (reads_10x != 5) fail($sformatf("reads: %0d 10x reads checked, expected 5", reads_10x));
+    if (reads_calibrations != 1) fail("reads: calibration count");
   endtask
 
-  task automatic test_majority();
-    bit done;
+  task automatic run_bias();
+    int count;
+    clocks(3);
+    bias_rst_n = 1'b1;
+    clocks(200);
+    if (bias.bal !== 1'b0 || bias_decisions != 0) fail("bias_ok: calibration ran without bias_ok");
 
-    // two wrong decisions out of five on each of the last two bits
-    power_up(0.0);
-    flip_mask = 32'b00_01010_01010_0000;
-    wait_calibrated(done);
-    expect_result("two of five wrong", 32, 1'b0);
+    // a short drop inside the wait restarts it
+    bias_bias_ok = 1'b1;
+    clocks(12);
+    bias_bias_ok = 1'b0;
+    clocks(1);
+    bias_bias_ok = 1'b1;
+    for (count = 0; count < 100 && bias.bal !== 1'b1; count++) clocks(1);
+    $display("bias_wait_clocks = %0d", count);
+    // two of the clocks are the synchroniser on bias_ok
+    if (count < WAIT_CLOCKS + 2 || count > WAIT_CLOCKS + 3)
+      fail($sformatf("bias_ok: calibration started %0d clocks after bias_ok", count));
 
-    // three wrong decisions keep bit 1
-    power_up(0.0);
-    flip_mask = 32'b00_00000_00111_0000;
-    wait_calibrated(done);
-    if (trim !== 6'd34) fail($sformatf("three of five wrong: code %0d, expected 34", trim));
+    // a drop during the search abandons it
+    for (count = 0; count < TIMEOUT_CLOCKS && bias_decisions < 7; count++) clocks(1);
+    if (bias_decisions < 7) fail("bias_ok: the seventh decision never came");
+    bias_bias_ok = 1'b0;
+    clocks(4);
+    if (bias.cal_done !== 1'b0 || bias.trim !== 6'd32 || bias.bal !== 1'b0 || bias.busy !== 1'b1
+        || bias.half !== 1'b0 || bias.verify !== 1'b0)
+      fail("bias_ok: calibration not abandoned");
+    bias_bias_ok = 1'b1;
+    for (count = 0; count < TIMEOUT_CLOCKS && bias.cal_done !== 1'b1; count++) clocks(1);
+    if (bias.cal_done !== 1'b1) fail("bias_ok: no calibration after the drop");
+
+    // a drop during a 1x read abandons the read and calibrates again
+    clocks(5);
+    bias_mode = 1'b0;
+    bias_start = 1'b1;
+    clocks(1);
+    bias_start = 1'b0;
+    clocks(MODE_CLOCKS + 6);
+    bias_bias_ok = 1'b0;
+    clocks(4);
+    if (bias.cal_done !== 1'b0 || bias.busy !== 1'b1 || bias.tx !== 1'b0 || bias.rst !== 1'b1)
+      fail("bias_ok: read not abandoned");
+    bias_bias_ok = 1'b1;
+    for (count = 0; count < TIMEOUT_CLOCKS && bias.cal_done !== 1'b1; count++) clocks(1);
+    if (bias.cal_done !== 1'b1) fail("bias_ok: no calibration after the drop in a read");
+
+    // the next 10x read waits for the mode change from the abandoned 1x read
+    clocks(5);
+    bias_mode = 1'b1;
+    bias_start = 1'b1;
+    clocks(1);
+    bias_start = 1'b0;
+    clocks(50);
+    if (bias_calibrations != 2) fail($sformatf("bias_ok: %0d calibrations, expected 2", bias_calibrations));
+    if (bias_10x != 1) fail($sformatf("bias_ok: %0d 10x reads, expected 1", bias_10x));
   endtask
+
+  task automatic run_reset();
+    int count;
+    clocks(3);
+    reset_rst_n = 1'b1;
+    reset_bias_ok = 1'b1;
+    for (count = 0; count < TIMEOUT_CLOCKS && reset_decisions < 8; count++) clocks(1);
+    if (reset_decisions < 8) fail("reset: the eighth decision never came");
+    @(posedge clk);
+    #120;
+    reset_rst_n = 1'b0;
+    #1;
+    if (reset.trim !== 6'd32 || reset.half !== 1'b0 || reset.cal_done !== 1'b0
+        || reset.cal_fail !== 1'b0 || reset.busy !== 1'b1 || reset.rs !== 1'b1
+        || reset.rst !== 1'b1 || reset.gain_hi !== 1'b1 || reset.tx !== 1'b0
+        || reset.bal !== 1'b0 || reset.az !== 1'b0 || reset.latch !== 1'b0
+        || reset.rd_sel !== 2'd0 || reset.ref_step !== 1'b0 || reset.verify !== 1'b0)
+      fail("reset: outputs not at their reset values as soon as rst_n fell");
+    clocks(3);
+    reset_rst_n = 1'b1;
+    for (count = 0; count < TIMEOUT_CLOCKS && reset.cal_done !== 1'b1; count++) clocks(1);
+    if (reset.cal_done !== 1'b1) fail("reset: no calibration after the reset");
+    clocks(5);
+    if (reset_calibrations != 1) fail("reset: calibration count");
+  endtask
+
+  task automatic run_cosim();
+    int count;
+    clocks(3);
+    cosim_rst_n = 1'b1;
+    cosim_bias_ok = 1'b1;
+    for (count = 0; count < TIMEOUT_CLOCKS && cosim.cal_done !== 1'b1; count++) clocks(1);
+    if (cosim.cal_done !== 1'b1) fail("cosim: calibration did not end");
+    cosim_charge = 0.03;
+    cosim_start = 1'b1;
+    clocks(1);
+    cosim_start = 1'b0;
+    clocks(40);
+    cosim_charge = 0.3;
+    cosim_mode = 1'b0;
+    cosim_start = 1'b1;
+    clocks(1);
+    cosim_start = 1'b0;
+    clocks(50);
+    if (cosim_calibrations != 1 || cosim_10x != 1 || cosim_1x != 1)
+      fail("cosim: calibration and reads through the wrapper not all seen");
+  endtask
+
+  function automatic real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
 
   initial begin
-    string name;
+    real worst_pct, worst_steps;
+    int beyond, restarts, missed;
     $timeformat(-6, 3, " us", 0);
-    if (!$value$plusargs("test=%s", name)) name = "all";
-    // a string case statement misbehaves in Icarus, so the names are compared one by one
-    if (name == "known") test_known();
-    else if (name == "sweep") test_sweep();
-    else if (name == "bias_late") test_bias_late();
-    else if (name == "bias_drop") test_bias_drop();
-    else if (name == "reset_mid") test_reset_mid();
-    else if (name == "cal_fail") test_cal_fail();
-    else if (name == "reads") test_reads();
-    else if (name == "majority") test_majority();
-    else if (name == "all") begin
-      test_known();
-      test_bias_late();
-      test_bias_drop();
-      test_reset_mid();
-      test_cal_fail();
-      test_reads();
-      test_majority();
-      test_sweep();
-    end else fail($sformatf("no test named %s", name));
+
+    fork
+      run_group();
+      run_reads();
+      run_bias();
+      run_reset();
+      run_cosim();
+    join
+
+    // sweep, whose ends and middle are the starting errors of -18%, 0 and +18%
+    worst_pct = 0.0;
+    worst_steps = 0.0;
+    beyond = 0;
+    for (int i = 0; i < SWEEP; i++) begin
+      errors += sweep_errors[i];
+      if (sweep_calibrations[i] != 1)
+        fail($sformatf("sweep %0d: %0d calibrations", i, sweep_calibrations[i]));
+      if (sweep_failed[i]) begin
+        beyond++;
+      end else begin
+        if (magnitude(sweep_residual_pct[i]) > worst_pct) worst_pct = magnitude(sweep_residual_pct[i]);
+        if (magnitude(sweep_residual_steps[i]) > worst_steps) worst_steps = magnitude(sweep_residual_steps[i]);
+      end
+    end
+    $display("code_minus_18 = %0d", sweep[0].bench.trim);
+    $display("cal_fail_minus_18 = %0d", sweep[0].bench.cal_fail);
+    $display("code_0 = %0d", sweep[180].bench.trim);
+    $display("code_plus_18 = %0d", sweep[360].bench.trim);
+    $display("cal_fail_plus_18 = %0d", sweep[360].bench.cal_fail);
+    $display("sweep_beyond_trim = %0d", beyond);
+    $display("worst_residual_pct = %0.4f", worst_pct);
+    $display("worst_residual_steps = %0.4f", worst_steps);
+
+    // a flip that the majority outvotes leaves the code; with one vote the verification
+    // restarts the search, except on the two lowest bits, whose error is within its reach
+    restarts = 0;
+    missed = 0;
+    for (int i = 0; i < FLIP_CASES; i++) begin
+      errors += flip_errors[i];
+      if (flip_calibrations[i] != 1) fail($sformatf("flip %0d: no calibration", i));
+      if (flip_verify_runs[i] > 1) restarts++;
+      if (flip_code_off[i] != 0) begin
+        missed++;
+        $display("flip %0d leaves the code %0d steps off", i, flip_code_off[i]);
+      end
+    end
+    $display("flip_restarts = %0d", restarts);
+    $display("flip_codes_off = %0d", missed);
+
+    errors += reads_errors + bias_errors + reset_errors + cosim_errors;
     $display("failures = %0d", errors);
-    if (errors == 0) $display("PASS %s", name);
-    else $display("FAIL %s", name);
+    if (errors == 0) $display("PASS bench");
+    else $display("FAIL bench");
     $finish;
   end
 
