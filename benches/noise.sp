@@ -83,9 +83,33 @@ meas tran inn_held find v(inn) at=5.8u
 meas tran celsius find v(temperature) at=5.8u
 set celsius = $&celsius
 print vg_held
-alter vhold = $&vg_held
+set vg_held = $&vg_held
 alter vhold_p = $&inp_held
 alter vhold_n = $&inn_held
+
+* the gate drifts on its switches' leakage against the 1 gohm pin, so the pin's level is
+* set by secant steps until the operating point has the gate at its held value
+alter vhold = $vg_held
+op
+let gate = v(xcolumn.xcg.vg)
+set gate_low = $&gate
+let raised = $vg_held + 0.1
+set raised = $&raised
+alter vhold = $raised
+op
+let slope = (v(xcolumn.xcg.vg) - $gate_low) / 0.1
+set slope = $&slope
+let pin = $vg_held + ($vg_held - $gate_low) / $slope
+set pin = $&pin
+alter vhold = $pin
+op
+let pin = $pin + ($vg_held - v(xcolumn.xcg.vg)) / $slope
+set pin = $&pin
+alter vhold = $pin
+op
+let vg_pin_error_mv = 1000 * (v(xcolumn.xcg.vg) - $vg_held)
+print vg_pin_error_mv
+
 ac lin 1 10k 10k
 let gain_10k = mag(v(out_cg) - v(line_d_col))
 let follower_gain = mag(v(follower))
