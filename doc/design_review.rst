@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - rd falls 30 mV while the reference rose 300 mV, so the preamplifier saw about -600 mV at every code and the search ended at 0 or 63.
      - serious
      - The reference falls ten units, so the preamplifier sees 300 mV - G x 30 mV; ``comp`` high means G above 10 and clears the trial bit.
-     - ``tests/test_logic.py`` (known answers from -18%, 0 and +18% end at three different codes); ``column`` bench prints ``code`` and ``cal_fail``: codes 33, 32 and 41 at tt, slow_cold and fast_hot, ``cal_fail`` low.
+     - ``logic`` bench (calibration around the model from -18%, 0 and +18%, each code checked against the model's gain); ``column`` bench prints ``code`` and ``cal_fail``: codes 33, 32 and 41 at tt, slow_cold and fast_hot, ``cal_fail`` low.
    * - R2
      - The read did not run where the gain was calibrated: the RST pedestal and MCS's Vt moved the output 0.3 to 1.6 V and the slope 3 to 13%.
      - serious
@@ -31,11 +31,11 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A SAR deciding against one threshold truncates, leaving up to one step of residual.
      - serious
      - A half-step segment closes after the search.
-     - ``tests/test_logic.py`` sweep from -18% to +18% in 0.1% steps prints the worst residual (0.39%, half a step).
+     - ``logic`` bench: sweep from -18% to +18% in 0.1% steps around the model prints the worst residual (0.37%, within half a step at every code).
    * - R5
      - Each decision carries about 1% of temporal noise, which ngspice transients cannot show.
      - serious
-     - Majority of five on the last two bits; the vote counts are parameters of ``column_ctrl``.
+     - Majority on every bit, the vote count a strapped input of ``column_ctrl``.
      - Pending: model calibration with seeded noise, 100 seeds per corner.
    * - R6
      - A 10:1 reference of small rhigh units had 1.3% sigma.
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Nothing tied calibration to the analog supply.
      - serious
      - ``bias_ok``, the wait of 20 clocks, restart when it falls, ``cal_fail`` at 0 or 63.
-     - ``tests/test_logic.py`` (bias late, bias falling, reset mid-calibration, cal_fail). The whole column after a 1 ms ramp is pending.
+     - ``logic`` bench (``bias_ok`` late, falling during a calibration and during a read, reset during a calibration, ``cal_fail`` at code 0 and 63 in the sweep). The whole column after a 1 ms ramp is pending.
    * - R10
      - Cancellation of MCS mismatch needs a ratio near that of the devices' d(ln gm)/d(ln I).
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A majority of five on two bits leaves decision noise of 0.54% rms, and a wrong decision on an upper bit cannot be recovered; about 3% of power-ups end 2.2% low at tt.
      - serious
      - Votes on all six bits, the count derived from the noise budget; a shorter count for the transistor run.
-     - Pending: the model's calibration over noise seeds. ``column_ctrl`` already takes the vote counts as parameters.
+     - Pending: the model's calibration over noise seeds. ``column_ctrl`` takes the vote count as a strapped input.
    * - C2
      - With a 1 ms supply ramp, ``bias_ok`` came up at 2.4 V and calibration ended before ``vdda`` could pass the reset level.
      - serious
@@ -146,8 +146,8 @@ The first transistor cut was read by three reviewers, one on the circuit, one on
    * - T8
      - One flipped upper decision ends the search 5 to 7% off; the shipped vote counts are too short.
      - serious
-     - Moved to the model and logic work: votes on every bit and the two-sided verification.
-     - Pending (``calibration_noise``).
+     - Votes on every bit, their count a strapped input with counter widths from ``MAX_VOTES``; after the search a verification two codes above and two below, which restarts the search once and then raises ``cal_fail``.
+     - ``logic`` bench: one decision flipped on each bit and on the verification, outvoted with three votes; with one vote the verification restarts the search on bits 5 to 2, and a flip on bit 1 or 0 leaves the code one step off. ``column`` bench at tt with one vote: code 33, one verification, the check above high and the check below low, ``cal_fail`` low, ``gain`` 10.12, ``read_gain`` 10.06. The vote count from the model over noise seeds is pending (``calibration_noise``).
    * - T9
      - Measurements that could pass a miss.
      - serious
@@ -162,12 +162,12 @@ The first transistor cut was read by three reviewers, one on the circuit, one on
      - A 1x read started with a mode change 2.5 us before its reset sample.
      - minor
      - The logic holds the last read's mode and waits 16 clocks in hard reset, balancing, before a read in the other mode.
-     - ``tests/test_logic.py``; project row ``gain_after_1x`` in the ``column`` bench.
+     - ``logic`` bench (reads in both modes, the mode held between reads, the 16-clock wait before a read in the other mode, also after a read abandoned by ``bias_ok``); project row ``gain_after_1x`` in the ``column`` bench, -0.02% at tt.
    * - T12
      - The flow timed both corners on one parasitic file and did not count slew, capacitance or fanout.
      - minor
-     - Moved to the logic and flow work.
-     - Pending.
+     - Slow corner with the extraction's R and C 15% up, fast corner 15% down, both with the 5% derate; ``rst_n`` and ``bias_ok`` false paths for hold under a 10 ns maximum delay; a hold margin of 0.3 ns; slew, capacitance and fanout violations counted with DRC and antenna ones.
+     - ``flow`` bench: 0 violations, setup slack 9.63 ns (the maximum delay of the asynchronous inputs), hold slack 0.29 ns, 9649 um2 of cells and 12.6 uW at the typical corner.
    * - T13
      - No bench watched the safe-operating-area warnings at 3.6 V; the 1.08 V against 3.6 V shifter was not run.
      - minor

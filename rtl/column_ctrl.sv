@@ -45,7 +45,6 @@ module column_ctrl #(
   localparam int READ_BAL = RST_CLOCKS + 1;
   localparam int READ_AZ_1X = READ_BAL;
   localparam int READ_AZ_10X = READ_BAL + BAL_CLOCKS + 1;
-  localparam int READ_LATCH_1X = READ_AZ_1X + AZ_CLOCKS + 1 + TX_CLOCKS + SETTLE_CLOCKS;
   localparam int READ_LATCH_10X = READ_AZ_10X + AZ_CLOCKS + 1 + TX_CLOCKS + SETTLE_CLOCKS;
 
   // counter widths
