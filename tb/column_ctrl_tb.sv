@@ -700,7 +700,7 @@ module column_ctrl_tb;
     $display("worst_residual_steps = %0.4f", worst_steps);
 
     // a flip that the majority outvotes leaves the code; with one vote the verification
-    // restarts the search, except on the two lowest bits, whose error is within its reach
+    // restarts the search, except on the two lowest bits, whose one-step error it cannot see
     restarts = 0;
     missed = 0;
     for (int i = 0; i < FLIP_CASES; i++) begin
