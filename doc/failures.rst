@@ -174,6 +174,9 @@ rppd and rhigh under one EXTBlock
 Noise bench at slow_cold
    The ``.noise`` operating point, in the signal phase with ``az`` low, failed at slow_cold: the latch inputs float behind the second stage's open reset switches. They are pinned through noiseless 1 GOhm to the stage's reset level, as ``inp``, ``inn`` and ``vg`` are; slow_cold then gives 110.9 uV, and tt and fast_hot read as before.
 
+Held gate off its level in the noise bench
+   The 1 GOhm pin on ``vg`` was set to the level that the transient left, but the open balance switches leak against it, so the operating point of ``.noise`` had ``vg`` 59 mV low at tt and a gain at 10 kHz of 9.33 instead of about 10.2. The pin is now set by secant steps until the gate sits at its held level (within 0.005 mV at the three corners), as in the model bench. The noise reads 110.3, 103.8 and 121.4 uV at tt, slow_cold and fast_hot (``signoff sim ... noise``, extracted core), against 113.0, 110.9 and 143.9 uV before.
+
 Model
 -----
 
