@@ -56,3 +56,44 @@ def test_total_that_does_not_add_up_fails():
 def test_empty_summary_fails():
     with pytest.raises(ValueError):
         noise_shares.shares("")
+
+
+CELLS = """.subckt cg_amp out_cg line_s vbt vbp bal balb gain_hi gain_hib vdda vss
+X0 a b c vss sg13_hv_nmos w=1u l=1u ng=1
+X1 d e f vss sg13_hv_nmos w=6u l=1u ng=1
+X2 g vbt vss vss sg13_hv_nmos w=6.25u l=3.2u ng=1
+X3 h vbp vdda vdda sg13_hv_pmos w=11.5u l=4u ng=1
+X4 i j vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+X5 k l vss rhigh w=1u l=30u
+.ends
+.subckt pixel fd rd rs tx rst line_d line_s vss
+X0 line_d fd line_s vss sg13_hv_nmos w=1u l=1u ng=1
+.ends
+"""
+
+
+def test_extracted_devices_are_grouped_by_size():
+    groups = noise_shares.extracted_groups(CELLS)
+    assert groups == {
+        "xcolumn.xcg.x0": "mcg",
+        "xcolumn.xcg.x1": "mcg",
+        "xcolumn.xcg.x2": "tail",
+        "xcolumn.xcg.x3": "tail",
+        "xcolumn.xcg.x5": "tail",
+    }
+
+
+def test_extracted_names_reach_their_groups():
+    entries = [("n.xcolumn.xcg.x0.nsg13_hv_nmos", 3e-6), ("n.xcolumn.xcg.x2.nsg13_hv_nmos", 4e-6),
+               ("n.xcolumn.xcg.x4.nsg13_hv_nmos", 1e-6)]
+    groups = noise_shares.shares(summary(entries), noise_shares.extracted_groups(CELLS))[1]
+    assert groups["mcg"] == pytest.approx(3e-6, rel=1e-4)
+    assert groups["tail"] == pytest.approx(4e-6, rel=1e-4)
+    assert groups["other"] == pytest.approx(1e-6, rel=1e-4)
+
+
+def test_group_without_devices_fails(tmp_path):
+    text = tmp_path / "shares.txt"
+    text.write_text(summary([("n.xpixel_a.x0.nsg13_hv_nmos", 3e-6)]))
+    with pytest.raises(ValueError):
+        noise_shares.main(str(text))
