@@ -94,12 +94,15 @@ results:
 	python3 doc/results.py $(RUN) doc/results.rst
 
 # calibration in the model over 100 noise seeds and 64 mismatch draws at each corner, for vote
-# counts 1, 3, 5 and up until the decision noise holds its budget line; doc/calibration.rst
-calibration-noise: netlist rtl layout
-	@status=0; for corner in tt slow_cold fast_hot; do \
-		signoff sim signoff/column.toml model --corner $$corner --out build/calibration-noise/$$corner; \
-		tclsh benches/calibration_noise.tcl $$corner \
-			build/calibration-noise/$$corner/spec/model/$$corner/params.txt \
-			build/calibration-noise/$$corner/runs || status=1; \
-	done; \
-	cat build/calibration-noise/*/runs/results.txt; exit $$status
+# counts 1, 3, 5 and up until the decision noise holds its budget line; doc/calibration.rst.
+# The model bench misses model_gain away from tt, where it is not judged, so its status is not
+# the target's; a run that wrote no parameters stops the sweep.
+calibration_corners := tt slow_cold fast_hot
+
+calibration-noise: $(addprefix calibration-noise-,$(calibration_corners))
+	cat $(foreach corner,$(calibration_corners),build/calibration-noise/$(corner)/runs/results.txt)
+
+calibration-noise-%: netlist rtl layout
+	-signoff sim signoff/column.toml model --corner $* --out build/calibration-noise/$*
+	tclsh benches/calibration_noise.tcl $* build/calibration-noise/$*/spec/model/$*/params.txt \
+		build/calibration-noise/$*/runs

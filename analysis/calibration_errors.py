@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"calibration seed (\d+) draw (\d+) code (\d+) half ([01]) fail ([01]) verify ([01x]) "
-                  r"error_pct (\S+)$")
+                  r"error_pct (\S+) chord_error_pct (\S+)$")
 
 
 def read(path, expected):
@@ -19,10 +19,10 @@ def read(path, expected):
         match = LINE.match(line.strip())
         if not match:
             raise ValueError(f"{path}:{number}: garbled record {line.strip()!r}")
-        seed, draw, code, half, failed, verify, error = match.groups()
+        seed, draw, code, half, failed, verify, error, chord = match.groups()
         value = float(error)
-        if math.isnan(value) or math.isinf(value):
-            raise ValueError(f"{path}:{number}: error is {error}")
+        if math.isnan(value) or math.isinf(value) or math.isnan(float(chord)):
+            raise ValueError(f"{path}:{number}: error is {error}, chord error {chord}")
         key = (int(seed), int(draw))
         if key in results:
             raise ValueError(f"{path}:{number}: seed {seed} draw {draw} twice")

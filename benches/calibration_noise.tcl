@@ -39,9 +39,9 @@ proc errors {name count} {
     set results {}
     set channel [open [file join $out $name.log] r]
     foreach line [split [read $channel] "\n"] {
-        if {[regexp {^calibration seed (\d+) draw (\d+) code (\d+) half 1 fail ([01]) verify \S+ error_pct (\S+)$} \
-                $line -> seed draw code failed error]} {
-            dict set results [list $seed $draw] [list $error $code $failed]
+        if {[regexp {^calibration seed (\d+) draw (\d+) code (\d+) half 1 fail ([01]) verify \S+ error_pct (\S+) chord_error_pct (\S+)$} \
+                $line -> seed draw code failed error chord]} {
+            dict set results [list $seed $draw] [list $error $code $failed $chord]
         } elseif {[string match "calibration *" $line] || [string match "timeout*" $line]} {
             if {![string match "calibrations = *" $line]} { fail "$name: $line" }
         }
@@ -79,11 +79,13 @@ for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
         set fails 0
         set beyond 0
         dict for {key value} [errors votes_$count [expr {$seeds * $draws}]] {
-            lassign $value error code failed
+            lassign $value error code failed chord
             set draw [lindex $key 1]
-            set reference [lindex [dict get $quiet [list 1 $draw]] 0]
+            set reference [lindex [dict get $quiet [list 1 $draw]] 3]
             lappend absolute [expr {abs($error)}]
-            lappend added [expr {abs($error) - abs($reference)}]
+            # judged on the chord that the search decides: between two codes equally near it, the
+            # read gain differs by the chord's offset from the mid-range slope at no cost in accuracy
+            lappend added [expr {abs($chord) - abs($reference)}]
             incr fails $failed
             if {abs($error) > 2.0} { incr beyond }
         }

@@ -56,9 +56,10 @@ module calibration_tb #(
     end
 
     always @(posedge cal_done) begin
-      $display("calibration seed %0d draw %0d code %0d half %0d fail %0d verify %0d error_pct %.4f",
+      $display("calibration seed %0d draw %0d code %0d half %0d fail %0d verify %0d error_pct %.4f chord_error_pct %.4f",
                seed, FIRST_DRAW + index, trim, half, cal_fail,
-               verify, 100.0 * (model.read_gain(trim, half) / 10.0 - 1.0));
+               verify, 100.0 * (model.read_gain(trim, half) / 10.0 - 1.0),
+               100.0 * (model.chord_gain(trim, half) / 10.0 - 1.0));
       finished++;
     end
   end

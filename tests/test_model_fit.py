@@ -134,7 +134,7 @@ def test_figures_must_be_present_and_numbers(tmp_path):
 
 def record(seed, draw, error, failed=0):
     return (f"calibration seed {seed} draw {draw} code 33 half 1 fail {failed} verify 1 "
-            f"error_pct {error:.4f}\n")
+            f"error_pct {error:.4f} chord_error_pct {error - 0.2:.4f}\n")
 
 
 def test_calibration_summary_takes_the_worst_either_order(tmp_path):
