@@ -50,7 +50,11 @@ proc run_decks {names} {
     global work logs done
     foreach name $names {
         set logs($name) ""
+        # in the run folder, where the decks' own wrdata files belong
+        set here [pwd]
+        cd $work
         set channel [open "|ngspice -b [file join $work $name.sp] 2>@1" r]
+        cd $here
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $name $channel]
     }
