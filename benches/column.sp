@@ -5,6 +5,7 @@ whole column: power-up, calibration by the logic, then three 10x reads, a 1x rea
 .include hookup.spice
 
 .param tramp=1u
+.csparam tramp={tramp}
 
 * below 0.8 V, with the logic's d_cosim instance in the deck, ngspice advanced about
 * 10 ns a minute, so the supply steps to 0.8 V in 10 ns and ramps from there
@@ -52,7 +53,8 @@ bcharge charge 0 v = pwl(v(since), 0, 0.085, 12.2, 0.085, 12.3, 0.25, 24.7, 0.25
 .control
 save v(fd_a) v(out_cg) v(line_d_col) v(line_s_col) v(rd) v(az) v(latch) v(bal) v(rst_a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(half) v(cal_done) v(cal_fail) v(bias_ok) v(busy) v(verify) v(comp)
-tran 50n 220u
+let tstop = 220u + tramp
+tran 50n $&tstop
 let diff = v(out_cg) - v(line_d_col)
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
 meas tran t_reset1 when v(az)=0.6 fall=1 td=$&t_cal_done

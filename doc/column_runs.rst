@@ -1,0 +1,82 @@
+Whole-column runs over mismatch and a slow supply ramp
+======================================================
+
+These runs are too long for CI and are recorded here, failures too. Each is the ``column`` bench: power-up, calibration by ``column_ctrl`` in d_cosim with one vote a decision, three 10x reads, a 1x read and a 10x read after it. The pixel, ``cg_amp`` and ``load`` are simulated from their extracted layouts (capacitance only), every other cell from its schematic. ``gain`` is the slope between the reads at a quarter and three quarters of the range, ``read_gain`` the near full-scale read.
+
+Mismatch
+--------
+
+``make column-mismatch`` ran the nominal column and 8 mismatch samples at tt and at slow_cold, on commit 2920401 (the controller with one decision a bit and a one-sided verification; the analog circuits are those of this revision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - ``cal_fail``
+     - ``gain``
+     - ``read_gain``
+   * - tt nominal
+     - 33
+     - 0
+     - 10.114
+     - 10.060
+   * - tt samples 1 to 8
+     - 29 to 34
+     - 0
+     - 10.110 to 10.150
+     - 10.058 to 10.096
+   * - slow_cold nominal
+     - 32
+     - 0
+     - 10.147
+     - 10.088
+   * - slow_cold sample 1
+     - 32
+     - 0
+     - 10.294
+     - 10.231
+   * - slow_cold sample 2
+     - 32
+     - 0
+     - 10.161
+     - 10.103
+   * - slow_cold sample 3
+     - 29
+     - 0
+     - 10.099
+     - 10.036
+   * - slow_cold sample 4
+     - 32
+     - 0
+     - 10.257
+     - 10.199
+   * - slow_cold sample 5
+     - 24
+     - 0
+     - 10.176
+     - 10.111
+   * - slow_cold sample 6
+     - 34
+     - 0
+     - 10.171
+     - 10.113
+   * - slow_cold sample 7
+     - 32
+     - 0
+     - 10.142
+     - 10.090
+   * - slow_cold sample 8
+     - 29
+     - 0
+     - 10.178
+     - 10.111
+
+Every tt sample calibrates within the specification's 2%. At slow_cold samples 1 and 4 end 2.9% and 2.6% high in ``gain`` (2.3% and 2.0% in ``read_gain``), outside the 9.8 to 10.2 of the ``gain`` row.
+
+Every run, nominal ones included, reads 1.1 to 1.9% above 10 at its calibrated code, and samples 1 and 4 at slow_cold end at the nominal code with 1.4% and 1.1% more gain than the nominal column. The calibration's own measurement agrees with 10 at that code: the ``model`` bench's 30 mV FD step through 10 kOhm gives 10.03 at tt at code 34 with the half step open, which the model's step sizes put at about 10.00 for code 33 with the half step closed, and an ``rd_drive`` run with the step measured on FD in hard reset gives exactly 30.0 mV for the 30 mV code step and 299.99 mV for the reference's ten units. The offset therefore lies between the reads and the calibration's step, not in the ladder or the rd drive. Its cause is not traced (``calibration_read_offset`` in ``signoff/pending``).
+
+Slow supply ramp
+----------------
+
+``make column-slow-ramp`` ran the nominal column at tt with ``vdda`` and ``vref`` ramping together over 1 ms, on commit da5f21e. ``bias_ok`` rose 123 us into the ramp, with ``vdda`` near 1.1 V. The supply comparator compares a fixed fraction of ``vdda`` against ``vtap``, a tap of the ladder on ``vref``, so with ``vref`` ramping in proportion to ``vdda`` it cannot see the supply. The calibration then ran on the rising supply, ended at code 63 with ``cal_fail`` high and no verification at 200 us, and was not repeated, since ``bias_ok`` never fell. The bench's record then ended at 220 us, before the reads. The bench now records 220 us after the end of the ramp; it has not been run again. The ``startup`` bench, where ``vref`` steps up within 1 us, does not show this. Both items stay in ``signoff/pending`` (``column_slow_ramp``, ``bias_ok_vref``).
