@@ -63,7 +63,7 @@ set quiet [errors quiet $draws]
 
 set table [file join $out results.txt]
 set channel [open $table w]
-puts $channel "corner votes worst_pct p99_pct noise_p99_pct fails beyond_2pct holds"
+puts $channel "corner votes worst_pct p99_pct noise_rms_pct noise_p99_pct fails beyond_2pct holds"
 set chosen 0
 for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
     set counts [list $votes]
@@ -76,6 +76,7 @@ for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
         if {$chosen} break
         set absolute {}
         set added {}
+        set squares 0.0
         set fails 0
         set beyond 0
         dict for {key value} [errors votes_$count [expr {$seeds * $draws}]] {
@@ -83,16 +84,18 @@ for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
             set draw [lindex $key 1]
             set reference [lindex [dict get $quiet [list 1 $draw]] 3]
             lappend absolute [expr {abs($error)}]
-            # judged on the chord that the search decides: between two codes equally near it, the
-            # read gain differs by the chord's offset from the mid-range slope at no cost in accuracy
+            # judged on the chord that the search decides, against the same column's noiseless
+            # calibration; the budget's lines add in quadrature, so the noise line is an rms figure
+            set squares [expr {$squares + ($chord - $reference) ** 2}]
             lappend added [expr {abs($chord) - abs($reference)}]
             incr fails $failed
             if {abs($error) > 2.0} { incr beyond }
         }
+        set noise_rms [expr {sqrt($squares / [llength $added])}]
         set noise_p99 [percentile $added 0.99]
-        set holds [expr {$noise_p99 <= $budget_pct}]
-        set line [format "%s %d %.3f %.3f %.3f %d %d %s" $corner $count [tcl::mathfunc::max {*}$absolute] \
-            [percentile $absolute 0.99] $noise_p99 $fails $beyond [expr {$holds ? "yes" : "no"}]]
+        set holds [expr {$noise_rms <= $budget_pct}]
+        set line [format "%s %d %.3f %.3f %.3f %.3f %d %d %s" $corner $count [tcl::mathfunc::max {*}$absolute] \
+            [percentile $absolute 0.99] $noise_rms $noise_p99 $fails $beyond [expr {$holds ? "yes" : "no"}]]
         puts $channel $line
         flush $channel
         puts $line
