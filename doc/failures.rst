@@ -96,6 +96,9 @@ Dummy switches in sample_sub
 Logic and flow
 --------------
 
+Logic bench expected the linear gain
+   With the model's parameters from the tt bench run, whose transfer has the fitted curvature, the logic bench reported 707 failures: its reference search decided on ``gain_at``, while the model's comparator decides on the 30 mV chord, so near the ends of the trim the two searches parted and the expected ``cal_fail`` did not come. The reference now decides on the model's chord gain, and the read check takes the model's transfer; the bench gives 0 failures, and the vote-counter fault 1639.
+
 Wait after bias_ok shorter than intended
    An 18-clock wait passed a check of at least 20 clocks because of the two clocks of the synchroniser. The bench now checks exactly 22 to 23 clocks.
 

@@ -100,12 +100,13 @@ module column_bench #(
 
   always @(posedge verify) verify_runs++;
 
-  // reference calibration, from the model's gain and the same flipped decisions
+  // reference calibration, from the model's gain over the calibration's chord and the same
+  // flipped decisions
   task automatic majority(input int code, input bit closed, input int count, input bit flips,
                           inout int index, output bit decided_high);
     int high = 0;
     for (int v = 0; v < count; v++) begin
-      high += (model.gain_at(code, closed) > 10.0) ^ (flips && index < 64 && FLIPS[index]);
+      high += (model.chord_gain(code, closed) > 10.0) ^ (flips && index < 64 && FLIPS[index]);
       index++;
     end
     decided_high = 2 * high > count;
@@ -164,9 +165,9 @@ module column_bench #(
 
       // residual against the half-step segment at this code; a flipped decision that the
       // verification cannot see leaves the code the reference gives, and is counted apart
-      gain = model.gain_at(trim, 1'b1);
-      step_down = gain - model.gain_at(trim, 1'b0);
-      step_up = (trim < 63) ? model.gain_at(trim + 1, 1'b0) - gain : step_down;
+      gain = model.chord_gain(trim, 1'b1);
+      step_down = gain - model.chord_gain(trim, 1'b0);
+      step_up = (trim < 63) ? model.chord_gain(trim + 1, 1'b0) - gain : step_down;
       residual_pct = 100.0 * (gain / 10.0 - 1.0);
       residual_steps = (gain - 10.0) / (step_up + step_down);
       if (!expect_fail && code == clean_code && (gain - 10.0 > step_down * (1.0 + 1e-9)
@@ -300,7 +301,7 @@ module column_bench #(
     if (rst_n && bias_ok && cal_done === 1'b1) begin
       #1;
       if (gain_hi) begin
-        expected = -model.gain_at(trim, half) * charge_v;
+        expected = -model.gain_at(trim, half) * model.transfer(charge_v);
         if (out_v > expected * 0.99 || out_v < expected * 1.01)
           fail($sformatf("10x read gives %0.5f V for %0.5f V", out_v, expected));
       end else if (!(out_v < 0.0 && -out_v < charge_v && -out_v > 0.5 * charge_v)) begin
