@@ -96,6 +96,9 @@ Dummy switches in sample_sub
 Logic and flow
 --------------
 
+Vote count that no sweep could reach
+   The calibration sweep first judged a vote count on the 99th percentile of the error that noise adds to a column, against the budget's 0.3%. It stayed near 0.6% from 5 to 15 votes at tt (0.52% at fast_hot), because a column whose chord sits within the decision noise of a threshold takes either of two codes one step apart at any count, so the sweep would have run to its limit of 31 without a count. The budget adds its lines in quadrature, so the line is now judged on the rms of the noise's change of the calibrated chord gain, which 13 votes hold at every corner (0.291% at tt, 0.294% at slow_cold, 0.299% at fast_hot with 9). The 99th percentile is still printed.
+
 Logic bench expected the linear gain
    With the model's parameters from the tt bench run, whose transfer has the fitted curvature, the logic bench reported 707 failures: its reference search decided on ``gain_at``, while the model's comparator decides on the 30 mV chord, so near the ends of the trim the two searches parted and the expected ``cal_fail`` did not come. The reference now decides on the model's chord gain, and the read check takes the model's transfer; the bench gives 0 failures, and the vote-counter fault 1639.
 

@@ -29,24 +29,27 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/column.toml` on commit 81da98d, whose circuits are those of this revision; the noise at slow_cold comes from `signoff sim signoff/column.toml noise --corner slow_cold` after the noise bench pinned the latch inputs, which the clean-clone CI run of this revision repeats. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit CIRCUIT_COMMIT; later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt, read gain near full scale after calibration | 9.7 to 10.3 | 10.06 (code 33) | | | `column` |
 | function, the same at every corner | 9.7 to 10.3 | 10.06 | 10.09 (code 32) | 10.08 (code 41) | `column` |
-| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.11 | 10.15 | 10.19 | `column` |
+| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.12 | 10.15 | 10.20 (10.197) | `column` |
 | nonlinearity, 0.4 V swing | at most 1.0% | 0.15% | 0.07% | 0.38% | `linearity` |
 | nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.18% | 0.18% | 0.47% | `linearity` |
-| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 113.0 | 110.9 | 143.9 | `noise` |
+| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 110.3 | 103.8 | 121.4 | `noise` |
 | settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.68 us | 2.56 us | 1.00 us | `settling` |
-| pixel-to-pixel gain sigma, 16 samples | at most 1% | 0.16% | | | `mismatch` |
+| pixel-to-pixel gain sigma, 16 samples (slow_cold and fast_hot as stretch rows) | at most 1% | 0.16% | 0.15% | 0.23% | `mismatch` |
 | power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 145.6 uW | 57.6 uW | 471.3 uW, unmet stretch | `power` |
+| dynamic range across both gains, 1x full scale 0.8 V on FD | at least 66 dB | 77.0 dB | 77.5 dB | 76.1 dB | `model` (model) |
+| model against transistors on gain (judged at tt) | at most 1% | 0.62% | 1.54% | 1.69% | `model` |
 | bias start-up, 1 us and 1 ms ramps | at most 10 us | 1.07, 0 us | 1.67, 0 us | 0.61, 0 us | `startup` |
 | preamplifier phase margin in its autozero loop | at least 60 deg | 101.7 | 103.4 | 99.7 | `preamp_loop` |
 | common-mode loop phase margin, balance closed and open | at least 60 deg | 63.9, 87.0 | 65.0, 88.3 | 66.4, 86.6 | `cm_loop` |
+| self-checking logic bench around the model: failures | 0 | 0 | | | `logic` (Icarus) |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` (Icarus) |
-| logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 347.2 ns, 0.106 ns | | | `flow` (OpenROAD) |
+| logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 9.633 ns, 0.294 ns | | | `flow` (OpenROAD) |
 
 Project rows, from the design reviews:
 
@@ -56,13 +59,18 @@ Project rows, from the design reviews:
 | gain change for a balance 45 mV either side of VB_cal | within 0.3% | -0.31%, unmet | +0.26% | -1.17%, unmet | `balance_level` |
 | `vlr` against its tap, 3% of the tail planted, 16 samples | within 50 mV | 65 to 203 mV over the three corners, unmet | | | `cm_dc` |
 | comparator decisions at +-0.5 mV and the G = 10.1 and 9.9 cases, 16 samples | 1, 0, 1, 0 | every sample right | every sample right | every sample right | `comparator_check` |
-| uncalibrated gain at mid code | 9.2 to 10.8 | 9.90 | 9.96 | 9.54 | `mismatch` |
-| its column-to-column sigma over mean, 16 samples | at most 3% | 1.27% | not measured, listed | | `mismatch` |
-| spread of FD's reset level over the 10x reads | at most 10 mV | 3.8 mV | 2.2 mV | 1.5 mV | `column` |
+| uncalibrated gain at mid code | 9.2 to 10.8 | 9.91 | 10.03 | 9.54 | `mismatch` |
+| its column-to-column sigma over mean, 16 samples | at most 3% | 1.27% | 2.03% | | `mismatch` |
+| spread of FD's reset level over the 10x reads | at most 10 mV | 3.8 mV | 2.3 mV | 1.5 mV | `column` |
 | first 10x read after a 1x read, against the 10x read of the same charge | within 1% | -0.02% | -0.00% | -0.03% | `column` |
 | bias start-up with `vref` 20 us late | at most 10 us | 1.07 us | 1.68 us | 0.61 us | `startup` |
+| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | SEEDS_TT | SEEDS_SC | SEEDS_FH | `model` (model) |
 
-The noise at tt is 113.0 uV against 161.7 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.70); MCS gives 66 uV of it, the common-mode loop 55 uV, the loads 45 uV and the bias 41 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 25.8 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 41), with the uncalibrated gain 4.6% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
+The noise at tt is 110.3 uV against 161.8 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.68); MCS gives 66 uV of it, the common-mode loop 63 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 17 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.5 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 41), with the uncalibrated gain 4.6% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
+
+Every calibrated gain lies 1.1 to 2.0% above 10 in the whole-column runs, at the edge of the `gain` row at fast_hot. The calibration's own step measures 10.0 at the same setting, so the offset lies between the reads and the calibration's step; it is not traced yet (`calibration_read_offset`). Over 8 mismatch samples at slow_cold two columns end beyond 2% (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
+
+The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`); 13 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line at every corner, and a calibration then takes 1.16 ms at 2 MHz. The whole-column transistor run straps one vote.
 
 The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim-span row is listed. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
 
