@@ -78,7 +78,7 @@ Ports
    * - ``bias_ok``
      - output
      - ``vddd`` logic
-     - bias running and ``vdda`` above 2.9 V
+     - bias running and ``vdda`` above 2.9 V, with ``vref`` at its 3.0 V
    * - ``out_cg``, ``inp``, ``inn``
      - output
      - analog
@@ -341,7 +341,7 @@ In the whole-column run of the tables (``column`` bench, one vote on every bit, 
 
 The whole column over 8 mismatch samples (``make column-mismatch``, ``doc/column_runs.rst``) calibrates every tt sample within 2% (``gain`` 10.11 to 10.15). At slow_cold two samples of 8 end at 10.29 and 10.26, outside the row. After a 1 ms ramp of ``vdda`` and ``vref`` together (``make column-slow-ramp``) ``bias_ok`` rises with ``vdda`` near 1.1 V, since the supply comparator is referred to a tap of ``vref``, and the calibration ends at code 63 with ``cal_fail``. ``vref`` must therefore be up before ``vdda`` passes 2.9 V, and a late ``vref`` is not waited for (``bias_ok_vref`` in ``signoff/pending``).
 
-The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 13 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of SEEDS_TT, SEEDS_SC and SEEDS_FH at tt, slow_cold and fast_hot, against the project's 2% row. The model does not contain the offset between the reads and the calibration's step seen on transistors.
+The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 13 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of 1.01%, 1.03% and 1.40% at tt, slow_cold and fast_hot, against the project's 2% row. The model does not contain the offset between the reads and the calibration's step seen on transistors.
 
 Model
 ~~~~~
@@ -393,25 +393,27 @@ The 1x range held at every crossing (1.09 V at the least, at ss with bcs passive
 Curves
 ------
 
+Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit 9b35cf5).
+
 .. figure:: nonlinearity.png
 
-   Distance from the least-squares line over the 0.4 V and 0.6 V swings, at each corner. Schematic with the extracted core, from the ``linearity`` bench of the run of the tables (commit 81da98d, ``signoff run signoff/column.toml``), drawn by ``python3 doc/plots.py build/signoff/column/spec --only nonlinearity settling``.
+   Distance from the least-squares line over the 0.4 V and 0.6 V swings, at each corner, from the ``linearity`` bench. Schematic with the extracted core.
 
 .. figure:: noise_density.png
 
-   Input-referred noise density of the column and of a plain source follower of the same pixel device on half the tail, at each corner. Schematic with the extracted core, from the ``noise`` runs on commit e4306b1 named above, drawn by ``python3 doc/plots.py build/sim_noise_tt/spec build/sim_noise_slow_cold/spec build/sim_noise_fast_hot/spec --only noise``.
+   Input-referred noise density of the column and of a plain source follower of the same pixel device on half the tail, at each corner, from the ``noise`` bench. Schematic with the extracted core.
 
 .. figure:: range_1x.png
 
-   Source line against FD in 1x mode as FD is discharged, with the measured top and clipping levels dotted. Schematic with the extracted core, from ``signoff sim signoff/column.toml range1x --corner tt --out build/sim_range1x_tt`` and ``signoff sim signoff/column.toml range1x --corner slow_cold,fast_hot -j 1 --out build/sim_range1x_corners`` on commit e4306b1, drawn by ``python3 doc/plots.py build/sim_range1x_tt/spec build/sim_range1x_corners/spec --only range1x``.
+   Source line against FD in 1x mode as FD is discharged, with the measured top and clipping levels dotted, from the ``range1x`` bench. Schematic with the extracted core.
 
 .. figure:: settling.png
 
-   Settling of the differential output after the transfer step, following a saturated 10x row and a 1x row, as error from the final value in percent of the step, with the 0.5% band. Schematic with the extracted core, from the ``settling`` bench of the run of the tables (commit 81da98d).
+   Settling of the differential output after the transfer step, following a saturated 10x row and a 1x row, as error from the final value in percent of the step, with the 0.5% band, from the ``settling`` bench. Schematic with the extracted core.
 
 .. figure:: gain_code.png
 
-   Gain against trim code at each corner with the half step open, from the model with the parameters of each corner's ``model`` bench run in the run of the tables.
+   Gain against trim code at each corner with the half step open, from the model with the parameters that each corner's ``model`` bench derived. Model.
 
 .. figure:: layout_core.png
 

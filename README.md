@@ -29,7 +29,7 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit CIRCUIT_COMMIT; later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 9b35cf5; later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Project rows, from the design reviews:
 | spread of FD's reset level over the 10x reads | at most 10 mV | 3.8 mV | 2.3 mV | 1.5 mV | `column` |
 | first 10x read after a 1x read, against the 10x read of the same charge | within 1% | -0.02% | -0.00% | -0.03% | `column` |
 | bias start-up with `vref` 20 us late | at most 10 us | 1.07 us | 1.68 us | 0.61 us | `startup` |
-| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | SEEDS_TT | SEEDS_SC | SEEDS_FH | `model` (model) |
+| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | 1.01% | 1.03% | 1.40% | `model` (model) |
 
 The noise at tt is 110.3 uV against 161.8 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.68); MCS gives 66 uV of it, the common-mode loop 63 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 17 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.5 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 41), with the uncalibrated gain 4.6% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
 
@@ -88,7 +88,7 @@ The datasheet, `doc/datasheet.rst`, is the reference manual of the IP: its ports
 | `rd` | output | analog | reset drain of the pixel array |
 | `rs_drv`, `rst_drv`, `tx_drv` | output | `vdda` logic | row signals for the selected row |
 | `trim0` to `trim5`, `half`, `gain_hi`, `bal`, `az`, `latch`, `rd_sel0`, `rd_sel1`, `ref_step`, `rs`, `rst`, `tx` | input | `vddd` logic | from `column_ctrl` |
-| `comp`, `bias_ok` | output | `vddd` logic | comparator decision; bias up and `vdda` above 2.9 V |
+| `comp`, `bias_ok` | output | `vddd` logic | comparator decision; bias up and `vdda` above 2.9 V, with `vref` at its 3.0 V |
 | `out_cg`, `inp`, `inn` | output | analog | observation points (`out_cs` is `line_d`) |
 
 ## Operation
@@ -125,6 +125,16 @@ Two commands do all the set-up on a fresh machine of this kind and run the work:
 
 `make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's short bench at the five crossing corners of `crossings/corners.toml` and rewrites `doc/crossings.rst` from what the benches print.
 
+The longer records are make targets, each written up in `doc/`, failures too:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make calibration-noise` | calibration in the model over 100 noise seeds on 64 mismatch draws at each corner, for 1, 3, 5 votes and up to the first count that holds the decision-noise line (`make -j3` runs the corners side by side) | `doc/calibration.rst` |
+| `make column-mismatch` | the whole column over 8 mismatch samples at tt and at slow_cold | `doc/column_runs.rst` |
+| `make column-slow-ramp` | the whole column after a 1 ms ramp of `vdda` and `vref` | `doc/column_runs.rst` |
+| `make soa` | a 10x read cycle at fast_hot with the kit's safe-operating-area warnings on | `doc/soa.rst` |
+| `make nodeset` | the mismatch bench's operating-point seed at slow_cold | `benches/nodeset.spice` |
+
 `make plots` draws the datasheet's curves into `doc/` from the run folders of a sign-off run (`RUN=build/signoff` by default), and fails on any curve whose bench output is missing. `make results` rewrites `doc/results.rst`, the datasheet's results table, from the same run. `make symbols` rewrites the xschem symbols from the leaf schematics' ports.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under `$PDK_ROOT`, with Python 3.11, pytest and matplotlib (`.ci/run` installs the last two from PyPI when they are missing). Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -135,11 +145,11 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 |---|---|
 | `xschem/` | leaf schematics, one block a file, and their symbols from `symbols.py` |
 | `netlist/` | SPICE levels above the leaves: `column`, `comparator`, and `ctrl` (the logic in d_cosim) |
-| `benches/` | ngspice decks and bench models of the pixel array |
-| `rtl/`, `tb/` | `column_ctrl`, its d_cosim wrapper, and Icarus benches |
+| `benches/` | ngspice decks, bench models of the pixel array, and the command benches `model.tcl`, `logic.tcl` and `calibration_noise.tcl` |
+| `rtl/`, `model/`, `tb/` | `column_ctrl` and its d_cosim wrapper, the real-number `column_model`, and the Icarus benches (the logic bench around the model, the reset test, the calibration bench) |
 | `flow/` | OpenROAD-flow-scripts configuration and the flow bench |
 | `layout/` | `core.tcl`, the Magic script that draws the pixel, `cg_amp`, `load` and `load_pair`, and its notes |
 | `crossings/` | the crossing corners and the scripts of `make crossings` |
 | `analysis/`, `tests/` | Python measurements with their pytest tests; planted faults in `tests/faults/` |
 | `signoff/` | the column's configuration of kind models, one of kind analog for each drawn cell, the copy of the locked limits, and `pending` |
-| `doc/` | datasheet (`datasheet.rst`, with `results.rst` from `results.py` and its curves from `plots.py`), design review, design failure notes, crossing record, layout picture |
+| `doc/` | datasheet (`datasheet.rst`, with `results.rst` from `results.py` and its curves from `plots.py`), design review, design failure notes, records of the crossings, of the model's calibration, of the long whole-column runs and of the safe-operating-area warnings, layout picture |
