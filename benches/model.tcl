@@ -101,6 +101,21 @@ vtx_b tx_b 0 0
 vrst_b rst_b 0 {vdd}
 }
 
+# the column core at a code, balanced until 4 us, with fd driven through 10 kohm
+proc balanced {code wave} {
+    global root sources
+    return ".include $root/benches/hookup.spice
+.include $root/benches/controls.spice
+.param code=$code halfstep=0
+$sources
+vfd fd_src 0 pwl($wave)
+rfd fd_src fd_a 10k
+vbal bal_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+rbal bal_src bal 1k
+vaz az_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+raz az_src az 1k"
+}
+
 # pair at the balanced point: transconductance, source share, output impedance, noise density
 set pair [deck pair "model bench: the pair at its balanced point, its output impedance and noise density" "
 .include $root/benches/hookup.spice
@@ -223,16 +238,7 @@ set load [deck load "model bench: load resistance of every trim code" "$load_bod
 
 # slow fd ramp after the balance, for the nonlinearity
 set ramp [deck ramp "model bench: slow ramp of fd after the balance" "
-.include $root/benches/hookup.spice
-.include $root/benches/controls.spice
-.param code=$pair_code halfstep=0
-$sources
-vfd fd_src 0 pwl(0 $level 6u $level 38u [expr {$level - 0.06}])
-rfd fd_src fd_a 10k
-vbal bal_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-rbal bal_src bal 1k
-vaz az_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-raz az_src az 1k
+[balanced $pair_code "0 $level 6u $level 38u [expr {$level - 0.06}]"]
 
 .control
 save v(out_cg) v(line_d_col) v(fd_a)
@@ -306,16 +312,7 @@ puts $model_log
 
 # the column core at that code: the same 30 mV step after the balance
 set step [deck step "model bench: 30 mV step on fd after the balance at the model's code" "
-.include $root/benches/hookup.spice
-.include $root/benches/controls.spice
-.param code=$step_code halfstep=0
-$sources
-vfd fd_src 0 pwl(0 $level 6u $level 7u [expr {$level - 0.03}])
-rfd fd_src fd_a 10k
-vbal bal_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-rbal bal_src bal 1k
-vaz az_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-raz az_src az 1k
+[balanced $step_code "0 $level 6u $level 7u [expr {$level - 0.03}]"]
 
 .control
 save v(out_cg) v(line_d_col) v(fd_a)
