@@ -332,7 +332,7 @@ The input-referred noise of the column is printed beside that of a plain source 
 Power
 ~~~~~
 
-Power is taken from ``vdda``, ``vddd`` and ``vref`` over one 10x read cycle after start-up with the trim fixed. It is 145.6 uW at tt, against the specification's 200 uW, 57.6 uW at slow_cold and 471.3 uW at fast_hot. The fast_hot figure misses the 200 uW of the stretch row, because the constant-gm bias raises the currents about three times at that corner.
+Power is taken from ``vdda``, ``vddd`` and ``vref`` over one 10x read cycle after start-up with the trim fixed, with the controls driven by the bench, so it does not include ``column_ctrl``. The flow reports 12.6 uW for the logic at its typical corner (9649 um2 of cells), which brings the tt total to 158.2 uW. It is 145.6 uW at tt, against the specification's 200 uW, 57.6 uW at slow_cold and 471.3 uW at fast_hot. The fast_hot figure misses the 200 uW of the stretch row, because the constant-gm bias raises the currents about three times at that corner.
 
 Calibration over corners, mismatch and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -393,7 +393,7 @@ The 1x range held at every crossing (1.09 V at the least, at ss with bcs passive
 Curves
 ------
 
-Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit 9b35cf5).
+Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit 6d829e9).
 
 .. figure:: nonlinearity.png
 

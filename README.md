@@ -29,7 +29,7 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 9b35cf5; later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 6d829e9 (exit 0 in 16 min 32 s on 8 cores); later commits change documents only, and the run of 9b35cf5 before it gave the same figures. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -50,6 +50,8 @@ Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of 
 | self-checking logic bench around the model: failures | 0 | 0 | | | `logic` (Icarus) |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` (Icarus) |
 | logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 9.633 ns, 0.294 ns | | | `flow` (OpenROAD) |
+
+The power row is the column's draw from `vdda`, `vddd` and `vref` over a 10x read cycle whose controls come from the bench, so it does not include `column_ctrl`. The flow reports 12.6 uW for the logic at its typical corner, which brings the tt total to 158.2 uW.
 
 Project rows, from the design reviews:
 
