@@ -10,8 +10,8 @@ LINE = re.compile(r"calibration seed (\d+) draw (\d+) code (\d+) half ([01]) fai
 
 
 def read(path, expected):
-    """Error (percent), code and fail flag of every calibration in a log; a short, garbled or
-    repeated record is an error."""
+    """Error (percent), code, fail flag and chord error (percent) of every calibration in a log;
+    a short, garbled or repeated record is an error."""
     results = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.startswith("calibration seed"):
@@ -26,7 +26,7 @@ def read(path, expected):
         key = (int(seed), int(draw))
         if key in results:
             raise ValueError(f"{path}:{number}: seed {seed} draw {draw} twice")
-        results[key] = (value, int(code), failed == "1")
+        results[key] = (value, int(code), failed == "1", float(chord))
     if len(results) != expected:
         raise ValueError(f"{path}: {len(results)} calibrations where {expected} were expected")
     return results
@@ -42,23 +42,49 @@ def percentile(values, share):
 
 
 def summary(results):
-    errors = [abs(error) for error, _, _ in results.values()]
+    errors = [abs(error) for error, _, _, _ in results.values()]
     return {
         "calibrations": len(results),
         "cal_error_worst_pct": max(errors),
         "cal_error_p99_pct": percentile(errors, 0.99),
-        "cal_error_sigma_pct": math.sqrt(sum(e ** 2 for e, _, _ in results.values()) / len(errors)),
-        "cal_fail_count": sum(failed for _, _, failed in results.values()),
+        "cal_error_sigma_pct": math.sqrt(sum(e ** 2 for e, _, _, _ in results.values()) / len(errors)),
+        "cal_fail_count": sum(failed for _, _, failed, _ in results.values()),
         "cal_beyond_2pct": sum(error > 2.0 for error in errors),
     }
 
 
-def main(path, expected):
-    for name, value in summary(read(path, int(expected))).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+def noise_effect(results, quiet, budget_pct):
+    """The noise's change of each column's calibrated chord gain against the same draw's
+    noiseless calibration: its rms, which the budget's quadrature sum takes as the decision-noise
+    line, and the 99th percentile of the change in the error's magnitude."""
+    reference = {draw: chord for (_, draw), (_, _, _, chord) in quiet.items()}
+    changes, added = [], []
+    for (seed, draw), (_, _, _, chord) in results.items():
+        if draw not in reference:
+            raise ValueError(f"draw {draw} has no noiseless calibration")
+        changes.append(chord - reference[draw])
+        added.append(abs(chord) - abs(reference[draw]))
+    rms = math.sqrt(sum(change ** 2 for change in changes) / len(changes))
+    return {"noise_rms_pct": rms, "noise_p99_pct": percentile(added, 0.99), "holds": int(rms <= budget_pct)}
+
+
+def show(figures, digits=4):
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv):
+    if len(argv) == 3:
+        show(summary(read(argv[1], int(argv[2]))))
+    elif len(argv) == 7 and argv[1] == "noise":
+        _, _, path, expected, quiet_path, draws, budget = argv
+        results = read(path, int(expected))
+        # more digits than the sweep's table prints, so that it rounds once
+        show(summary(results) | noise_effect(results, read(quiet_path, int(draws)), float(budget)), 6)
+    else:
+        sys.exit("usage: python3 -m analysis.calibration_errors LOG COUNT\n"
+                 "       python3 -m analysis.calibration_errors noise LOG COUNT QUIET_LOG DRAWS BUDGET_PCT")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m analysis.calibration_errors LOG COUNT")
-    main(*sys.argv[1:])
+    main(sys.argv)

@@ -34,32 +34,23 @@ proc finish {name channel} {
     if {[catch {close $channel} message]} { fail "$name: $message" }
 }
 
-proc errors {name count} {
-    global out
-    set results {}
-    set channel [open [file join $out $name.log] r]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {^calibration seed (\d+) draw (\d+) code (\d+) half 1 fail ([01]) verify \S+ error_pct (\S+) chord_error_pct (\S+)$} \
-                $line -> seed draw code failed error chord]} {
-            dict set results [list $seed $draw] [list $error $code $failed $chord]
-        } elseif {[string match "calibration *" $line] || [string match "timeout*" $line]} {
-            if {![string match "calibrations = *" $line]} { fail "$name: $line" }
-        }
+# the errors and the noise's effect of one vote count, from analysis.calibration_errors
+proc judge {name count} {
+    global out draws budget_pct
+    if {[catch {exec python3 -m analysis.calibration_errors noise [file join $out $name.log] $count \
+            [file join $out quiet.log] $draws $budget_pct 2>@1} printed]} {
+        fail "$name: $printed"
     }
-    close $channel
-    if {[dict size $results] != $count} { fail "$name: [dict size $results] of $count calibrations" }
-    return $results
-}
-
-proc percentile {values share} {
-    set ordered [lsort -real $values]
-    set rank [expr {max(1, int(ceil($share * [llength $ordered])))}]
-    return [lindex $ordered [expr {$rank - 1}]]
+    set figures {}
+    foreach line [split $printed "\n"] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> key value]} { fail "$name: unread line $line" }
+        dict set figures $key $value
+    }
+    return $figures
 }
 
 # the noiseless calibration of every draw
 finish quiet [start quiet 1 1 0.0]
-set quiet [errors quiet $draws]
 
 set table [file join $out results.txt]
 set channel [open $table w]
@@ -74,28 +65,12 @@ for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
 
     foreach count $counts {
         if {$chosen} break
-        set absolute {}
-        set added {}
-        set squares 0.0
-        set fails 0
-        set beyond 0
-        dict for {key value} [errors votes_$count [expr {$seeds * $draws}]] {
-            lassign $value error code failed chord
-            set draw [lindex $key 1]
-            set reference [lindex [dict get $quiet [list 1 $draw]] 3]
-            lappend absolute [expr {abs($error)}]
-            # judged on the chord that the search decides, against the same column's noiseless
-            # calibration; the budget's lines add in quadrature, so the noise line is an rms figure
-            set squares [expr {$squares + ($chord - $reference) ** 2}]
-            lappend added [expr {abs($chord) - abs($reference)}]
-            incr fails $failed
-            if {abs($error) > 2.0} { incr beyond }
-        }
-        set noise_rms [expr {sqrt($squares / [llength $added])}]
-        set noise_p99 [percentile $added 0.99]
-        set holds [expr {$noise_rms <= $budget_pct}]
-        set line [format "%s %d %.3f %.3f %.3f %.3f %d %d %s" $corner $count [tcl::mathfunc::max {*}$absolute] \
-            [percentile $absolute 0.99] $noise_rms $noise_p99 $fails $beyond [expr {$holds ? "yes" : "no"}]]
+        set figures [judge votes_$count [expr {$seeds * $draws}]]
+        set holds [dict get $figures holds]
+        set line [format "%s %d %.3f %.3f %.3f %.3f %d %d %s" $corner $count \
+            [dict get $figures cal_error_worst_pct] [dict get $figures cal_error_p99_pct] \
+            [dict get $figures noise_rms_pct] [dict get $figures noise_p99_pct] \
+            [dict get $figures cal_fail_count] [dict get $figures cal_beyond_2pct] [expr {$holds ? "yes" : "no"}]]
         puts $channel $line
         flush $channel
         puts $line

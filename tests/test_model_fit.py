@@ -159,3 +159,34 @@ def test_calibration_log_must_be_whole(tmp_path):
     path.write_text(record(1, 1, 0.2) + "calibration seed 2 draw 1 code 33 half 1 fail 0\n")
     with pytest.raises(ValueError):
         calibration_errors.read(path, 2)
+
+
+def noise_logs(tmp_path, noisy_chords, quiet_chords):
+    noisy, quiet = tmp_path / "votes.log", tmp_path / "quiet.log"
+    noisy.write_text("".join(record(seed, draw, chord + 0.2) for seed, draw, chord in noisy_chords))
+    quiet.write_text("".join(record(1, draw, chord + 0.2) for draw, chord in quiet_chords))
+    return (calibration_errors.read(noisy, len(noisy_chords)),
+            calibration_errors.read(quiet, len(quiet_chords)))
+
+
+def test_noise_effect_against_the_same_draw_either_order(tmp_path):
+    chords = [(1, 1, 0.1), (2, 1, 0.5), (1, 2, -0.3), (2, 2, -0.3)]
+    for ordered in (chords, list(reversed(chords))):
+        results, quiet = noise_logs(tmp_path, ordered, [(1, 0.1), (2, -0.3)])
+        effect = calibration_errors.noise_effect(results, quiet, 0.25)
+        # changes 0, 0.4, 0, 0: rms 0.2; the magnitude grew by 0.4 on one column only
+        assert effect["noise_rms_pct"] == pytest.approx(0.2)
+        assert effect["noise_p99_pct"] == pytest.approx(0.4)
+        assert effect["holds"] == 1
+        assert calibration_errors.noise_effect(results, quiet, 0.15)["holds"] == 0
+
+
+def test_noise_effect_sign_and_missing_draw(tmp_path):
+    # a chord that crosses zero changes by 0.4 but its error's magnitude does not grow
+    results, quiet = noise_logs(tmp_path, [(1, 1, -0.2)], [(1, 0.2)])
+    effect = calibration_errors.noise_effect(results, quiet, 1.0)
+    assert effect["noise_rms_pct"] == pytest.approx(0.4)
+    assert effect["noise_p99_pct"] == pytest.approx(0.0)
+    results, quiet = noise_logs(tmp_path, [(1, 3, 0.1)], [(1, 0.1)])
+    with pytest.raises(ValueError):
+        calibration_errors.noise_effect(results, quiet, 1.0)

@@ -48,13 +48,13 @@ def test_missing_gain_code_fails(tmp_path):
 
 
 def test_printed_takes_the_last_value():
-    values = plots.read_printed(CASES / "printed.log", ["vn_uv", "follower_uv"])
+    values = plots.read_printed(CASES / "printed.txt", ["vn_uv", "follower_uv"])
     assert values == {"vn_uv": pytest.approx(112.99781843), "follower_uv": pytest.approx(161.72805843)}
 
 
 def test_printed_name_missing_fails():
     with pytest.raises(ValueError, match="ratio_to_follower"):
-        plots.read_printed(CASES / "printed.log", ["ratio_to_follower"])
+        plots.read_printed(CASES / "printed.txt", ["ratio_to_follower"])
 
 
 def test_density_must_rise_in_frequency(tmp_path):

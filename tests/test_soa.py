@@ -2,7 +2,7 @@ import pytest
 
 from analysis import soa
 
-CASE = "tests/cases/soa_run.log"
+CASE = "tests/cases/soa_run.txt"
 
 
 def test_largest_value_and_count_per_device():
