@@ -81,6 +81,7 @@ nodeset: netlist rtl layout
 	echo "set num_threads=1" >> $(nodeset_run)/.spiceinit
 	cd $(nodeset_run) && PDK=ihp-sg13g2 ngspice -b op.sp > op.log 2>&1
 	python3 -m analysis.nodeset write $(nodeset_run)/opall.txt xcolumn. benches/nodeset.spice
+	python3 -m analysis.nodeset bare $(nodeset_run)/opall.txt xcolumn. benches/nodeset_core.spice
 
 # symbols of the leaf schematics, pins in the order of their ports
 symbols:

@@ -21,6 +21,9 @@ xother line_d line_s rd 0 other_rows
 xpixel pd fd rd hi lo lo line_d line_s 0 pixel
 vfd fd 0 1.6
 
+* a start for the operating point: the column's named nodes at slow_cold (make nodeset)
+.include nodeset_core.spice
+
 * balance state (mcg's gate on its drain, cg resistor open) or read state (gate held)
 .param balance=1
 vbal bal 0 {balance * vdd}

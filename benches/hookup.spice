@@ -14,6 +14,6 @@ xfd_a fd_a 0 floating_diffusion
 xpixel_b fd_b fd_b rd rs_b tx_b rst_b line_d line_s 0 pixel
 xfd_b fd_b 0 floating_diffusion
 
-* a start for the operating point near the bias's running state, which gmin stepping alone
-* misses in some samples and corners
-.nodeset v(xcolumn.vbn)=0.69 v(xcolumn.vbt)=0.64 v(xcolumn.xbias.kick)=0
+* a start for the operating point: every named node of the column at slow_cold, where gmin
+* stepping, source stepping and the transient fallback miss it (make nodeset)
+.include nodeset.spice

@@ -4,9 +4,6 @@ pixel-to-pixel gain: two pixels on one line at mid code, each read by an fd step
 .include hookup.spice
 .include controls.spice
 
-* the whole operating point, since at slow_cold most samples miss it from hookup's three nodes
-.include nodeset.spice
-
 .param code=32 halfstep=0
 .param level=1.6 drop=0.03
 

@@ -111,7 +111,7 @@ The first transistor cut was read by three reviewers, one on the circuit, one on
    * - T1
      - The uncalibrated gain followed rhigh as R^0.4: fast_hot needed code 79 and ended at 63 with ``cal_fail`` (9.11).
      - serious
-     - Constant-gm bias whose reference is stacked from 1 um units like MCS, RB of 60 load units, a fifth of each load in rppd against the temperature slope.
+     - Constant-gm bias whose reference is stacked from 1 um units like MCS, RB of 60 rhigh units of 10 um, a fifth of each load in rppd against the temperature slope.
      - ``column`` rows ``gain`` and ``function`` at every corner; project row ``uncalibrated_gain`` (``mismatch`` bench, within 8% of 10) at every corner; ``make crossings``.
    * - T2
      - Column-to-column gain sigma at mid code 4.6% (tt) and 6.9% (slow_cold) from a 2u/2u tail reference.

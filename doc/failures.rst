@@ -48,6 +48,12 @@ Third read of the column bench ten times too large
 Operating points lost after the ladder change
    With the ladder at a tenth of its resistance, the operating points of ``noise`` and ``cm_loop`` at slow_cold and of one ``mismatch`` sample at tt failed in gmin and source stepping. Every simulation now runs with ``rshunt=1e12``, a 1 TOhm path from each node to ground, which settles the nodes that only junction leakage defines. It moved the phase margin of ``cm_loop`` at slow_cold by 0.01 deg.
 
+Trim span short of plus or minus 20% at fast_hot
+   With nine fixed rhigh units of 10 um, the trim's 63 steps spanned 39.9%, 42.1% and 36.4% of the resistance at code 32 at tt, slow_cold and fast_hot (``trim`` bench of the load configuration, extracted load). The three rppd segments, a fifth of the load, take no part in the trim, and at fast_hot rhigh shrinks more than rppd, so the trim's share of the load falls there. Fixed by lengthening the rhigh unit of the load to 11.5 um and cutting the fixed units from nine to seven, which keeps code 32 at 292 kohm at tt (291.7 before, 291.9 after): 45.9%, 48.4% and 41.8%. The step grows by the same 15%, to 0.72% of the load at tt.
+
+Operating points lost at slow_cold after the load change
+   With the new load, ``noise``, ``linearity``, ``cm_loop``, ``settling`` and the ``model`` bench's pair and ramp runs had no operating point at slow_cold, and one ``cm_dc`` sample lost its own (single runs of each bench at slow_cold). Gmin and source stepping had missed it there before as well, and ngspice's transient fallback had found it: a 10 us transient from zero with the supplies on. That fallback now stopped with "timestep too small" in the bias (``xbias.g1``) or a level shifter. Its result is in any case the state at the end of a short transient, not a solved operating point. Fixed with the operating-point seed of ``make nodeset`` in ``hookup.spice``, so every column bench starts from it, and in ``cm_core.spice`` with the same nodes under the core's names (``benches/nodeset_core.spice``). Those benches then solve by Newton iteration at slow_cold, and ``cm_loop`` gives the same operating point as a fallback with a 10 ns step to 0.1 mV. The settling bench's trials and two ``cm_dc`` samples still reach theirs through the fallback.
+
 Bench control scripts
 ---------------------
 

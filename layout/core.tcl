@@ -3,8 +3,8 @@
 set sizes {
     pixel {tx {0.5 0.5} rst {0.5 0.5} mcs {1.0 1.0} rs {1.0 0.5}}
     load {
-        kinds {rhigh {1.0 10} rppd {1.0 75}}
-        segments {rf 9 rt 3 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
+        kinds {rhigh {1.0 11.5} rppd {1.0 75}}
+        segments {rf 7 rt 3 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
         msrc {16 1 4} mcas {16 1 4} mbyp {8 0.45 2} mdn {10 0.45 2} mdp {20 0.45 4}
         ms5n {10 0.45 2} ms5p {20 0.45 4} ms4n {10 0.45 2} ms4p {20 0.45 4}
         ms3n {10 0.45 2} ms3p {20 0.45 4} ms2n {10 0.45 2} ms2p {20 0.45 4}

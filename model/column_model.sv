@@ -47,8 +47,8 @@ module column_model #(
   real comp_offset_sigma = 0.5e-3;
   real comp_noise = 0.1e-3;
 
-  // column-to-column spread of the uncalibrated gain, relative
-  real gain_sigma = 0.0127;
+  // column-to-column spread of the uncalibrated gain, relative: the mismatch bench at tt
+  real gain_sigma = 0.0141;
 
   // calibration steps and levels on rd, volts
   real rd_step = 0.030;

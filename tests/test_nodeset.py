@@ -41,3 +41,20 @@ def test_prefix_with_no_node_fails():
 
 def test_missing_listing_fails(tmp_path):
     assert nodeset.main(["nodeset", "write", str(tmp_path / "absent.txt"), "xcolumn.", str(tmp_path / "out.spice")]) == 1
+
+
+def test_bare_names_drop_the_prefix_only():
+    lines = nodeset.nodeset(nodeset.read_operating_point(CASE), "xcolumn.", bare=True)
+    assert lines == [
+        ".nodeset v(out_cg)=1.65",
+        ".nodeset v(vbn)=0.721798",
+        ".nodeset v(xbias.kick)=0.00864012",
+    ]
+
+
+def test_bare_file_is_written(tmp_path):
+    out = tmp_path / "core.spice"
+    assert nodeset.main(["nodeset", "bare", CASE, "xcolumn.", str(out)]) == 0
+    text = out.read_text()
+    assert ".nodeset v(xbias.kick)=0.00864012\n" in text
+    assert "xcolumn." not in text

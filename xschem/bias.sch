@@ -128,7 +128,7 @@ C {lab_pin.sym} 1720 400 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 2040 400 0 0 {name=RB0_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 370 0 0 {name=l89 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 2040 430 0 0 {name=l90 sig_type=std_logic lab=rb0_1}
-T {rb: 60 load units, 4 strings of 15, 3.75 units: centres the trim at the column's mid-code gain} 2100 440 0 0 0.2 0.2 {}
+T {rb: 60 rhigh units of 10 um, 4 strings of 15, 3.75 units: centres the trim at the column's mid-code gain} 2100 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2380 400 0 0 {name=RB0_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 370 0 0 {name=l91 sig_type=std_logic lab=rb0_1}
 C {lab_pin.sym} 2380 430 0 0 {name=l92 sig_type=std_logic lab=rb0_2}

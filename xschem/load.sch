@@ -28,34 +28,28 @@ C {ipin.sym} -200 0 0 0 {name=p21 lab=halfb}
 C {iopin.sym} -200 20 0 0 {name=p22 lab=vdda}
 C {iopin.sym} -200 40 0 0 {name=p23 lab=vss}
 T {fixed part} 0 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RF0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RF0 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=f1}
-T {fixed unit, 14.9 kohm; rb is 16 of these} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 340 0 0 0 {name=RF1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {unit 11.5 um, 17.1 kohm: seven of them and the rppd fifth set 292 kohm at code 32} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 340 0 0 0 {name=RF1 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 -30 0 0 {name=l3 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 340 30 0 0 {name=l4 sig_type=std_logic lab=f2}
-C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=RF2 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=RF2 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -30 0 0 {name=l5 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 680 30 0 0 {name=l6 sig_type=std_logic lab=f3}
-C {sg13g2_pr/rhigh.sym} 1020 0 0 0 {name=RF3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1020 0 0 0 {name=RF3 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l7 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 1020 30 0 0 {name=l8 sig_type=std_logic lab=f4}
-C {sg13g2_pr/rhigh.sym} 1360 0 0 0 {name=RF4 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1360 0 0 0 {name=RF4 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 -30 0 0 {name=l9 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 1360 30 0 0 {name=l10 sig_type=std_logic lab=f5}
-C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RF5 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 0 0 0 {name=RF5 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l11 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 1700 30 0 0 {name=l12 sig_type=std_logic lab=f6}
-C {sg13g2_pr/rhigh.sym} 2040 0 0 0 {name=RF6 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2040 0 0 0 {name=RF6 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -30 0 0 {name=l13 sig_type=std_logic lab=f6}
-C {lab_pin.sym} 2040 30 0 0 {name=l14 sig_type=std_logic lab=f7}
-C {sg13g2_pr/rhigh.sym} 2380 0 0 0 {name=RF7 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 -30 0 0 {name=l15 sig_type=std_logic lab=f7}
-C {lab_pin.sym} 2380 30 0 0 {name=l16 sig_type=std_logic lab=f8}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RF8 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l17 sig_type=std_logic lab=f8}
-C {lab_pin.sym} 0 230 0 0 {name=l18 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 2040 30 0 0 {name=l14 sig_type=std_logic lab=p0}
 C {sg13g2_pr/rppd.sym} 340 200 0 0 {name=RT0 w=1u l=75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 170 0 0 {name=l19 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 340 230 0 0 {name=l20 sig_type=std_logic lab=p1}
@@ -66,18 +60,18 @@ C {lab_pin.sym} 680 230 0 0 {name=l22 sig_type=std_logic lab=p2}
 C {sg13g2_pr/rppd.sym} 1020 200 0 0 {name=RT2 w=1u l=75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 170 0 0 {name=l23 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1020 230 0 0 {name=l24 sig_type=std_logic lab=t5a}
-T {trim, 6 bits and the half step} 1360 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1360 200 0 0 {name=R5_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {trim, 6 bits and the half step: 7.9 units span 42 to 48% of code 32 over corners} 1360 110 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1360 200 0 0 {name=R5_0 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 170 0 0 {name=l25 sig_type=std_logic lab=t5a}
 C {lab_pin.sym} 1360 230 0 0 {name=l26 sig_type=std_logic lab=t5b}
 T {bit 5: 32 steps} 1420 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 200 0 0 {name=R5_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 200 0 0 {name=R5_1 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 170 0 0 {name=l27 sig_type=std_logic lab=t5b}
 C {lab_pin.sym} 1700 230 0 0 {name=l28 sig_type=std_logic lab=t5c}
-C {sg13g2_pr/rhigh.sym} 2040 200 0 0 {name=R5_2 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2040 200 0 0 {name=R5_2 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 170 0 0 {name=l29 sig_type=std_logic lab=t5c}
 C {lab_pin.sym} 2040 230 0 0 {name=l30 sig_type=std_logic lab=t5d}
-C {sg13g2_pr/rhigh.sym} 2380 200 0 0 {name=R5_3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2380 200 0 0 {name=R5_3 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2380 170 0 0 {name=l31 sig_type=std_logic lab=t5d}
 C {lab_pin.sym} 2380 230 0 0 {name=l32 sig_type=std_logic lab=t4a}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS5N w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -91,11 +85,11 @@ C {lab_pin.sym} 360 370 0 1 {name=l37 sig_type=std_logic lab=t4a}
 C {lab_pin.sym} 320 400 0 0 {name=l38 sig_type=std_logic lab=trim5}
 C {lab_pin.sym} 360 430 0 1 {name=l39 sig_type=std_logic lab=t5a}
 C {lab_pin.sym} 360 400 0 1 {name=l40 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 680 400 0 0 {name=R4_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 400 0 0 {name=R4_0 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 370 0 0 {name=l41 sig_type=std_logic lab=t4a}
 C {lab_pin.sym} 680 430 0 0 {name=l42 sig_type=std_logic lab=t4b}
 T {bit 4: 16 steps} 740 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1020 400 0 0 {name=R4_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1020 400 0 0 {name=R4_1 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 370 0 0 {name=l43 sig_type=std_logic lab=t4b}
 C {lab_pin.sym} 1020 430 0 0 {name=l44 sig_type=std_logic lab=t3a}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 400 0 0 {name=MS4N w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -108,7 +102,7 @@ C {lab_pin.sym} 1720 370 0 1 {name=l49 sig_type=std_logic lab=t3a}
 C {lab_pin.sym} 1680 400 0 0 {name=l50 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 1720 430 0 1 {name=l51 sig_type=std_logic lab=t4a}
 C {lab_pin.sym} 1720 400 0 1 {name=l52 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 2040 400 0 0 {name=R3 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2040 400 0 0 {name=R3 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 370 0 0 {name=l53 sig_type=std_logic lab=t3a}
 C {lab_pin.sym} 2040 430 0 0 {name=l54 sig_type=std_logic lab=t2a}
 T {bit 3: 8 steps} 2100 440 0 0 0.2 0.2 {}
@@ -122,11 +116,11 @@ C {lab_pin.sym} 20 570 0 1 {name=l59 sig_type=std_logic lab=t2a}
 C {lab_pin.sym} -20 600 0 0 {name=l60 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 20 630 0 1 {name=l61 sig_type=std_logic lab=t3a}
 C {lab_pin.sym} 20 600 0 1 {name=l62 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 340 600 0 0 {name=R2_0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 340 600 0 0 {name=R2_0 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 570 0 0 {name=l63 sig_type=std_logic lab=t2a}
 C {lab_pin.sym} 340 630 0 0 {name=l64 sig_type=std_logic lab=t1a}
 T {bit 2: two units in parallel} 400 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 680 600 0 0 {name=R2_1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 600 0 0 {name=R2_1 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 570 0 0 {name=l65 sig_type=std_logic lab=t2a}
 C {lab_pin.sym} 680 630 0 0 {name=l66 sig_type=std_logic lab=t1a}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 600 0 0 {name=MS2N w=10u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -139,11 +133,11 @@ C {lab_pin.sym} 1380 570 0 1 {name=l71 sig_type=std_logic lab=t1a}
 C {lab_pin.sym} 1340 600 0 0 {name=l72 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1380 630 0 1 {name=l73 sig_type=std_logic lab=t2a}
 C {lab_pin.sym} 1380 600 0 1 {name=l74 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 1700 600 0 0 {name=RB1 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 600 0 0 {name=RB1 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 0 {name=l75 sig_type=std_logic lab=t1a}
 C {lab_pin.sym} 1700 630 0 0 {name=l76 sig_type=std_logic lab=t0a}
 T {bit 1: shunt of 3 units takes 2 steps} 1760 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2040 600 0 0 {name=RP1 w=1u l=30u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2040 600 0 0 {name=RP1 w=1u l=34.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 570 0 0 {name=l77 sig_type=std_logic lab=t1a}
 C {lab_pin.sym} 2040 630 0 0 {name=l78 sig_type=std_logic lab=p1s}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 600 0 0 {name=MP1N w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -157,11 +151,11 @@ C {lab_pin.sym} 20 770 0 1 {name=l83 sig_type=std_logic lab=t0a}
 C {lab_pin.sym} -20 800 0 0 {name=l84 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 20 830 0 1 {name=l85 sig_type=std_logic lab=p1s}
 C {lab_pin.sym} 20 800 0 1 {name=l86 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 340 800 0 0 {name=RB0 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 340 800 0 0 {name=RB0 w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 770 0 0 {name=l87 sig_type=std_logic lab=t0a}
 C {lab_pin.sym} 340 830 0 0 {name=l88 sig_type=std_logic lab=tha}
 T {bit 0: shunt of 7 units takes 1 step} 400 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 680 800 0 0 {name=RP0 w=1u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 800 0 0 {name=RP0 w=1u l=80.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 770 0 0 {name=l89 sig_type=std_logic lab=t0a}
 C {lab_pin.sym} 680 830 0 0 {name=l90 sig_type=std_logic lab=p0s}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 800 0 0 {name=MP0N w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -175,11 +169,11 @@ C {lab_pin.sym} 1380 770 0 1 {name=l95 sig_type=std_logic lab=tha}
 C {lab_pin.sym} 1340 800 0 0 {name=l96 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1380 830 0 1 {name=l97 sig_type=std_logic lab=p0s}
 C {lab_pin.sym} 1380 800 0 1 {name=l98 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 1700 800 0 0 {name=RBh w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 800 0 0 {name=RBh w=1u l=11.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 770 0 0 {name=l99 sig_type=std_logic lab=tha}
 C {lab_pin.sym} 1700 830 0 0 {name=l100 sig_type=std_logic lab=vlr}
 T {half step: shunt of 15 units} 1760 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2040 800 0 0 {name=RPh w=1u l=150u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2040 800 0 0 {name=RPh w=1u l=172.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 770 0 0 {name=l101 sig_type=std_logic lab=tha}
 C {lab_pin.sym} 2040 830 0 0 {name=l102 sig_type=std_logic lab=phs}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 800 0 0 {name=MPhN w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

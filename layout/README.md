@@ -9,13 +9,13 @@ Device sizes are in the table at the top of the script. A new size is an edit of
 | Cell | Floorplan | Area (um2) |
 |---|---|---|
 | pixel | TX and RST share fd in one diffusion column, MCS and RS share their inner node in a second; substrate tie along the bottom; column lines on metal2 and row lines on metal3 through the cell | 16.0 (4 x 4) |
-| load | one row of 49 segments and an rhigh dummy at each end: the 9 fixed rhigh units and the three 75 um rppd segments from the out end, then the trim units towards vlr; cascoded PMOS source, bypass and disconnect switch under the out end, trim switches under the quiet end | 7351 |
+| load | one row of 47 segments and an rhigh dummy at each end: the 7 fixed rhigh units of 11.5 um and the three 75 um rppd segments from the out end, then the trim units towards vlr; cascoded PMOS source, bypass and disconnect switch under the out end, trim switches under the quiet end | 7351 |
 | cg_amp | the six MCG units in one row, MDUM1 and MDUM0 as one more finger on the outer cg_mid and line_s diffusion of the end units, MCAS above the middle of the stack; hold switches beside the stack, then MSS and the eight tail units in one row, the steering switches, MSI and MREP; RSH as five 30 um segments between dummies and the 32 x 32 um hold MIM above | 9746 |
-| load_pair | both column loads, their segments interleaved cs, cg, cs, cg in one row between two dummies, and both device sets below | 17131 |
+| load_pair | both column loads, their segments interleaved cs, cg, cs, cg in one row between two dummies, and both device sets below | 17226 |
 
 The pixel abuts into an array at 4 um in both directions. A 3 x 3 array of it passes the kit's KLayout decks.
 
-The rppd segments are drawn at their full 75 um, so that each is the schematic's device with its own two ends. They set the height of the load. The trim resistors RP1, RP0 and RPh are series runs of the 10 um unit (3, 7 and 15 units), and RSH in `cg_amp` is five 30 um segments. The extracted netlist carries the end resistance of every segment (160 ohm for a 1 um rhigh), which is 0.3% more than the schematic's single RSH.
+The rppd segments are drawn at their full 75 um, so that each is the schematic's device with its own two ends. They set the height of the load. The trim resistors RP1, RP0 and RPh are series runs of the 11.5 um unit (3, 7 and 15 units), and RSH in `cg_amp` is five 30 um segments. The extracted netlist carries the end resistance of every segment (160 ohm for a 1 um rhigh), which is 0.3% more than the schematic's single RSH.
 
 `load_pair` is compared with `load_pair.spice`, two `load` instances that share every port but out, en and enb. The column does not use it yet.
 
@@ -36,18 +36,20 @@ Each cell has a configuration of kind analog (`signoff/pixel.toml`, `signoff/loa
 | Cell | Row | Limit | Schematic | Extracted (corner) |
 |---|---|---|---|---|
 | pixel | follower gain, fd to line_s at 1 kHz into a 20 uA tail | at least 0.70 V/V | 0.753 | 0.753 (fast_hot) |
-| load | trim span, code 0 to 63 over code 32 | at least 36% | 36.43% | 36.40% (fast_hot) |
+| load | trim span, code 0 to 63 over code 32 | at least 40% | 41.85% | 41.85% (fast_hot) |
 | cg_amp | input resistance at line_s at 1 kHz, 10x mode, balance closed, 1.6 uA per tail unit | 15 to 20 kohm | 17.52 kohm | 17.47 kohm (tt) |
 | load_pair | resistance difference of the two loads at code 32 | within 0.1% | below 1e-8 % | below 1e-8 % |
-| load_pair | its sigma over 16 mismatch samples at tt (stretch) | at most 0.5% | 0.39% | 0.47% |
+| load_pair | its sigma over 16 mismatch samples at tt (stretch) | at most 0.5% | not run | 0.53%, missed |
 
 The `cg_amp` bench sets the unit current with an ideal 1.6 uA source, which is its value at tt. The cascode's level shift across RSH follows the bias current, so with a fixed current the stack leaves saturation at fast_hot. That row is therefore checked at tt only.
 
-The load's trim span fell with the rppd segments, whose resistance does not follow the rhigh units over temperature. The schematic gives 36.4% at fast_hot.
+The rppd segments take no part in the trim and do not follow the rhigh units over the corners, so the span is smallest at fast_hot, where rhigh shrinks most against rppd. The unit is 11.5 um long, and seven fixed units with the rppd segments keep code 32 at 292 kohm at tt. `signoff run signoff/load.toml` gives a span of 45.9%, 48.4% and 41.8% at tt, slow_cold and fast_hot on the extracted load.
+
+The pair's sigma over 16 samples is a project stretch row, printed and not judged. `signoff run signoff/load_pair.toml` gives 0.53% on the extracted pair. An estimate from the kit's rhigh card (5% of sheet resistance for 1 um2, read as falling with the square root of area): the 130 um2 of rhigh in a load at code 32, four fifths of its resistance, give one load near 0.35%, and the difference of two loads 1.4 times that, near 0.5%. A sigma from 16 samples is itself uncertain by about 18%.
 
 ## Column
 
-`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts (4.5 fF, 334 fF and 418 fF). `make column`, `make bench`, `make signoff` and the CI script build the layout first. A bench whose cell has no layout file reports its row as not measured.
+`signoff/column.toml` simulates the pixel, the load and `cg_amp` from their layouts in `build/layout`, with the wiring capacitance that Magic extracts (4.5 fF, 346 fF and 418 fF). `make column`, `make bench`, `make signoff` and the CI script build the layout first. A bench whose cell has no layout file reports its row as not measured.
 
 | Bench | Corner | Figure | Schematic | Drawn core |
 |---|---|---|---|---|
