@@ -8,7 +8,7 @@ For every vote count ``make calibration-noise`` prints the worst and the 99th-pe
 Results
 -------
 
-``make -j3 calibration-noise`` on the files of commit COMMIT (model parameters from the ``model`` bench at each corner, 100 noise seeds on each of 64 mismatch draws, 6400 calibrations a line):
+``make -j3 calibration-noise`` on the files of commit 9e14f16 (model parameters from the ``model`` bench at each corner, 100 noise seeds on each of 64 mismatch draws, 6400 calibrations a line):
 
 .. list-table::
    :header-rows: 1

@@ -76,6 +76,8 @@ Every tt sample calibrates within the specification's 2%. At slow_cold samples 1
 
 Every run, nominal ones included, reads 1.1 to 1.9% above 10 at its calibrated code, and samples 1 and 4 at slow_cold end at the nominal code with 1.4% and 1.1% more gain than the nominal column. The calibration's own measurement agrees with 10 at that code: the ``model`` bench's 30 mV FD step through 10 kOhm gives 10.03 at tt at code 34 with the half step open, which the model's step sizes put at about 10.00 for code 33 with the half step closed, and an ``rd_drive`` run with the step measured on FD in hard reset gives exactly 30.0 mV for the 30 mV code step and 299.99 mV for the reference's ten units. The offset therefore lies between the reads and the calibration's step, not in the ladder or the rd drive. The reads themselves are consistent: in the tt run of ``bash .ci/run`` on commit a6cb34d the three 10x reads move FD by 15.8, 38.5 and 48.3 mV and the output by 156.1, 386.6 and 485.2 mV, ratios of 9.88, 10.04 and 10.05. The slope between the first two is 10.15 and leaves an output offset of about -4 mV. The incremental gain of a read is therefore about 1.5% above that of the forced 30 mV FD step of the ``mismatch`` and ``model`` benches at the same code, and its cause is not traced (``calibration_read_offset`` in ``signoff/pending``). A floating FD is not the cause: the ``mismatch`` deck of that run at tt, with FD's 10 kOhm drive opened by a bench switch after the balance and the step made by a 0.15 nA current for 1 us, gives 9.885 against 9.907 with FD driven (deck edited outside the project, one run each).
 
+These runs used ``rshunt=1e12``, which drained about 60 pA from the held gate ``vg`` and made the output drift by 0.38 mV/us after each balance; a calibration decision lost about 0.7% of its step to it (``doc/failures.rst``). The benches now run with ``rshunt=1e14``. The ``column`` bench at tt on the wider trim step then calibrates to code 33, and its reads move FD by 15.7, 38.6 and 48.3 mV and the output by 156.2, 387.6 and 486.4 mV: ratios of 9.92, 10.05 and 10.08, a slope of 10.14 between the first two and an output offset near -3.4 mV, as before. The mismatch runs above have not been repeated since.
+
 Slow supply ramp
 ----------------
 

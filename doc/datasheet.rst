@@ -283,7 +283,7 @@ After reset release the controller waits for ``bias_ok`` and 20 clocks (10 us), 
      - 20
      - 10 us
 
-``comp`` high means a gain above 10 and clears the trial bit. Each bit is the majority of N decisions (``votes``), and after the search the half-step segment closes and a two-sided verification decides the codes two steps above and two below the result with N decisions each: the code above must decide high and the code below low. A contradiction restarts the search once, and a second one raises ``cal_fail``, as does a search that ends at code 0 or 63. The calibration therefore takes 8 N decisions, 8 N x 11 us = 88 N us after the 10 us wait. The shipped count is N = 13, the first count that holds the calibration budget's decision-noise line at every corner in the model's calibration over noise seeds (``doc/calibration.rst``), so a calibration takes 1.16 ms. A fall of ``bias_ok`` restarts the calibration.
+``comp`` high means a gain above 10 and clears the trial bit. Each bit is the majority of N decisions (``votes``), and after the search the half-step segment closes and a two-sided verification decides the codes two steps above and two below the result with N decisions each: the code above must decide high and the code below low. A contradiction restarts the search once, and a second one raises ``cal_fail``, as does a search that ends at code 0 or 63. The calibration therefore takes 8 N decisions, 8 N x 11 us = 88 N us after the 10 us wait. The shipped count is N = 19, the first count that holds the calibration budget's decision-noise line at every corner in the model's calibration over noise seeds (``doc/calibration.rst``), so a calibration takes 1.68 ms. A fall of ``bias_ok`` restarts the calibration.
 
 Results
 -------

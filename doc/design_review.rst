@@ -76,7 +76,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - A majority of five on two bits leaves decision noise of 0.54% rms, and a wrong decision on an upper bit cannot be recovered; about 3% of power-ups end 2.2% low at tt.
      - serious
      - Votes on all six bits, the count derived from the noise budget; a shorter count for the transistor run.
-     - ``make calibration-noise`` (``doc/calibration.rst``, model): 100 noise seeds on 64 mismatch draws per corner for 1, 3, 5 votes and up; 13 votes hold the 0.3% decision-noise line (rms of the noise's change of the calibrated chord gain) at every corner. ``logic`` bench: one decision flipped on each bit. ``column_ctrl`` takes the vote count as a strapped input.
+     - ``make calibration-noise`` (``doc/calibration.rst``, model): 100 noise seeds on 64 mismatch draws per corner for 1, 3, 5 votes and up; 19 votes hold the 0.3% decision-noise line (rms of the noise's change of the calibrated chord gain) at every corner. ``logic`` bench: one decision flipped on each bit. ``column_ctrl`` takes the vote count as a strapped input.
    * - C2
      - With a 1 ms supply ramp, ``bias_ok`` came up at 2.4 V and calibration ended before ``vdda`` could pass the reset level.
      - serious
@@ -205,7 +205,7 @@ Review of the revised plan
      - Votes on every bit make the transistor run too long.
      - serious
      - The vote count is a strapped input of ``column_ctrl``; the transistor run uses one vote a bit, and the model's calibration over noise seeds sets the shipped count.
-     - ``logic`` bench with flipped decisions on every bit and on the verification; ``make calibration-noise`` sets the shipped count (13), and the datasheet states the calibration time (1.16 ms). The ``column`` bench straps one vote and says so.
+     - ``logic`` bench with flipped decisions on every bit and on the verification; ``make calibration-noise`` sets the shipped count (19), and the datasheet states the calibration time (1.68 ms). The ``column`` bench straps one vote and says so.
    * - V5
      - A tail at MCS's density is in triode at fast_hot.
      - serious

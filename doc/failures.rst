@@ -49,10 +49,13 @@ Operating points lost after the ladder change
    With the ladder at a tenth of its resistance, the operating points of ``noise`` and ``cm_loop`` at slow_cold and of one ``mismatch`` sample at tt failed in gmin and source stepping. Every simulation now runs with ``rshunt=1e12``, a 1 TOhm path from each node to ground, which settles the nodes that only junction leakage defines. It moved the phase margin of ``cm_loop`` at slow_cold by 0.01 deg.
 
 Trim span short of plus or minus 20% at fast_hot
-   With nine fixed rhigh units of 10 um, the trim's 63 steps spanned 39.9%, 42.1% and 36.4% of the resistance at code 32 at tt, slow_cold and fast_hot (``trim`` bench of the load configuration, extracted load). The three rppd segments, a fifth of the load, take no part in the trim, and at fast_hot rhigh shrinks more than rppd, so the trim's share of the load falls there. Fixed by lengthening the rhigh unit of the load to 11.5 um and cutting the fixed units from nine to seven, which keeps code 32 at 292 kohm at tt (291.7 before, 291.9 after): 45.9%, 48.4% and 41.8%. The step grows by the same 15%, to 0.72% of the load at tt.
+   With nine fixed rhigh units of 10 um, the trim's 63 steps spanned 39.9%, 42.1% and 36.4% of the resistance at code 32 at tt, slow_cold and fast_hot (``trim`` bench of the load configuration, extracted load). The three rppd segments, a fifth of the load, take no part in the trim, and at fast_hot rhigh shrinks more than rppd, so the trim's share of the load falls there. Fixed by lengthening the rhigh unit of the load to 11.5 um and cutting the fixed units from nine to seven, which keeps code 32 at 292 kohm at tt (291.7 before, 291.9 after): 45.9%, 48.4% and 41.8%. The step grows by the same 15%, to 0.73% of the load at tt, and a decision that noise flips moves the calibrated gain by that much more: the shipped vote count rose from 13 to 19 (``doc/calibration.rst``), and a calibration from 1.16 to 1.68 ms.
 
 Operating points lost at slow_cold after the load change
-   With the new load, ``noise``, ``linearity``, ``cm_loop``, ``settling`` and the ``model`` bench's pair and ramp runs had no operating point at slow_cold, and one ``cm_dc`` sample lost its own (single runs of each bench at slow_cold). Gmin and source stepping had missed it there before as well, and ngspice's transient fallback had found it: a 10 us transient from zero with the supplies on. That fallback now stopped with "timestep too small" in the bias (``xbias.g1``) or a level shifter. Its result is in any case the state at the end of a short transient, not a solved operating point. Fixed with the operating-point seed of ``make nodeset`` in ``hookup.spice``, so every column bench starts from it, and in ``cm_core.spice`` with the same nodes under the core's names (``benches/nodeset_core.spice``). Those benches then solve by Newton iteration at slow_cold, and ``cm_loop`` gives the same operating point as a fallback with a 10 ns step to 0.1 mV. The settling bench's trials and two ``cm_dc`` samples still reach theirs through the fallback.
+   With the new load, ``noise``, ``linearity``, ``cm_loop``, ``settling`` and the ``model`` bench's pair and ramp runs had no operating point at slow_cold, and one ``cm_dc`` sample lost its own (single runs of each bench at slow_cold). Gmin and source stepping had missed it there before as well, and ngspice's transient fallback had found it: a 10 us transient from zero with the supplies on. That fallback now stopped with "timestep too small" in the bias (``xbias.g1``) or a level shifter. Its result is in any case the state at the end of a short transient, not a solved operating point. Fixed with the operating-point seed of ``make nodeset`` in ``hookup.spice``, so every column bench starts from it, and in ``cm_core.spice`` with the same nodes under the core's names (``benches/nodeset_core.spice``). Those benches then solve by Newton iteration at slow_cold, and ``cm_loop`` gives the same operating point as a fallback with a 10 ns step to 0.1 mV. The settling bench's trials still reach theirs through the fallback, which its deck now runs with 10 ns steps over 20 us, since the default 100 ns steps over 10 us stopped on its last run.
+
+Held gate drained by the simulator's shunt
+   With the wider trim step of 0.73%, the reads at tt and fast_hot ended at 10.23 and 10.21 (codes 34 and 40), outside the ``gain`` row (``signoff run`` of commit 9e14f16). After the balance the output drifted by 0.38 mV/us with FD held (the ``model`` bench's step deck at tt, run for 30 us outside the bench), because the held gate ``vg`` fell by 36 uV/us: about 60 pA out of its 1.5 pF. Doubling the hold capacitance halved the drift. Removing the balance switches, the 1x switch or the gate current of the models did not change it. The current was the simulator's: ``rshunt=1e12`` puts 1 TOhm from every node to ground, internal nodes of the devices included, and the 34 extracted fingers of MCG hang about 1.6 pA each on ``vg``. A calibration decision comes 5.5 us after its reset sample, so the drift took about 2 mV from the 300 mV it compares, while the slope between two reads cancels it. With ``rshunt=1e14`` the gate falls by 0.36 uV/us, and the output moves by 0.02 mV over a decision, under 0.01% of the step (same deck). The ``column`` bench at tt then calibrates to code 33 and reads 10.14 again. The rest of the offset between the reads and the calibration is not traced (``calibration_read_offset`` in ``signoff/pending``). The operating points that the shunt was added for now start from the ``make nodeset`` seed, and three ``cm_dc`` samples at slow_cold take the transient fallback with 10 ns steps.
 
 Bench control scripts
 ---------------------
@@ -103,7 +106,7 @@ Logic and flow
 --------------
 
 Vote count that no sweep could reach
-   The calibration sweep first judged a vote count on the 99th percentile of the error that noise adds to a column, against the budget's 0.3%. It stayed near 0.6% from 5 to 15 votes at tt (0.52% at fast_hot), because a column whose chord sits within the decision noise of a threshold takes either of two codes one step apart at any count, so the sweep would have run to its limit of 31 without a count. The budget adds its lines in quadrature, so the line is now judged on the rms of the noise's change of the calibrated chord gain, which 13 votes hold at every corner (0.291% at tt, 0.294% at slow_cold, 0.299% at fast_hot with 9). The 99th percentile is still printed.
+   The calibration sweep first judged a vote count on the 99th percentile of the error that noise adds to a column, against the budget's 0.3%. It stayed near 0.6% from 5 to 15 votes at tt (0.52% at fast_hot), because a column whose chord sits within the decision noise of a threshold takes either of two codes one step apart at any count, so the sweep would have run to its limit of 31 without a count. The budget adds its lines in quadrature, so the line is now judged on the rms of the noise's change of the calibrated chord gain, which 13 votes held at every corner with the trim step of that time (0.291% at tt, 0.294% at slow_cold, 0.299% at fast_hot with 9, on efc6337); since the step was widened, 19 votes hold it. The 99th percentile is still printed.
 
 Logic bench expected the linear gain
    With the model's parameters from the tt bench run, whose transfer has the fitted curvature, the logic bench reported 707 failures: its reference search decided on ``gain_at``, while the model's comparator decides on the 30 mV chord, so near the ends of the trim the two searches parted and the expected ``cal_fail`` did not come. The reference now decides on the model's chord gain, and the read check takes the model's transfer; the bench gives 0 failures, and the vote-counter fault 1639.

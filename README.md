@@ -72,7 +72,7 @@ The noise at tt is 110.3 uV against 161.8 uV for a plain source follower of the 
 
 Every calibrated gain lies 1.1 to 2.0% above 10 in the whole-column runs, at the edge of the `gain` row at fast_hot. The calibration's own step measures 10.0 at the same setting, so the offset lies between the reads and the calibration's step; it is not traced yet (`calibration_read_offset`). Over 8 mismatch samples at slow_cold two columns end beyond 2% (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
 
-The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`); 13 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line at every corner, and a calibration then takes 1.16 ms at 2 MHz. The whole-column transistor run straps one vote.
+The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`); 19 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line at every corner, and a calibration then takes 1.68 ms at 2 MHz. The whole-column transistor run straps one vote.
 
 The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim-span row is listed. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
 
