@@ -25,6 +25,10 @@ xcascodes vdda vbpc vdda vdda sg13_hv_pmos w=48u l=1u ng=12
 * ok into a level shifter input
 xokp okb ok vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
 xokn okb ok 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the operating point that gives the running currents starts from the column's running state
+* (make nodeset), since the bias also has a state without current, which the operating point
+* found at slow_cold
+.include nodeset_core.spice
 
 .csparam tramp={tramp}
 .csparam vfinal={vdd}

@@ -57,6 +57,9 @@ Operating points lost at slow_cold after the load change
 Held gate drained by the simulator's shunt
    With the wider trim step of 0.73%, the reads at tt and fast_hot ended at 10.23 and 10.21 (codes 34 and 40), outside the ``gain`` row (``signoff run`` of commit 9e14f16). After the balance the output drifted by 0.38 mV/us with FD held (the ``model`` bench's step deck at tt, run for 30 us outside the bench), because the held gate ``vg`` fell by 36 uV/us: about 60 pA out of its 1.5 pF. Doubling the hold capacitance halved the drift. Removing the balance switches, the 1x switch or the gate current of the models did not change it. The current was the simulator's: ``rshunt=1e12`` puts 1 TOhm from every node to ground, internal nodes of the devices included, and the 34 extracted fingers of MCG hang about 1.6 pA each on ``vg``. A calibration decision comes 5.5 us after its reset sample, so the drift took about 2 mV from the 300 mV it compares, while the slope between two reads cancels it. With ``rshunt=1e14`` the gate falls by 0.36 uV/us, and the output moves by 0.02 mV over a decision, under 0.01% of the step (same deck). The ``column`` bench at tt then calibrates to code 33 and reads 10.14 again. The rest of the offset between the reads and the calibration is not traced (``calibration_read_offset`` in ``signoff/pending``). The operating points that the shunt was added for now start from the ``make nodeset`` seed, and three ``cm_dc`` samples at slow_cold take the transient fallback with 10 ns steps.
 
+Start-up bench without its reference currents at slow_cold
+   With ``rshunt=1e14`` the operating point of the ``startup`` bench at slow_cold, which gives the running currents that the start-up is judged against, settled in the bias's state without current (8.7e-7 uA in the tail), so ``bias_startup`` read the whole record (140 us and 60 us; ``signoff run`` of commit 02f432b). The transient start-up itself was unchanged. The bench now starts that operating point from the column's seed (``benches/nodeset_core.spice``): 1.08, 1.67 and 0.61 us at tt, slow_cold and fast_hot, as before.
+
 Bench control scripts
 ---------------------
 
