@@ -305,11 +305,11 @@ The input-referred noise of the column is printed beside that of a plain source 
      - slow_cold
      - fast_hot
    * - column (``vn_uv``), uVrms
-     - 110.3
-     - 103.8
+     - 110.2
+     - 103.4
      - 121.4
    * - plain source follower of the same pixel device on half the tail (``follower_uv``), uVrms
-     - 161.8
+     - 161.7
      - 131.1
      - 192.7
    * - ratio
@@ -317,17 +317,17 @@ The input-referred noise of the column is printed beside that of a plain source 
      - 0.79
      - 0.63
    * - sampled kT/C outside ``.noise``, referred to FD (``ktc_uv``), uVrms
-     - 23.5
-     - 19.7
-     - 28.1
+     - 23.6
+     - 19.9
+     - 28.3
    * - MCS, the common-mode loop, the loads, MCG, the tail and the bias, uVrms
      - 66, 63, 50, 23, 17, 17
      - 58, 65, 45, 23, 17, 12
      - 77, 60, 61, 25, 17, 22
    * - calibrated code of the bench's own search
-     - 38
      - 36
-     - 47
+     - 34
+     - 44
 
 Power
 ~~~~~
@@ -337,11 +337,11 @@ Power is taken from ``vdda``, ``vddd`` and ``vref`` over one 10x read cycle afte
 Calibration over corners, mismatch and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the whole-column run of the tables (``column`` bench, one vote on every bit, since a transient is noiseless and every vote would repeat the same decision) the calibration ends at code 33 at tt, 32 at slow_cold and 41 at fast_hot, with ``cal_fail`` low and one verification. The reads then give ``gain`` 10.12, 10.15 and 10.20 (10.197 at fast_hot, inside the 10.2 of the row by 0.03%). The calibration's own 30 mV step measures about 10.0 at the same setting (``model`` bench and an ``rd_drive`` run, ``doc/column_runs.rst``), so the reads sit 1.1 to 2.0% above the calibration's target, and the cause is not traced. The uncalibrated gain at mid code is 9.91, 10.03 and 9.54, and its column-to-column sigma is 1.27% of the mean at tt and 2.03% at slow_cold over 16 mismatch samples (``mismatch`` bench).
+In the whole-column run of the tables (``column`` bench, one vote on every bit, since a transient is noiseless and every vote would repeat the same decision) the calibration ends at code 33 at tt, 32 at slow_cold and 39 at fast_hot, with ``cal_fail`` low and one verification. The reads then give ``gain`` 10.14, 10.17 and 10.10. Each read leaves an output offset near -3.4 mV, and the slope between reads lies 1.0 to 1.7% above the calibration's target of 10. Part of that offset was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; with 100 TOhm the rest is not traced (``doc/failures.rst``, ``doc/column_runs.rst``). The trim's step is 0.73% of the load at tt, and its span 45.9%, 48.4% and 41.8% of code 32 at tt, slow_cold and fast_hot (extracted load). The uncalibrated gain at mid code is 9.99, 10.11 and 9.62, and its column-to-column sigma is 1.41% of the mean at tt and 2.15% at slow_cold over 16 mismatch samples (``mismatch`` bench).
 
-The whole column over 8 mismatch samples (``make column-mismatch``, ``doc/column_runs.rst``) calibrates every tt sample within 2% (``gain`` 10.11 to 10.15). At slow_cold two samples of 8 end at 10.29 and 10.26, outside the row. After a 1 ms ramp of ``vdda`` and ``vref`` together (``make column-slow-ramp``) ``bias_ok`` rises with ``vdda`` near 1.1 V, since the supply comparator is referred to a tap of ``vref``, and the calibration ends at code 63 with ``cal_fail``. ``vref`` must therefore be up before ``vdda`` passes 2.9 V, and a late ``vref`` is not waited for (``bias_ok_vref`` in ``signoff/pending``).
+The whole column over 8 mismatch samples (``make column-mismatch``, ``doc/column_runs.rst``, on commit 2920401, before the wider trim step and the smaller shunt) calibrated every tt sample within 2% (``gain`` 10.11 to 10.15). At slow_cold two samples of 8 ended at 10.29 and 10.26, outside the row. These runs have not been repeated since. After a 1 ms ramp of ``vdda`` and ``vref`` together (``make column-slow-ramp``) ``bias_ok`` rises with ``vdda`` near 1.1 V, since the supply comparator is referred to a tap of ``vref``, and the calibration ends at code 63 with ``cal_fail``. ``vref`` must therefore be up before ``vdda`` passes 2.9 V, and a late ``vref`` is not waited for (``bias_ok_vref`` in ``signoff/pending``).
 
-The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 13 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of 1.01%, 1.03% and 1.40% at tt, slow_cold and fast_hot, against the project's 2% row. The model does not contain the offset between the reads and the calibration's step seen on transistors.
+The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 19 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of 0.66%, 0.60% and 1.23% at tt, slow_cold and fast_hot, against the project's 2% row. The model does not contain the offset between the reads and the calibration's step seen on transistors.
 
 Model
 ~~~~~
@@ -357,27 +357,27 @@ Model
      - slow_cold
      - fast_hot
    * - code of the step
-     - 34
+     - 33
      - 31
-     - 42
+     - 41
    * - model gain
-     - 10.096
-     - 10.053
-     - 10.196
+     - 10.056
+     - 10.051
+     - 10.220
    * - transistor gain
-     - 10.033
-     - 9.900
-     - 10.027
+     - 10.045
+     - 9.997
+     - 10.108
    * - ``gain_error_pct`` (row at tt, at most 1%)
-     - 0.62
-     - 1.54
-     - 1.69
+     - 0.11
+     - 0.55
+     - 1.11
    * - ``dr_db`` (at least 66 dB), 0.8 V over the 10x noise with kT/C
      - 76.95
      - 77.46
      - 76.11
 
-The agreement away from tt is 1.5 to 1.7%: the small-signal gain composed from the pair and the load matches an AC run of the column within 0.1% at tt and slow_cold and 1.1% at fast_hot, and most of the rest comes from the cubic, which adds curvature over the 30 mV step that the transistor step does not show (``doc/failures.rst``).
+The agreement away from tt is 0.55% at slow_cold and 1.1% at fast_hot. At fast_hot the small-signal gain that the model composes from the pair and the load is itself 1.1% from an AC run of the column (0.1% at tt and slow_cold), which accounts for that corner's difference (``doc/failures.rst``).
 
 Crossings
 ~~~~~~~~~
@@ -393,7 +393,7 @@ The 1x range held at every crossing (1.09 V at the least, at ss with bcs passive
 Curves
 ------
 
-Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit 6d829e9).
+Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit c395d37).
 
 .. figure:: nonlinearity.png
 

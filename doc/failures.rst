@@ -205,4 +205,4 @@ Noise density rising above the output pole
    Input-referred, the .noise density falls as 1/f to about 88 nV/rtHz near 250 kHz and rises again to 102 nV/rtHz at 1 MHz, where the gain falls faster than the output noise. A white plus 1/f fit over the whole band gave 101.6 uV against the 111.0 uV that .noise integrates at tt. The fit now takes the band below 200 kHz, and the pole of the model's white section is set so that the model's noise integrates to the .noise figure.
 
 Model gain above the transistor step at the outer corners
-   The model's 30 mV step gain is 0.62% above the transistors at tt, 1.54% at slow_cold and 1.69% at fast_hot. The small-signal gain that the model composes from the pair and the load is within 0.11% (tt), 0.06% (slow_cold) and 1.1% (fast_hot) of an AC run of the same column. The rest is the curvature of the cubic fitted to the slow ramp, which adds 0.8% between the balanced level and the end of the 30 mV step, while the 3 us step after the balance shows less. The specification holds the model to the transistors at typical only, so the outer corners are printed and not judged.
+   The model's 30 mV step gain was 0.62% above the transistors at tt, 1.54% at slow_cold and 1.69% at fast_hot, with the simulator's shunt at 1e12 ohm, which also drained the held gate during the transistor step (0.11%, 0.55% and 1.11% since it is at 1e14). The small-signal gain that the model composes from the pair and the load is within 0.11% (tt), 0.06% (slow_cold) and 1.1% (fast_hot) of an AC run of the same column. The rest is the curvature of the cubic fitted to the slow ramp, which adds 0.8% between the balanced level and the end of the 30 mV step, while the 3 us step after the balance shows less. The specification holds the model to the transistors at typical only, so the outer corners are printed and not judged.

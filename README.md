@@ -2,7 +2,7 @@
 
 The vicoda column readout is the column amplifier of an automotive image sensor on IHP SG13G2. Each column reads its 4T pixel as a noise-coupled amplifier: the pixel's sg13_hv NMOS (MCS) works as a common-source stage into a composite load, its source sits on a common-gate amplifier (MCG, an array of units much larger than MCS), and the output is the common-gate output minus the common-source output. The tail current's noise splits between the two sides and largely cancels in the difference, and MCG's own 1/f noise is small. A 6-bit trim of the load resistors calibrates the 10x gain at power-up against a 30 mV step taken from an rhigh ladder; a switch around the load gives a 1x source-follower mode.
 
-The gain is set by ratios. A constant-gm bias whose reference is stacked from the same 1 um long units as MCS sets gm RB, RB is built of the load's own rhigh units, and a fifth of each load is rppd, whose +170 ppm/K against rhigh's -2300 ppm/K cancels the residual temperature slope of gm RB. MCG is a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so gm_cg equals gm_cs and the tail's noise cancels in the difference. The comparator chains two autozeroed stages ahead of a StrongARM latch. rd and the reference are driven by unity buffers from an rhigh ladder. The pixel, `cg_amp` and `load` are drawn in Magic (`layout/`) and the benches simulate them extracted.
+The gain is set by ratios. A constant-gm bias whose reference is stacked from the same 1 um long units as MCS sets gm RB, RB is built of 1 um wide rhigh units like the load's, and a fifth of each load is rppd, whose +170 ppm/K against rhigh's -2300 ppm/K cancels the residual temperature slope of gm RB. MCG is a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so gm_cg equals gm_cs and the tail's noise cancels in the difference. The comparator chains two autozeroed stages ahead of a StrongARM latch. rd and the reference are driven by unity buffers from an rhigh ladder. The pixel, `cg_amp` and `load` are drawn in Magic (`layout/`) and the benches simulate them extracted.
 
 The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixel Noise Reduction Using Noise-Coupled Amplifier" (C. Park, I. Park, W. Jo, J. Cheon, Y. Chae), Section III.
 
@@ -29,24 +29,24 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 6d829e9 (exit 0 in 16 min 32 s on 8 cores); later commits change documents only, and the run of 9b35cf5 before it gave the same figures. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit c395d37 (exit 0 in 21 min on 8 cores); later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, read gain near full scale after calibration | 9.7 to 10.3 | 10.06 (code 33) | | | `column` |
-| function, the same at every corner | 9.7 to 10.3 | 10.06 | 10.09 (code 32) | 10.08 (code 41) | `column` |
-| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.12 | 10.15 | 10.20 (10.197) | `column` |
+| function_tt, read gain near full scale after calibration | 9.7 to 10.3 | 10.08 (code 33) | | | `column` |
+| function, the same at every corner | 9.7 to 10.3 | 10.08 | 10.14 (code 32) | 10.05 (code 39) | `column` |
+| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.14 | 10.17 | 10.10 | `column` |
 | nonlinearity, 0.4 V swing | at most 1.0% | 0.15% | 0.07% | 0.38% | `linearity` |
-| nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.18% | 0.18% | 0.47% | `linearity` |
-| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 110.3 | 103.8 | 121.4 | `noise` |
-| settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.68 us | 2.56 us | 1.00 us | `settling` |
-| pixel-to-pixel gain sigma, 16 samples (slow_cold and fast_hot as stretch rows) | at most 1% | 0.16% | 0.15% | 0.23% | `mismatch` |
+| nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.17% | 0.18% | 0.47% | `linearity` |
+| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 110.2 | 103.4 | 121.4 | `noise` |
+| settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.85 us | 2.56 us | 1.11 us | `settling` |
+| pixel-to-pixel gain sigma, 16 samples (slow_cold and fast_hot as stretch rows) | at most 1% | 0.15% | 0.14% | 0.24% | `mismatch` |
 | power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 145.6 uW | 57.6 uW | 471.3 uW, unmet stretch | `power` |
 | dynamic range across both gains, 1x full scale 0.8 V on FD | at least 66 dB | 77.0 dB | 77.5 dB | 76.1 dB | `model` (model) |
-| model against transistors on gain (judged at tt) | at most 1% | 0.62% | 1.54% | 1.69% | `model` |
+| model against transistors on gain (judged at tt) | at most 1% | 0.11% | 0.55% | 1.11% | `model` |
 | bias start-up, 1 us and 1 ms ramps | at most 10 us | 1.07, 0 us | 1.67, 0 us | 0.61, 0 us | `startup` |
 | preamplifier phase margin in its autozero loop | at least 60 deg | 101.7 | 103.4 | 99.7 | `preamp_loop` |
-| common-mode loop phase margin, balance closed and open | at least 60 deg | 63.9, 87.0 | 65.0, 88.3 | 66.4, 86.6 | `cm_loop` |
+| common-mode loop phase margin, balance closed and open | at least 60 deg | 64.0, 87.8 | 65.1, 88.8 | 66.4, 86.3 | `cm_loop` |
 | self-checking logic bench around the model: failures | 0 | 0 | | | `logic` (Icarus) |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` (Icarus) |
 | logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 9.633 ns, 0.294 ns | | | `flow` (OpenROAD) |
@@ -57,24 +57,24 @@ Project rows, from the design reviews:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| 1x range on FD | at least 0.8 V | 1.52 V | 1.21 V | 1.79 V | `range1x` |
-| gain change for a balance 45 mV either side of VB_cal | within 0.3% | -0.31%, unmet | +0.26% | -1.17%, unmet | `balance_level` |
-| `vlr` against its tap, 3% of the tail planted, 16 samples | within 50 mV | 65 to 203 mV over the three corners, unmet | | | `cm_dc` |
+| 1x range on FD | at least 0.8 V | 1.53 V | 1.22 V | 1.79 V | `range1x` |
+| gain change for a balance 45 mV either side of VB_cal | within 0.3% | -0.29% | +0.21% | -1.15%, unmet | `balance_level` |
+| `vlr` against its tap, 3% of the tail planted, 16 samples | within 50 mV | -11.6 to 231.4 mV, balance closed and open, unmet | | | `cm_dc` |
 | comparator decisions at +-0.5 mV and the G = 10.1 and 9.9 cases, 16 samples | 1, 0, 1, 0 | every sample right | every sample right | every sample right | `comparator_check` |
-| uncalibrated gain at mid code | 9.2 to 10.8 | 9.91 | 10.03 | 9.54 | `mismatch` |
-| its column-to-column sigma over mean, 16 samples | at most 3% | 1.27% | 2.03% | | `mismatch` |
-| spread of FD's reset level over the 10x reads | at most 10 mV | 3.8 mV | 2.3 mV | 1.5 mV | `column` |
+| uncalibrated gain at mid code | 9.2 to 10.8 | 9.99 | 10.11 | 9.62 | `mismatch` |
+| its column-to-column sigma over mean, 16 samples | at most 3% | 1.41% | 2.15% | | `mismatch` |
+| spread of FD's reset level over the 10x reads | at most 10 mV | 3.9 mV | 2.4 mV | 1.3 mV | `column` |
 | first 10x read after a 1x read, against the 10x read of the same charge | within 1% | -0.02% | -0.00% | -0.03% | `column` |
-| bias start-up with `vref` 20 us late | at most 10 us | 1.07 us | 1.68 us | 0.61 us | `startup` |
-| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | 1.01% | 1.03% | 1.40% | `model` (model) |
+| bias start-up with `vref` 20 us late | at most 10 us | 1.07 us | 1.69 us | 0.62 us | `startup` |
+| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | 0.66% | 0.60% | 1.23% | `model` (model) |
 
-The noise at tt is 110.3 uV against 161.8 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.68); MCS gives 66 uV of it, the common-mode loop 63 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 17 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.5 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 41), with the uncalibrated gain 4.6% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
+The noise at tt is 110.2 uV against 161.7 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.68); MCS gives 66 uV of it, the common-mode loop 63 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 17 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.6 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 39), with the uncalibrated gain 3.8% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
 
-Every calibrated gain lies 1.1 to 2.0% above 10 in the whole-column runs, at the edge of the `gain` row at fast_hot. The calibration's own step measures 10.0 at the same setting, so the offset lies between the reads and the calibration's step; it is not traced yet (`calibration_read_offset`). Over 8 mismatch samples at slow_cold two columns end beyond 2% (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
+Every calibrated gain lies 1.0 to 1.7% above 10 in the whole-column runs (10.14, 10.17 and 10.10). Part of the offset between the reads and the calibration was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; the benches now run with 100 TOhm, and the rest is not traced yet (`calibration_read_offset`, `doc/failures.rst`). Over 8 mismatch samples at slow_cold, run before that change and before the wider trim step, two columns ended beyond 2% (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
 
 The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`); 19 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line at every corner, and a calibration then takes 1.68 ms at 2 MHz. The whole-column transistor run straps one vote.
 
-The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim-span row is listed. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
+The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim span is 45.9%, 48.4% and 41.8% of code 32 at tt, slow_cold and fast_hot, against the specification's plus or minus 20%. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
 
 ![The drawn core](doc/layout_core.png)
 
