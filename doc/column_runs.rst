@@ -6,6 +6,52 @@ These runs are too long for CI and are recorded here, failures too. Each is the 
 Mismatch
 --------
 
+``make column-mismatch`` on commit 338ea02 (the wider trim step, ``rshunt=1e14`` and the operating-point seed; the analog circuits and benches of c395d37), at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - ``cal_fail``
+     - ``gain``
+     - ``read_gain``
+   * - tt nominal
+     - 33
+     - 0
+     - 10.142
+     - 10.079
+   * - tt samples 1 to 8
+     - 28 to 34
+     - 0
+     - 10.002 to 10.160
+     - 9.988 to 10.101
+
+Every tt sample calibrates within 2%, the highest 1.6% above 10. The slow_cold half of the target ran after it; when this record was written, the nominal run and samples 1, 2, 3, 5, 6 and 7 had ended and samples 4 and 8 were still running, so their figures are not recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - ``cal_fail``
+     - ``gain``
+     - ``read_gain``
+   * - slow_cold nominal
+     - 32
+     - 0
+     - 10.169
+     - 10.136
+   * - slow_cold samples 1, 2, 3, 5, 6, 7
+     - 32, 32, 29, 23, 33, 33
+     - 0
+     - 10.188, 10.131, 10.086, 10.062, 10.092, 10.149
+     - 10.164, 10.097, 10.048, 10.020, 10.060, 10.120
+
+Sample 1, which ended at 10.294 in the earlier run, now ends at 10.188, inside the row; sample 4 (10.257 before) has no figure yet.
+
+The earlier run below was made before those changes.
+
 ``make column-mismatch`` ran the nominal column and 8 mismatch samples at tt and at slow_cold, on commit 2920401 (the controller with one decision a bit and a one-sided verification; the analog circuits are those of this revision).
 
 .. list-table::

@@ -339,7 +339,7 @@ Calibration over corners, mismatch and noise
 
 In the whole-column run of the tables (``column`` bench, one vote on every bit, since a transient is noiseless and every vote would repeat the same decision) the calibration ends at code 33 at tt, 32 at slow_cold and 39 at fast_hot, with ``cal_fail`` low and one verification. The reads then give ``gain`` 10.14, 10.17 and 10.10. Each read leaves an output offset near -3.4 mV, and the slope between reads lies 1.0 to 1.7% above the calibration's target of 10. Part of that offset was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; with 100 TOhm the rest is not traced (``doc/failures.rst``, ``doc/column_runs.rst``). The trim's step is 0.73% of the load at tt, and its span 45.9%, 48.4% and 41.8% of code 32 at tt, slow_cold and fast_hot (extracted load). The uncalibrated gain at mid code is 9.99, 10.11 and 9.62, and its column-to-column sigma is 1.41% of the mean at tt and 2.15% at slow_cold over 16 mismatch samples (``mismatch`` bench).
 
-The whole column over 8 mismatch samples (``make column-mismatch``, ``doc/column_runs.rst``, on commit 2920401, before the wider trim step and the smaller shunt) calibrated every tt sample within 2% (``gain`` 10.11 to 10.15). At slow_cold two samples of 8 ended at 10.29 and 10.26, outside the row. These runs have not been repeated since. After a 1 ms ramp of ``vdda`` and ``vref`` together (``make column-slow-ramp``) ``bias_ok`` rises with ``vdda`` near 1.1 V, since the supply comparator is referred to a tap of ``vref``, and the calibration ends at code 63 with ``cal_fail``. ``vref`` must therefore be up before ``vdda`` passes 2.9 V, and a late ``vref`` is not waited for (``bias_ok_vref`` in ``signoff/pending``).
+The whole column over 8 mismatch samples (``make column-mismatch`` on commit 338ea02, ``doc/column_runs.rst``) calibrates every tt sample within 2% (``gain`` 10.00 to 10.16). At slow_cold the nominal run and six samples end within 2% (10.06 to 10.19); samples 4 and 8 had not finished when the record was written. In the earlier run on commit 2920401 two slow_cold samples ended at 10.29 and 10.26. After a 1 ms ramp of ``vdda`` and ``vref`` together (``make column-slow-ramp``) ``bias_ok`` rises with ``vdda`` near 1.1 V, since the supply comparator is referred to a tap of ``vref``, and the calibration ends at code 63 with ``cal_fail``. ``vref`` must therefore be up before ``vdda`` passes 2.9 V, and a late ``vref`` is not waited for (``bias_ok_vref`` in ``signoff/pending``).
 
 The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 19 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of 0.66%, 0.60% and 1.23% at tt, slow_cold and fast_hot, against the project's 2% row. The model does not contain the offset between the reads and the calibration's step seen on transistors.
 

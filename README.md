@@ -70,7 +70,7 @@ Project rows, from the design reviews:
 
 The noise at tt is 110.2 uV against 161.7 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.68); MCS gives 66 uV of it, the common-mode loop 63 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 17 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.6 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 39), with the uncalibrated gain 3.8% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
 
-Every calibrated gain lies 1.0 to 1.7% above 10 in the whole-column runs (10.14, 10.17 and 10.10). Part of the offset between the reads and the calibration was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; the benches now run with 100 TOhm, and the rest is not traced yet (`calibration_read_offset`, `doc/failures.rst`). Over 8 mismatch samples at slow_cold, run before that change and before the wider trim step, two columns ended beyond 2% (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
+Every calibrated gain lies 1.0 to 1.7% above 10 in the whole-column runs (10.14, 10.17 and 10.10). Part of the offset between the reads and the calibration was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; the benches now run with 100 TOhm, and the rest is not traced yet (`calibration_read_offset`, `doc/failures.rst`). Over 8 mismatch samples (`make column-mismatch` on 338ea02) every tt sample and every finished slow_cold sample calibrates within 2%; two slow_cold samples had not finished when recorded (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
 
 The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`); 19 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line at every corner, and a calibration then takes 1.68 ms at 2 MHz. The whole-column transistor run straps one vote.
 
