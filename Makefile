@@ -9,7 +9,7 @@ schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
 .PHONY: all netlist column bench ladder-mismatch test signoff clean crossings column-mismatch column-slow-ramp soa nodeset
-.PHONY: symbols plots results calibration-noise
+.PHONY: symbols plots results calibration-noise column-crossings
 
 all: netlist
 
@@ -48,9 +48,23 @@ clean:
 	rm -rf build
 
 # each block's short bench at the crossing corners, recorded in doc/crossings.rst
-crossings: netlist rtl layout
-	python3 crossings/configure.py . build/crossings/column.toml
+crossings: netlist rtl layout build/crossings/column.toml
 	python3 crossings/run.py build/crossings/column.toml build/crossings doc/crossings.rst
+
+# the whole column at each crossing corner, one run a corner (make -j6 runs them side by side);
+# a corner whose run fails does not stop the others, and its log is the record
+crossing_corners := ss_cold_high ff_hot_low ss_res_bcs ff_res_wcs tt_hot_low ff_cold_low
+
+column-crossings: $(addprefix column-crossing-,$(crossing_corners))
+	@for corner in $(crossing_corners); do tail -n 3 build/column-crossings/$$corner.log; done
+
+build/crossings/column.toml: signoff/column.toml signoff/column.limits.toml crossings/corners.toml crossings/configure.py
+	python3 crossings/configure.py . $@
+
+column-crossing-%: netlist rtl layout build/crossings/column.toml
+	@mkdir -p build/column-crossings
+	-signoff sim build/crossings/column.toml column --corner $* --out build/column-crossings/$* \
+		> build/column-crossings/$*.log 2>&1
 
 # the whole column over 8 mismatch samples at tt and at slow_cold, code, gain and read gain of each
 column-mismatch: netlist rtl layout

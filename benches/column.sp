@@ -4,6 +4,10 @@ whole column: power-up, calibration by the logic, then three 10x reads, a 1x rea
 .include array.spice
 .include hookup.spice
 
+* klu factors this transient-only deck about nine times faster than the default sparse
+* solver, with the same iterations and results (.noise would break under it)
+.option klu
+
 .param tramp=1u
 .csparam tramp={tramp}
 
@@ -53,7 +57,10 @@ bcharge charge 0 v = pwl(v(since), 0, 0.085, 12.2, 0.085, 12.3, 0.25, 24.7, 0.25
 .control
 save v(fd_a) v(out_cg) v(line_d_col) v(line_s_col) v(rd) v(az) v(latch) v(bal) v(rst_a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(half) v(cal_done) v(cal_fail) v(bias_ok) v(busy) v(verify) v(comp)
-let tstop = 220u + tramp
+* the record ends 76 us after cal_done, past the fifth read's latch, so a calibration that
+* restarts still reads; the ceiling only bounds a run that never ends its calibration
+stop when v(since) > 76
+let tstop = 500u + tramp
 tran 50n $&tstop
 let diff = v(out_cg) - v(line_d_col)
 meas tran t_cal_done when v(cal_done)=0.6 rise=1
@@ -141,8 +148,9 @@ let verify_below_high = mean(checks_below * comp_high) * length(checks)
 let fd_after_reset = fd_reset1
 let t_cal_done_us = t_cal_done * 1e6
 let t_bias_ok_us = t_bias_ok * 1e6
+let t_end_us = time[final] * 1e6
 print code half_on cal_fail busy_in_calibration reads_done verify_runs verify_above verify_above_high verify_below verify_below_high
-print t_bias_ok_us t_cal_done_us fd_after_reset out_cg_balanced out_cs_balanced
+print t_bias_ok_us t_cal_done_us t_end_us fd_after_reset out_cg_balanced out_cs_balanced
 print step1 step2 step3 swing1 swing2 swing3
 print step4 step5 swing5 follower_gain_1x
 print gain read_gain read_gain_after_1x gain_after_1x_pct fd_reset_spread_mv

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CORNERS = ["ss_cold_high", "ff_hot_low", "ss_res_bcs", "ff_res_wcs", "tt_hot_low"]
+CORNERS = ["ss_cold_high", "ff_hot_low", "ss_res_bcs", "ff_res_wcs", "tt_hot_low", "ff_cold_low"]
 BENCHES = {
     "startup": ["t_start_us", "ok_final"],
     "mismatch": ["gain_a", "gain_dev_pct"],
@@ -18,6 +18,7 @@ BENCHES = {
     "preamp_loop": ["pm_deg"],
     "range1x": ["clip_1x_v"],
     "rd_drive": [],
+    "chord": ["chord_error_pct", "placement_pct", "path_pct"],
 }
 
 

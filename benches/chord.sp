@@ -1,0 +1,162 @@
+calibration chord against the reads' slope: two calibration decisions and two 10x reads
+.include ../netlist/column.spice
+.include array.spice
+.include hookup.spice
+
+* klu: a transient-only deck, about twice as fast
+.option klu
+
+* the reads and the first decision run at code, the second decision two steps higher, so
+* that the decision's threshold can be interpolated between them
+.param code=32 halfstep=0
+.param clock=0.5u edge=5n
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref 0 3.0
+
+* the controller's sequence in clocks: decisions from ticks 0 and 22, reads from 48 and 72
+.param cal_bal_end=6 cal_az_end=11 cal_step=12 cal_latch=20 second=22
+.param read1=48 read2=72
+.param rst_end=2 read_bal_end=9 read_az_end=12 tx_start=13 tx_end=15 read_latch=23
+
+* trim: code, two steps higher for the second decision, code again for the reads
+.param upper={code+2}
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.param u5={floor(upper/32)} u4={floor(upper/16)-2*floor(upper/32)} u3={floor(upper/8)-2*floor(upper/16)}
+.param u2={floor(upper/4)-2*floor(upper/8)} u1={floor(upper/2)-2*floor(upper/4)} u0={upper-2*floor(upper/2)}
+.param t_up={(second-0.5)*clock} t_down={(read1-4)*clock}
+vtrim0 trim0 0 pwl(0 {vddd*b0} {t_up} {vddd*b0} {t_up+edge} {vddd*u0} {t_down} {vddd*u0} {t_down+edge} {vddd*b0})
+vtrim1 trim1 0 pwl(0 {vddd*b1} {t_up} {vddd*b1} {t_up+edge} {vddd*u1} {t_down} {vddd*u1} {t_down+edge} {vddd*b1})
+vtrim2 trim2 0 pwl(0 {vddd*b2} {t_up} {vddd*b2} {t_up+edge} {vddd*u2} {t_down} {vddd*u2} {t_down+edge} {vddd*b2})
+vtrim3 trim3 0 pwl(0 {vddd*b3} {t_up} {vddd*b3} {t_up+edge} {vddd*u3} {t_down} {vddd*u3} {t_down+edge} {vddd*b3})
+vtrim4 trim4 0 pwl(0 {vddd*b4} {t_up} {vddd*b4} {t_up+edge} {vddd*u4} {t_down} {vddd*u4} {t_down+edge} {vddd*b4})
+vtrim5 trim5 0 pwl(0 {vddd*b5} {t_up} {vddd*b5} {t_up+edge} {vddd*u5} {t_down} {vddd*u5} {t_down+edge} {vddd*b5})
+vhalf half 0 {vddd*halfstep}
+
+* hard reset through the decisions and until each read's release
+vrst rst_src 0 pwl(0 {vddd} {(read1+rst_end)*clock} {vddd} {(read1+rst_end)*clock+edge} 0
++ {read2*clock} 0 {read2*clock+edge} {vddd} {(read2+rst_end)*clock} {vddd} {(read2+rst_end)*clock+edge} 0)
+rrst rst_src rst 1k
+vrs rs_src 0 {vddd}
+rrs rs_src rs 1k
+vgain gain_src 0 {vddd}
+rgain gain_src gain_hi 1k
+vrs_b rs_b 0 0
+vtx_b tx_b 0 0
+vrst_b rst_b 0 {vdd}
+
+* rd: VB_cal for each balance and stored reset, one step lower for its second sample, VB
+* for the reads
+vsel0 sel0_src 0 pwl(0 {vddd} {cal_step*clock} {vddd} {cal_step*clock+edge} 0
++ {second*clock} 0 {second*clock+edge} {vddd} {(second+cal_step)*clock} {vddd} {(second+cal_step)*clock+edge} 0)
+rsel0 sel0_src rd_sel0 1k
+vsel1 sel1_src 0 pwl(0 0 {cal_step*clock} 0 {cal_step*clock+edge} {vddd} {second*clock} {vddd} {second*clock+edge} 0
++ {(second+cal_step)*clock} 0 {(second+cal_step)*clock+edge} {vddd} {(read1-4)*clock} {vddd} {(read1-4)*clock+edge} 0)
+rsel1 sel1_src rd_sel1 1k
+vstep step_src 0 pwl(0 0 {cal_step*clock} 0 {cal_step*clock+edge} {vddd} {second*clock} {vddd} {second*clock+edge} 0
++ {(second+cal_step)*clock} 0 {(second+cal_step)*clock+edge} {vddd} {(read1-4)*clock} {vddd} {(read1-4)*clock+edge} 0)
+rstep step_src ref_step 1k
+
+* the run starts balanced, which also gives the held gate a dc point
+vbal bal_src 0 pwl(0 {vddd} {cal_bal_end*clock} {vddd} {cal_bal_end*clock+edge} 0
++ {second*clock} 0 {second*clock+edge} {vddd} {(second+cal_bal_end)*clock} {vddd} {(second+cal_bal_end)*clock+edge} 0
++ {read1*clock} 0 {read1*clock+edge} {vddd} {(read1+read_bal_end)*clock} {vddd} {(read1+read_bal_end)*clock+edge} 0
++ {read2*clock} 0 {read2*clock+edge} {vddd} {(read2+read_bal_end)*clock} {vddd} {(read2+read_bal_end)*clock+edge} 0)
+rbal bal_src bal 1k
+vaz az_src 0 pwl(0 {vddd} {cal_az_end*clock} {vddd} {cal_az_end*clock+edge} 0
++ {second*clock} 0 {second*clock+edge} {vddd} {(second+cal_az_end)*clock} {vddd} {(second+cal_az_end)*clock+edge} 0
++ {read1*clock} 0 {read1*clock+edge} {vddd} {(read1+read_az_end)*clock} {vddd} {(read1+read_az_end)*clock+edge} 0
++ {read2*clock} 0 {read2*clock+edge} {vddd} {(read2+read_az_end)*clock} {vddd} {(read2+read_az_end)*clock+edge} 0)
+raz az_src az 1k
+vlatch latch_src 0 pwl(0 0 {cal_latch*clock} 0 {cal_latch*clock+edge} {vddd} {(cal_latch+1)*clock} {vddd} {(cal_latch+1)*clock+edge} 0
++ {(second+cal_latch)*clock} 0 {(second+cal_latch)*clock+edge} {vddd} {(second+cal_latch+1)*clock} {vddd} {(second+cal_latch+1)*clock+edge} 0
++ {(read1+read_latch)*clock} 0 {(read1+read_latch)*clock+edge} {vddd} {(read1+read_latch+1)*clock} {vddd} {(read1+read_latch+1)*clock+edge} 0
++ {(read2+read_latch)*clock} 0 {(read2+read_latch)*clock+edge} {vddd} {(read2+read_latch+1)*clock} {vddd} {(read2+read_latch+1)*clock+edge} 0)
+rlatch latch_src latch 1k
+vtx tx_src 0 pwl(0 0 {(read1+tx_start)*clock} 0 {(read1+tx_start)*clock+edge} {vddd} {(read1+tx_end)*clock} {vddd} {(read1+tx_end)*clock+edge} 0
++ {(read2+tx_start)*clock} 0 {(read2+tx_start)*clock+edge} {vddd} {(read2+tx_end)*clock} {vddd} {(read2+tx_end)*clock+edge} 0)
+rtx tx_src tx 1k
+
+* photo-charge in nA while the transfer gate is open: a quarter and three quarters of the
+* 10x range, as in the whole-column run
+vcharge charge 0 pwl(0 0.085 {read2*clock} 0.085 {read2*clock+edge} 0.25)
+
+.control
+save v(out_cg) v(line_d_col) v(fd_a) v(inp) v(inn) v(xcolumn.ref)
+tran 20n 48u
+let diff = v(out_cg) - v(line_d_col)
+let input = v(inp) - v(inn)
+let period = 0.5u
+
+* each decision: the stored levels just before the az release, the second sample just
+* before the latch
+let t_stored_a = 11 * period - 20n
+let t_decide_a = 20 * period - 20n
+let t_stored_b = 33 * period - 20n
+let t_decide_b = 42 * period - 20n
+meas tran a_diff0 find diff at=$&t_stored_a
+meas tran a_diff1 find diff at=$&t_decide_a
+meas tran a_fd0 find v(fd_a) at=$&t_stored_a
+meas tran a_fd1 find v(fd_a) at=$&t_decide_a
+meas tran a_in0 find input at=$&t_stored_a
+meas tran a_in1 find input at=$&t_decide_a
+meas tran a_ref0 find v(xcolumn.ref) at=$&t_stored_a
+meas tran a_ref1 find v(xcolumn.ref) at=$&t_decide_a
+meas tran b_diff0 find diff at=$&t_stored_b
+meas tran b_diff1 find diff at=$&t_decide_b
+meas tran b_in0 find input at=$&t_stored_b
+meas tran b_in1 find input at=$&t_decide_b
+
+* reads: reset sample just before the az release, signal just before the latch
+let t_reset1 = 60 * period - 20n
+let t_signal1 = 71 * period - 20n
+let t_reset2 = 84 * period - 20n
+let t_signal2 = 95 * period - 20n
+meas tran r1_diff0 find diff at=$&t_reset1
+meas tran r1_diff1 find diff at=$&t_signal1
+meas tran r1_fd0 find v(fd_a) at=$&t_reset1
+meas tran r1_fd1 find v(fd_a) at=$&t_signal1
+meas tran r2_diff0 find diff at=$&t_reset2
+meas tran r2_diff1 find diff at=$&t_signal2
+meas tran r2_fd0 find v(fd_a) at=$&t_reset2
+meas tran r2_fd1 find v(fd_a) at=$&t_signal2
+
+* reads' slope between the quarter and three-quarter reads, and their midpoint below the
+* balance
+let step1 = r1_fd0 - r1_fd1
+let step2 = r2_fd0 - r2_fd1
+let swing1 = r1_diff0 - r1_diff1
+let swing2 = r2_diff0 - r2_diff1
+let read_slope = (swing2 - swing1) / (step2 - step1)
+let read_mid_mv = 1000 * (step1 + step2) / 2
+let read_fd = r1_fd0
+
+* the decision's input against the output's step: comp high means a gain above 10, and
+* the input crosses zero where the step equals the reference's ten units; the threshold
+* is interpolated between the two codes
+let swing_a = a_diff0 - a_diff1
+let swing_b = b_diff0 - b_diff1
+let excess_a = a_in1 - a_in0
+let excess_b = b_in1 - b_in0
+let slope_in = (excess_b - excess_a) / (swing_b - swing_a)
+let swing_threshold = swing_a - excess_a / slope_in
+let cal_step = a_fd0 - a_fd1
+let chord_true = swing_a / cal_step
+let chord_decided = 10 * swing_a / swing_threshold
+let chord_error_pct = 100 * (chord_decided / read_slope - 1)
+
+* its parts: the chord against the reads' slope (curvature and balance level), the
+* reference's drop against ten rd steps as fd sees them, and what the comparator adds
+let placement_pct = 100 * (chord_true / read_slope - 1)
+let path_pct = 100 * (chord_decided / chord_true - 1)
+let ref_error_pct = 100 * ((a_ref0 - a_ref1) / (10 * cal_step) - 1)
+let comparator_pct = path_pct + ref_error_pct
+let cal_step_mv = 1000 * cal_step
+let cal_fd = a_fd0
+print step1 step2 read_mid_mv read_fd cal_fd cal_step_mv swing1 swing2 read_slope
+print swing_a swing_b excess_a excess_b slope_in chord_true chord_decided
+print placement_pct path_pct ref_error_pct comparator_pct chord_error_pct
+.endc
+.end
