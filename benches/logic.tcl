@@ -39,6 +39,14 @@ if {($verdict eq "PASS") != ($failures == 0)} {
 if {![regexp -line {^worst_residual_pct = (\S+)$} $log -> residual]} {
   fail "the model bench printed no residual"
 }
+if {![regexp -line {^tracking_worst_steps = (\S+)$} $log -> tracking]} {
+  fail "the model bench printed no tracking distance"
+}
+set contradictions [count $log single_vote_contradictions "the model bench"]
+set durations {}
+foreach name {calibration_clocks_1_vote calibration_clocks_19_votes step_clocks_10x_19_votes step_clocks_1x_19_votes} {
+  lappend durations $name [count $log $name "the model bench"]
+}
 
 # outputs after reset, through the d_cosim wrapper
 set log [simulate $work column_ctrl_reset_tb [concat $rtl tb/column_ctrl_reset_tb.sv]]
@@ -53,3 +61,8 @@ if {$verdict eq "FAIL" && $unknown == 0} {
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
 puts "worst_residual_pct = $residual"
+puts "tracking_worst_steps = $tracking"
+puts "single_vote_contradictions = $contradictions"
+foreach {name clocks} $durations {
+  puts "$name = $clocks"
+}

@@ -11,7 +11,7 @@ set_load 0.010 [all_outputs]
 
 # port budgets, from the mean clock arrival once the tree is built
 set asynchronous [get_ports {rst_n bias_ok}]
-set inputs [get_ports {comp start mode votes*}]
+set inputs [get_ports {comp start mode recal votes*}]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.3 * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs

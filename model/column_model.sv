@@ -9,8 +9,9 @@ module column_model #(
 ) (
   input  logic [5:0] trim,
   input  logic       half, gain_hi, bal, az, latch, ref_step, rs, rst, tx,
-  input  logic [1:0] rd_sel,
+  input  logic [2:0] rd_sel,
   input  real        charge_v,       // FD's drop at the next tx, volts
+  input  real        temp_c,         // die temperature, degrees C
   output logic       comp,
   output real        out_v           // differential output change since az fell, volts
 );
@@ -50,8 +51,12 @@ module column_model #(
   // column-to-column spread of the uncalibrated gain, relative: the mismatch bench at tt
   real gain_sigma = 0.0141;
 
-  // calibration steps and levels on rd, volts
+  // gain's temperature coefficient at a fixed code, per kelvin from 27 C: the landed column at tt
+  real gain_tc = -0.00031;
+
+  // calibration steps and levels on rd, volts; the reset is stored rd_store below the balance
   real rd_step = 0.030;
+  real rd_store = 0.012;
   real ref_units = 10.0;
   real ref_ratio_error = 0.0;
   real vb = 1.71;
@@ -94,7 +99,8 @@ module column_model #(
   function automatic real gain_at(input int code, input bit half);
     real load_eff;
     load_eff = 1.0 / (1.0 / load_resistance(code, half) + g_out);
-    return 2.0 * load_eff / (1.0 / gm_cs + 1.0 / gm_cg) * (1.0 + GAIN_ERROR) * gain_draw;
+    return 2.0 * load_eff / (1.0 / gm_cs + 1.0 / gm_cg) * (1.0 + GAIN_ERROR) * gain_draw
+           * (1.0 + gain_tc * (temp_c - 27.0));
   endfunction
 
   function automatic real transfer(input real drop);
@@ -134,12 +140,18 @@ module column_model #(
     return $dist_normal(draw_seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  function automatic real rd_level(input logic [1:0] select);
+  // the controller never drives codes 5 to 7
+  function automatic real rd_level(input logic [2:0] select);
     case (select)
-      2'd0: return vb;
-      2'd1: return vb_cal;
-      2'd2: return vb_cal - rd_step;
-      default: return v_top;
+      3'd0: return vb;
+      3'd1: return vb_cal;
+      3'd2: return vb_cal - rd_store;
+      3'd3: return vb_cal - rd_store - rd_step;
+      3'd4: return v_top;
+      default: begin
+        if (!$isunknown(select)) $error("column_model: rd_sel %0d is no ladder level", select);
+        return v_top;
+      end
     endcase
   endfunction
 
@@ -169,7 +181,9 @@ module column_model #(
     else if (name == "comp_offset_sigma") comp_offset_sigma = value;
     else if (name == "comp_noise") comp_noise = value;
     else if (name == "gain_sigma") gain_sigma = value;
+    else if (name == "gain_tc") gain_tc = value;
     else if (name == "rd_step") rd_step = value;
+    else if (name == "rd_store") rd_store = value;
     else if (name == "ref_units") ref_units = value;
     else if (name == "ref_ratio_error") ref_ratio_error = value;
     else if (name == "vb") vb = value;
@@ -276,7 +290,7 @@ module column_model #(
   end
 
   // floating diffusion: on rd in reset, lowered by the charge at each transfer
-  always @(rst, rd_sel, vb, vb_cal, rd_step, v_top)
+  always @(rst, rd_sel, vb, vb_cal, rd_store, rd_step, v_top)
     if (rst) fd = rd_level(rd_sel);
 
   always @(posedge tx)
@@ -305,7 +319,7 @@ module column_model #(
       return -follower_gain * (((drop > clip_1x_v) ? clip_1x_v : drop) + noise_held);
   endfunction
 
-  always @(az, gain_hi, trim, half, fd, fd_az, noise_held)
+  always @(az, gain_hi, trim, half, fd, fd_az, noise_held, temp_c)
     out_v = output_now();
 
   // decision: the preamplifier sees the output step less the reference step, and comp

@@ -2,10 +2,13 @@
 
 module column_ctrl #(
   parameter int MAX_VOTES = 31,
-  parameter int WAIT_CLOCKS = 20,
+  // longer than the slowest specified supply ramp (1 ms), since bias_ok can rise while vref
+  // still climbs
+  parameter int BIAS_WAIT_CLOCKS = 2200,
   parameter int RST_CLOCKS = 2,
   parameter int BAL_CLOCKS = 6,
-  parameter int PRESAMPLE_CLOCKS = 2,
+  // the stored reset sits 12 mV below the balance and must settle to 0.25% before az falls
+  parameter int STORE_CLOCKS = 7,
   parameter int AZ_CLOCKS = 2,
   parameter int TX_CLOCKS = 2,
   parameter int SETTLE_CLOCKS = 8,
@@ -17,6 +20,7 @@ module column_ctrl #(
   input  logic                             comp,
   input  logic                             start,
   input  logic                             mode,
+  input  logic                             recal,
   input  logic [$clog2(MAX_VOTES + 1)-1:0] votes,
   output logic [5:0]                       trim,
   output logic                             half,
@@ -24,7 +28,7 @@ module column_ctrl #(
   output logic                             bal,
   output logic                             az,
   output logic                             latch,
-  output logic [1:0]                       rd_sel,
+  output logic [2:0]                       rd_sel,
   output logic                             ref_step,
   output logic                             rs,
   output logic                             rst,
@@ -35,9 +39,16 @@ module column_ctrl #(
   output logic                             verify
 );
 
+  // rd levels
+  localparam logic [2:0] RD_READ_10X = 3'd0;
+  localparam logic [2:0] RD_BALANCE = 3'd1;
+  localparam logic [2:0] RD_STORE = 3'd2;
+  localparam logic [2:0] RD_STEP = 3'd3;
+  localparam logic [2:0] RD_READ_1X = 3'd4;
+
   // decision cycle, clocks from the rising edge of bal
-  localparam int CAL_AZ = BAL_CLOCKS + 1 + PRESAMPLE_CLOCKS;
-  localparam int CAL_STEP2 = CAL_AZ + AZ_CLOCKS + 1;
+  localparam int CAL_AZ_END = BAL_CLOCKS + STORE_CLOCKS;
+  localparam int CAL_STEP2 = CAL_AZ_END + 1;
   localparam int CAL_LATCH = CAL_STEP2 + SETTLE_CLOCKS;
   localparam int CAL_DECIDE = CAL_LATCH + 1;
 
@@ -51,10 +62,10 @@ module column_ctrl #(
   localparam int VOTE_BITS = $clog2(MAX_VOTES + 1);
   localparam int TICK_MAX = (CAL_DECIDE > READ_LATCH_10X) ? CAL_DECIDE : READ_LATCH_10X;
   localparam int TICK_BITS = $clog2(TICK_MAX + 1);
-  localparam int WAIT_BITS = $clog2(WAIT_CLOCKS + 1);
+  localparam int WAIT_BITS = $clog2(BIAS_WAIT_CLOCKS + 1);
   localparam int MODE_BITS = $clog2(MODE_CLOCKS + 1);
 
-  localparam logic [TICK_BITS-1:0] T_CAL_AZ_END = TICK_BITS'(CAL_AZ + AZ_CLOCKS);
+  localparam logic [TICK_BITS-1:0] T_CAL_AZ_END = TICK_BITS'(CAL_AZ_END);
   localparam logic [TICK_BITS-1:0] T_CAL_STEP2 = TICK_BITS'(CAL_STEP2);
   localparam logic [TICK_BITS-1:0] T_CAL_LATCH = TICK_BITS'(CAL_LATCH);
   localparam logic [TICK_BITS-1:0] T_CAL_DECIDE = TICK_BITS'(CAL_DECIDE);
@@ -67,7 +78,7 @@ module column_ctrl #(
   localparam logic [TICK_BITS-1:0] T_TX_TO_LATCH = TICK_BITS'(TX_CLOCKS + SETTLE_CLOCKS);
   localparam logic [TICK_BITS-1:0] T_READ_AZ_1X = TICK_BITS'(READ_AZ_1X);
   localparam logic [TICK_BITS-1:0] T_READ_AZ_10X = TICK_BITS'(READ_AZ_10X);
-  localparam logic [WAIT_BITS-1:0] W_LAST = WAIT_BITS'(WAIT_CLOCKS - 1);
+  localparam logic [WAIT_BITS-1:0] W_LAST = WAIT_BITS'(BIAS_WAIT_CLOCKS - 1);
   localparam logic [MODE_BITS-1:0] M_WAIT = MODE_BITS'(MODE_CLOCKS);
 
   localparam logic [5:0] TRIM_MID = 6'b100000;
@@ -78,18 +89,20 @@ module column_ctrl #(
     $error("MAX_VOTES must be odd and at least 1");
   end
 
-  if (WAIT_CLOCKS < 1 || MODE_CLOCKS < 1 || BAL_CLOCKS < 1 || AZ_CLOCKS < 1
+  if (BIAS_WAIT_CLOCKS < 1 || MODE_CLOCKS < 1 || BAL_CLOCKS < 1 || AZ_CLOCKS < 1 || STORE_CLOCKS < 1
       || TX_CLOCKS < 1 || SETTLE_CLOCKS < 1 || RST_CLOCKS < 1) begin : clocks_check
     $error("every phase takes at least one clock");
   end
 
-  typedef enum logic [2:0] {WAITING, SEARCHING, VERIFYING, IDLE, READING} state_t;
+  typedef enum logic [2:0] {WAITING, SEARCHING, VERIFYING, IDLE, READING, TRACKING, RESTORING} state_t;
 
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic       bias_clear_n;
   logic [1:0] bias_sync;
   logic       bias_good;
   logic       comp_q;
+  logic [1:0] recal_sync;
 
   // sequence
   state_t                 state, state_next;
@@ -106,6 +119,12 @@ module column_ctrl #(
   logic                   retried, retried_next;
   logic                   done, done_next;
   logic                   failed, failed_next;
+
+  // tracking
+  logic                   recal_pending, recal_pending_next;
+  logic                   raise, raise_next;
+  logic                   request, take_step;
+  logic [5:0]             tracked_code;
 
   // read
   logic                   mode_read, mode_read_next;
@@ -125,7 +144,7 @@ module column_ctrl #(
   logic [TICK_BITS-1:0]   read_az, read_tx, read_latch;
   logic                   gain_hi_next, bal_next, az_next, latch_next, ref_step_next;
   logic                   rst_next, tx_next, busy_next, verify_next;
-  logic [1:0]             rd_sel_next;
+  logic [2:0]             rd_sel_next;
 
   // reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -135,10 +154,13 @@ module column_ctrl #(
 
   assign reset_n = reset_sync[1];
 
-  // bias_ok comes from the analog side without a clock
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) bias_sync <= 2'b00;
-    else          bias_sync <= {bias_sync[0], bias_ok};
+  // bias_ok clears its synchroniser without the clock, so that a drop shorter than a clock
+  // still restarts the wait
+  assign bias_clear_n = reset_n & bias_ok;
+
+  always_ff @(posedge clk or negedge bias_clear_n) begin
+    if (!bias_clear_n) bias_sync <= 2'b00;
+    else               bias_sync <= {bias_sync[0], 1'b1};
   end
 
   assign bias_good = bias_sync[1];
@@ -149,11 +171,19 @@ module column_ctrl #(
     else          comp_q <= comp;
   end
 
+  // recal passes two flops before its edge is taken, so that a request changing with the
+  // clock is still taken exactly once
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) recal_sync <= 2'b00;
+    else          recal_sync <= {recal_sync[0], recal};
+  end
+
   // an even strap counts one vote more, so that every majority is decided
   assign vote_total = {votes[VOTE_BITS-1:1], 1'b1};
   assign high_total = high_count + VOTE_BITS'(comp_q);
 
-  assign deciding = (state == SEARCHING || state == VERIFYING) && tick == T_CAL_DECIDE;
+  assign deciding = (state == SEARCHING || state == VERIFYING || (state == TRACKING && mode_wait == '0))
+                    && tick == T_CAL_DECIDE;
   assign last_vote = deciding && vote_count == vote_total - VOTE_BITS'(1);
   // comp high means a gain above 10
   assign majority_high = {high_total, 1'b0} > {1'b0, vote_total};
@@ -161,6 +191,18 @@ module column_ctrl #(
   assign end_code = decided_code == 6'd0 || decided_code == 6'd63;
   assign contradiction = verify_low ? majority_high : !majority_high;
   assign restart = state == VERIFYING && last_vote && contradiction && !retried;
+
+  // a rising edge of recal is one request; it waits for the end of a read or step, and a
+  // read request in the same clock goes first
+  assign request = recal_sync[0] && !recal_sync[1];
+  assign take_step = state == IDLE && !start && recal_pending;
+
+  // tracking moves one step toward the check that contradicts; both contradicting leave it
+  always_comb begin
+    tracked_code = code;
+    if (raise && !majority_high) tracked_code = code + 6'd1;
+    else if (!raise && majority_high) tracked_code = code - 6'd1;
+  end
 
   // sequence
   always_comb begin
@@ -203,6 +245,9 @@ module column_ctrl #(
           if (start) begin
             state_next = READING;
             tick_next = '0;
+          end else if (take_step) begin
+            state_next = TRACKING;
+            tick_next = '0;
           end
         end
 
@@ -213,12 +258,27 @@ module column_ctrl #(
           end
         end
 
+        TRACKING: begin
+          if (mode_wait == '0) begin
+            if (deciding) tick_next = '0;
+            else          tick_next = tick + TICK_BITS'(1);
+            if (last_vote && verify_low) begin
+              if (mode_read) state_next = IDLE;
+              else           state_next = RESTORING;
+            end
+          end
+        end
+
+        RESTORING: begin
+          if (mode_wait == MODE_BITS'(1)) state_next = IDLE;
+        end
+
         default: state_next = WAITING;
       endcase
     end
   end
 
-  // search
+  // search and tracking
   always_comb begin
     code_next = code;
     bit_index_next = bit_index;
@@ -229,6 +289,7 @@ module column_ctrl #(
     retried_next = retried;
     done_next = done;
     failed_next = failed;
+    raise_next = raise;
 
     if (!bias_good || (state == WAITING && wait_count == W_LAST) || restart) begin
       code_next = TRIM_MID;
@@ -240,36 +301,66 @@ module column_ctrl #(
       retried_next = restart;
       done_next = 1'b0;
       failed_next = 1'b0;
+      raise_next = 1'b0;
+    end else if (take_step) begin
+      verify_low_next = 1'b0;
     end else if (deciding && !last_vote) begin
       vote_count_next = vote_count + VOTE_BITS'(1);
       high_count_next = high_total;
     end else if (last_vote) begin
       vote_count_next = '0;
       high_count_next = '0;
-      if (state == SEARCHING) begin
-        code_next = decided_code;
-        if (bit_index != 3'd0) begin
-          bit_index_next = bit_index - 3'd1;
-          code_next[bit_index - 3'd1] = 1'b1;
-        end else begin
-          // a code at either end of the trim has nothing beyond it to verify against
-          half_closed_next = 1'b1;
-          done_next = end_code;
-          failed_next = end_code;
+      case (state)
+        SEARCHING: begin
+          code_next = decided_code;
+          if (bit_index != 3'd0) begin
+            bit_index_next = bit_index - 3'd1;
+            code_next[bit_index - 3'd1] = 1'b1;
+          end else begin
+            // a code at either end of the trim has nothing beyond it to verify against
+            half_closed_next = 1'b1;
+            done_next = end_code;
+            failed_next = end_code;
+          end
         end
-      end else if (contradiction) begin
-        done_next = 1'b1;
-        failed_next = 1'b1;
-      end else if (verify_low) begin
-        done_next = 1'b1;
-      end else begin
-        verify_low_next = 1'b1;
-      end
+
+        VERIFYING: begin
+          if (contradiction) begin
+            done_next = 1'b1;
+            failed_next = 1'b1;
+          end else if (verify_low) begin
+            done_next = 1'b1;
+          end else begin
+            verify_low_next = 1'b1;
+          end
+        end
+
+        TRACKING: begin
+          if (!verify_low) begin
+            verify_low_next = 1'b1;
+            raise_next = !majority_high;
+          end else begin
+            code_next = tracked_code;
+            failed_next = tracked_code == 6'd0 || tracked_code == 6'd63;
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 
-  // read; a read in the other mode first waits in hard reset while rd moves to that
-  // mode's level, which takes up to 7 us at the slow corner
+  // requests are taken only after a calibration that passed
+  always_comb begin
+    recal_pending_next = recal_pending;
+    if (!bias_good || !done || failed) recal_pending_next = 1'b0;
+    else if (request)                  recal_pending_next = 1'b1;
+    else if (take_step)                recal_pending_next = 1'b0;
+  end
+
+  // mode; a read in the other mode first waits in hard reset while rd moves to that mode's
+  // level, which takes up to 7 us at the slow corner, and a step from 1x waits the same
+  // into 10x and back
   always_comb begin
     mode_read_next = mode_read;
     mode_wait_next = mode_wait;
@@ -277,7 +368,12 @@ module column_ctrl #(
     if (bias_good && state == IDLE && start) begin
       mode_read_next = mode;
       mode_wait_next = (mode != mode_read) ? M_WAIT : '0;
-    end else if (bias_good && state == READING && mode_wait != '0) begin
+    end else if (bias_good && take_step) begin
+      mode_wait_next = mode_read ? '0 : M_WAIT;
+    end else if (bias_good && state == TRACKING && last_vote && verify_low && !mode_read) begin
+      mode_wait_next = M_WAIT;
+    end else if (bias_good && (state == READING || state == TRACKING || state == RESTORING)
+                 && mode_wait != '0) begin
       mode_wait_next = mode_wait - MODE_BITS'(1);
     end
   end
@@ -301,16 +397,24 @@ module column_ctrl #(
     bal_next = 1'b0;
     az_next = 1'b0;
     latch_next = 1'b0;
-    rd_sel_next = 2'd0;
+    rd_sel_next = RD_READ_10X;
     ref_step_next = 1'b0;
     busy_next = 1'b1;
     verify_next = 1'b0;
 
     case (state_next)
-      SEARCHING, VERIFYING: begin
+      SEARCHING, VERIFYING, TRACKING: begin
+        // verify is high exactly while the trim shows a check's code instead of the result: in
+        // the verification and in both checks of a tracking step, not in the step's waits into
+        // 10x and back to 1x
         if (state_next == VERIFYING) begin
           verify_next = 1'b1;
           trim_next = verify_low_next ? code_below : code_above;
+        end else if (state_next == TRACKING && mode_wait_next == '0) begin
+          // a step runs only between codes 1 and 62, so both neighbours exist; the wait into
+          // 10x ahead of the checks holds the held code and looks like a decision's first clock
+          verify_next = 1'b1;
+          trim_next = verify_low_next ? code_next - 6'd1 : code_next + 6'd1;
         end
         bal_next = tick_next < T_BAL;
         // the autozero holds the sampling plates from the start of the balance, so that the
@@ -318,13 +422,14 @@ module column_ctrl #(
         az_next = tick_next < T_CAL_AZ_END;
         latch_next = tick_next == T_CAL_LATCH;
         ref_step_next = tick_next >= T_CAL_STEP2;
-        // the balance and the stored reset sit at VB_cal, the second sample 30 mV lower
-        rd_sel_next = (tick_next >= T_CAL_STEP2) ? 2'd2 : 2'd1;
+        if (tick_next >= T_CAL_STEP2) rd_sel_next = RD_STEP;
+        else if (tick_next >= T_BAL)  rd_sel_next = RD_STORE;
+        else                          rd_sel_next = RD_BALANCE;
       end
 
       READING: begin
         gain_hi_next = mode_read_next;
-        rd_sel_next = mode_read_next ? 2'd0 : 2'd3;
+        rd_sel_next = mode_read_next ? RD_READ_10X : RD_READ_1X;
         rst_next = tick_next < T_RST;
         // the balance starts in hard reset, so the source line settles while fd is still on rd
         // and moves fd through mcs's gate only by the pedestal's share after the release; a wait
@@ -335,11 +440,18 @@ module column_ctrl #(
         latch_next = tick_next == read_latch;
       end
 
+      // back to the held 1x mode after a step, as a read into 1x waits
+      RESTORING: begin
+        gain_hi_next = 1'b0;
+        rd_sel_next = RD_READ_1X;
+        az_next = 1'b1;
+      end
+
       // between reads the column holds the last read's mode
       IDLE: begin
         busy_next = 1'b0;
         gain_hi_next = mode_read_next;
-        rd_sel_next = mode_read_next ? 2'd0 : 2'd3;
+        rd_sel_next = mode_read_next ? RD_READ_10X : RD_READ_1X;
       end
 
       default: ;
@@ -359,7 +471,7 @@ module column_ctrl #(
     end
   end
 
-  // search registers
+  // search and tracking registers
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       code <= TRIM_MID;
@@ -371,6 +483,8 @@ module column_ctrl #(
       retried <= 1'b0;
       done <= 1'b0;
       failed <= 1'b0;
+      raise <= 1'b0;
+      recal_pending <= 1'b0;
     end else begin
       code <= code_next;
       bit_index <= bit_index_next;
@@ -381,10 +495,12 @@ module column_ctrl #(
       retried <= retried_next;
       done <= done_next;
       failed <= failed_next;
+      raise <= raise_next;
+      recal_pending <= recal_pending_next;
     end
   end
 
-  // read registers
+  // mode registers
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       mode_read <= 1'b1;
@@ -407,7 +523,7 @@ module column_ctrl #(
       bal <= 1'b0;
       az <= 1'b0;
       latch <= 1'b0;
-      rd_sel <= 2'd0;
+      rd_sel <= RD_READ_10X;
       ref_step <= 1'b0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;

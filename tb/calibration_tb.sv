@@ -13,7 +13,8 @@ module calibration_tb #(
   parameter int    FIRST_DRAW = 0,
   parameter int    VOTES = 1,
   parameter real   GAIN_ERROR = 0.0,
-  parameter real   NOISE_SCALE = 1.0
+  parameter real   NOISE_SCALE = 1.0,
+  parameter real   TEMP_C = 27.0
 );
 
   localparam int COLUMNS = DRAWS;
@@ -31,13 +32,14 @@ module calibration_tb #(
   // elaborates thousands of instances far too slowly
   for (genvar index = 0; index < COLUMNS; index++) begin : columns
     logic [5:0] trim;
-    logic [1:0] rd_sel;
+    logic [2:0] rd_sel;
     logic half, gain_hi, bal, az, latch, ref_step, rs, rst, tx, comp;
     logic cal_done, cal_fail, busy, verify;
     real  out_v;
 
-    column_ctrl ctrl (
-      .clk, .rst_n, .bias_ok(1'b1), .comp, .start(1'b0), .mode(1'b1), .votes(5'(VOTES)),
+    // bias_ok is high from the start, so the wait for it is shortened to 20 clocks
+    column_ctrl #(.BIAS_WAIT_CLOCKS(20)) ctrl (
+      .clk, .rst_n, .bias_ok(1'b1), .comp, .start(1'b0), .mode(1'b1), .recal(1'b0), .votes(5'(VOTES)),
       .trim, .half, .gain_hi, .bal, .az, .latch, .rd_sel, .ref_step, .rs, .rst, .tx,
       .cal_done, .cal_fail, .busy, .verify
     );
@@ -47,7 +49,7 @@ module calibration_tb #(
       .GAIN_ERROR(GAIN_ERROR), .NOISE_SCALE(NOISE_SCALE)
     ) model (
       .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
-      .charge_v(0.0), .comp, .out_v
+      .charge_v(0.0), .temp_c(TEMP_C), .comp, .out_v
     );
 
     always @(reseed) begin

@@ -14,19 +14,20 @@ module column_model_tb;
   logic [5:0] trim = 6'd32;
   logic half = 1'b0, gain_hi = 1'b1, bal = 1'b0, az = 1'b1, latch = 1'b0, ref_step = 1'b0;
   logic rs = 1'b1, rst = 1'b1, tx = 1'b0;
-  logic [1:0] rd_sel = 2'd1;
+  logic [2:0] rd_sel = 3'd1;
   real charge_v = 0.0;
+  real temp_c = 27.0;
   logic quiet_comp, noisy_comp;
   real quiet_out, noisy_out;
 
   column_model #(.PARAMS(`MODEL_PARAMS), .NOISE_SCALE(0.0)) quiet (
     .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
-    .charge_v, .comp(quiet_comp), .out_v(quiet_out)
+    .charge_v, .temp_c, .comp(quiet_comp), .out_v(quiet_out)
   );
 
   column_model #(.PARAMS(`MODEL_PARAMS), .SEED(7)) noisy (
     .trim, .half, .gain_hi, .bal, .az, .latch, .ref_step, .rs, .rst, .tx, .rd_sel,
-    .charge_v, .comp(noisy_comp), .out_v(noisy_out)
+    .charge_v, .temp_c, .comp(noisy_comp), .out_v(noisy_out)
   );
 
   initial begin
