@@ -11,8 +11,8 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 500000
 
 # floorplan
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 20 20 130 130
+export DIE_AREA = 0 0 170 170
+export CORE_AREA = 20 20 150 150
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # corners, with typ for the power report
