@@ -17,9 +17,9 @@ alogic [d_clk d_rst_n d_bias_ok d_comp d_start d_mode d_recal d_votes0 d_votes1 
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_ctrl.vvp"] delay=1n
 .ends
 
-* The same logic with the bias_ok wait shortened from 2200 clocks (1.1 ms, longer than the
-* slowest supply ramp) to 20 clocks, for the benches whose supplies are up within 10 us: the
-* full wait would add 1.1 ms of transient to a whole-column run of about 0.3 ms.
+* the same logic with the bias_ok wait shortened from 2200 clocks (1.1 ms, longer than the
+* slowest supply ramp) to 20 clocks, for the benches whose supplies are up within 10 us; the
+* full wait would add 1.1 ms of transient to a whole-column run of about 0.3 ms
 .subckt ctrl_short_wait clk rst_n bias_ok comp start mode recal votes0 votes1 votes2 votes3 votes4
 + trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch rd_sel0 rd_sel1 rd_sel2 ref_step
 + rs rst tx cal_done cal_fail busy verify vddd vss
