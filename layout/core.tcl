@@ -1,10 +1,10 @@
 # device sizes: w and l in um, then fingers; resistor kinds as w and l of one segment,
-# load segments as counts of their kind's segment, rsh as its kind and segment count
+# load chains as counts of the unit (one segment of each kind), rsh as its kind and segment count
 set sizes {
     pixel {tx {0.5 0.5} rst {0.5 0.5} mcs {1.0 1.0} rs {1.0 0.5}}
     load {
-        kinds {rhigh {1.0 11.5} rppd {1.0 75}}
-        segments {rf 7 rt 3 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
+        kinds {rhigh {1.64 11.83} rppd {0.5 11.83}}
+        units {rf 11 r5 4 r4 2 r3 1 r2 2 rb1 1 rp1 3 rb0 1 rp0 7 rbh 1 rph 15}
         msrc {16 1 4} mcas {16 1 4} mbyp {8 0.45 2} mdn {10 0.45 2} mdp {20 0.45 4}
         ms5n {10 0.45 2} ms5p {20 0.45 4} ms4n {10 0.45 2} ms4p {20 0.45 4}
         ms3n {10 0.45 2} ms3p {20 0.45 4} ms2n {10 0.45 2} ms2p {20 0.45 4}
@@ -287,7 +287,8 @@ proc segment {layer x y w l} {
 
 # place of every segment in a row as kind, x, w and l; a pair names its kind third
 # (rhigh when it names none), and a change of kind leaves 1 um so that the nSD over
-# rhigh stays clear of an rppd
+# rhigh stays clear of an rppd. A segment under 1 um wide keeps 0.64 um to the next,
+# room for its top drop beside it
 proc row_shapes {x0 pairs kinds} {
     set shapes {}
     set x $x0
@@ -297,7 +298,7 @@ proc row_shapes {x0 pairs kinds} {
         lassign [lmap value [dict get $kinds $kind] {expr {double($value)}}] w l
         if {$previous ne {} && $kind ne $previous} {set x [expr {$x + 0.52}]}
         lappend shapes [list $kind $x $w $l]
-        set x [expr {$x + $w + 0.48}]
+        set x [expr {$x + $w + ($w < 1.0 ? 0.64 : 0.48)}]
         set previous $kind
     }
     return $shapes
@@ -353,11 +354,14 @@ proc row_plan {pairs keep shapes} {
 }
 
 # where a run leaves: bottom ends at 0.8 w and top ends at 0.2 w, so that a top drop
-# passes its own segment's bottom via; segments under 1 um wide drop from the middle
+# passes its own segment's bottom via. A segment under 1 um wide has no room for both:
+# its bottom end drops from the middle and its top end from the gap to its right
 proc drop_x {shape side} {
     lassign $shape kind x w
-    set offset [expr {$w < 1.0 ? 0.5 : ($side == 0 ? 0.8 : 0.2)}]
-    return [expr {$x + $offset * $w}]
+    if {$w < 1.0} {
+        return [expr {$side == 0 ? $x + 0.5 * $w : $x + $w + 0.32}]
+    }
+    return [expr {$x + ($side == 0 ? 0.8 : 0.2) * $w}]
 }
 
 # draws the row and returns its implant marks, EXTBlock over each group of one kind and
@@ -387,6 +391,9 @@ proc row_draw {y shapes plan} {
         rect m1 [expr {$x1 + 0.02}] [expr {$yc - 0.08}] [expr {$x2 + $w2 - 0.02}] [expr {$yc + 0.08}]
         if {$leaves} {
             set xv [drop_x [lindex $shapes $first] $side]
+            if {$xv > $x1 + $w} {
+                rect m1 [expr {$x1 + $w - 0.1}] [expr {$yc - 0.08}] $xv [expr {$yc + 0.08}]
+            }
             stack $xv $yc 1 2
             terminal $net $xv $yc above
         }
@@ -660,8 +667,38 @@ set load_devices {
     mphp p {d phs g half s vlr b vdda}
 }
 set load_chains {
-    {rf top p0} {rt p0 t5a rppd} {r5 t5a t4a} {r4 t4a t3a} {r3 t3a t2a} {r2 t2a t1a}
+    {rf top t5a} {r5 t5a t4a} {r4 t4a t3a} {r3 t3a t2a} {r2 t2a t1a}
     {rb1 t1a t0a} {rp1 t1a p1s} {rb0 t0a tha} {rp0 t0a p0s} {rbh tha vlr} {rph tha phs}
+}
+
+# the load's chains as net pairs: a chain of n units is n rhigh and n rppd segments in
+# series, and each chain starts with the kind that the one before it ended with, so that
+# a kind changes only once a chain. A name listed in parallel puts its units side by
+# side, joined between the two kinds. The dummies take the kind of their neighbours
+proc unit_pairs {counts chains parallel} {
+    set other {rhigh rppd rppd rhigh}
+    set kind rhigh
+    set pairs [list [list vss vss $kind]]
+    foreach chain $chains {
+        lassign $chain name from to
+        set n [dict get $counts $name]
+        set kinds [list $kind [dict get $other $kind]]
+        if {$name in $parallel} {
+            foreach k $kinds a [list $from ${name}_m] b [list ${name}_m $to] {
+                for {set j 0} {$j < $n} {incr j} {lappend pairs [list $a $b $k]}
+            }
+        } else {
+            set nodes [list $from]
+            for {set j 1} {$j < 2 * $n} {incr j} {lappend nodes ${name}_$j}
+            lappend nodes $to
+            for {set j 0} {$j < 2 * $n} {incr j} {
+                lappend pairs [list [lindex $nodes $j] [lindex $nodes $j+1] [lindex $kinds [expr {$j >= $n}]]]
+            }
+        }
+        set kind [lindex $kinds 1]
+    }
+    lappend pairs [list vss vss $kind]
+    return $pairs
 }
 set load_ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 trim2b
     trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
@@ -670,7 +707,7 @@ set load_ports {out vlr vcmfb vbpc en enb byp trim0 trim0b trim1 trim1b trim2 tr
 # under the quiet end
 proc load_cell {} {
     set sizes [dict get $::sizes load]
-    set pairs [chain_pairs [dict get $sizes segments] $::load_chains r2]
+    set pairs [unit_pairs [dict get $sizes units] $::load_chains r2]
     assemble load $::load_devices $pairs [dict get $sizes kinds] $::load_ports
 }
 
@@ -698,7 +735,9 @@ proc load_pair_cell {} {
                 expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}
             }]
         }
-        set pairs [lrange [chain_pairs [dict get $sizes segments] $::load_chains r2] 1 end-1]
+        set pairs [unit_pairs [dict get $sizes units] $::load_chains r2]
+        set ends [list [lindex $pairs 0] [lindex $pairs end]]
+        set pairs [lrange $pairs 1 end-1]
         lappend rows [lmap pair $pairs {
             set nets [lmap net [lrange $pair 0 1] {
                 if {[dict exists $rename $net]} {
@@ -712,9 +751,9 @@ proc load_pair_cell {} {
             concat $nets [lrange $pair 2 end]
         }]
     }
-    set pairs {{vss vss}}
+    set pairs [list [lindex $ends 0]]
     foreach a [lindex $rows 0] b [lindex $rows 1] {lappend pairs $a $b}
-    lappend pairs {vss vss}
+    lappend pairs [lindex $ends 1]
     set ports {out_cs out_cg vlr vcmfb vbpc en_cs enb_cs en_cg enb_cg byp trim0 trim0b trim1 trim1b
         trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b half halfb vdda vss}
     assemble load_pair $devices $pairs [dict get $sizes kinds] $ports
