@@ -33,7 +33,7 @@ Segments of the two resistor kinds stand 1 um apart, against 0.48 um for segment
 
 ## Checks
 
-Each cell has a configuration of kind analog (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`) with the column's three corners and one row on the cell alone.
+Each cell has a configuration of kind analog (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`) with the column's three corners and its rows on the cell alone.
 
 | Cell | Row | Limit | Schematic | Extracted (corner) |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Since every unit carries the same mix, the trim span is the ratio of 7.875 units
 
 The largest step, where code 31 turns to 32, is 0.92% of code 32 at tt and 0.98% at fast_hot: three shorting switches close there and one opens, which adds twice a switch's resistance to the step. The switches (10 um NMOS beside 20 um PMOS) are 260 ohm at tt, 3% of the half unit of bit 2, and 4% at fast_hot.
 
-The pair's sigma over 16 samples is a project stretch row, printed and not judged. `signoff run signoff/load_pair.toml` gives 0.24% on the extracted pair (0.53% with the previous load of 1 um rhigh units and a fixed rppd fifth). An estimate from the kits' cards (5% of sheet resistance for 1 um2 of rhigh and 1.5% for rppd, read as falling with the square root of area): the 342 um2 of rhigh in a load at code 32, 63% of its resistance, give 0.17%, the 104 um2 of rppd 0.05%, and the difference of two loads 1.4 times their sum in quadrature, near 0.25%. A sigma from 16 samples is itself uncertain by about 18%.
+The pair's sigma over 16 samples is a project stretch row, printed and not judged. `signoff run signoff/load_pair.toml` gives 0.24% on the extracted pair (0.53% with the previous load of 1 um rhigh units and a fixed rppd fifth). An estimate from the kit's cards (5% of sheet resistance for 1 um2 of rhigh and 1.5% for rppd, read as falling with the square root of area): the 342 um2 of rhigh in a load at code 32, 63% of its resistance, give 0.17%, the 104 um2 of rppd 0.05%, and the difference of two loads 1.4 times their sum in quadrature, near 0.25%. A sigma from 16 samples is itself uncertain by about 18%.
 
 ## Column
 
