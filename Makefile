@@ -71,9 +71,9 @@ column-mismatch: netlist rtl layout
 	signoff sim signoff/column.toml column --corner tt --samples 8 --out build/column-mismatch/tt
 	signoff sim signoff/column.toml column --corner slow_cold --samples 8 --out build/column-mismatch/slow_cold
 
-# the whole column after a 1 ms supply ramp
+# the whole column after a 1 ms ramp of both supplies, with the controller's shipped wait
 column-slow-ramp: netlist rtl layout
-	signoff sim signoff/column.toml column --corner tt --at tramp=1m --out build/column-slow-ramp
+	signoff sim signoff/column.toml column_slow_ramp --corner tt --out build/column-slow-ramp
 
 # the kit's safe-operating-area warnings over a 10x read cycle at 3.6 V; the power row
 # misses at fast_hot (a stretch row), so the run's exit status is not the target's
