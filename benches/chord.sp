@@ -15,10 +15,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vref vref 0 3.0
 
-* the controller's sequence in clocks: decisions from ticks 0 and 22, reads from 48 and 72
-.param cal_bal_end=6 cal_az_end=11 cal_step=12 cal_latch=20 second=22
-.param read1=48 read2=72
-.param rst_end=2 read_bal_end=9 read_az_end=12 tx_start=13 tx_end=15 read_latch=23
+* the controller's sequence in clocks: decisions from ticks 0 and 24 (balance at rd code 1,
+* reset stored at code 2 from tick 6, az released at 13, code 3 and the reference step from
+* 14, latch at 22), reads from ticks 52 and 76 (rst released at 2, balance to 9, az to 12,
+* tx at 13 and 14, latch at 23)
+.param second=24 read1=52
 
 * trim: code, two steps higher for the second decision, code again for the reads
 .param upper={code+2}
@@ -36,8 +37,8 @@ vtrim5 trim5 0 pwl(0 {vddd*b5} {t_up} {vddd*b5} {t_up+edge} {vddd*u5} {t_down} {
 vhalf half 0 {vddd*halfstep}
 
 * hard reset through the decisions and until each read's release
-vrst rst_src 0 pwl(0 {vddd} {(read1+rst_end)*clock} {vddd} {(read1+rst_end)*clock+edge} 0
-+ {read2*clock} 0 {read2*clock+edge} {vddd} {(read2+rst_end)*clock} {vddd} {(read2+rst_end)*clock+edge} 0)
+vrst rst_src 0 pwl(0 {vddd} {54*clock} {vddd} {54*clock+edge} 0 {76*clock} 0
++ {76*clock+edge} {vddd} {78*clock} {vddd} {78*clock+edge} 0)
 rrst rst_src rst 1k
 vrs rs_src 0 {vddd}
 rrs rs_src rs 1k
@@ -47,55 +48,56 @@ vrs_b rs_b 0 0
 vtx_b tx_b 0 0
 vrst_b rst_b 0 {vdd}
 
-* rd: VB_cal for each balance and stored reset, one step lower for its second sample, VB
-* for the reads
-vsel0 sel0_src 0 pwl(0 {vddd} {cal_step*clock} {vddd} {cal_step*clock+edge} 0
-+ {second*clock} 0 {second*clock+edge} {vddd} {(second+cal_step)*clock} {vddd} {(second+cal_step)*clock+edge} 0)
+* rd codes 1, 2 and 3 in each decision, 0 (VB) for the reads from tick 48
+vsel0 sel0_src 0 pwl(0 {vddd} {6*clock} {vddd} {6*clock+edge} 0 {14*clock} 0
++ {14*clock+edge} {vddd} {30*clock} {vddd} {30*clock+edge} 0 {38*clock} 0
++ {38*clock+edge} {vddd} {48*clock} {vddd} {48*clock+edge} 0)
 rsel0 sel0_src rd_sel0 1k
-vsel1 sel1_src 0 pwl(0 0 {cal_step*clock} 0 {cal_step*clock+edge} {vddd} {second*clock} {vddd} {second*clock+edge} 0
-+ {(second+cal_step)*clock} 0 {(second+cal_step)*clock+edge} {vddd} {(read1-4)*clock} {vddd} {(read1-4)*clock+edge} 0)
+vsel1 sel1_src 0 pwl(0 0 {6*clock} 0 {6*clock+edge} {vddd} {24*clock} {vddd} {24*clock+edge} 0
++ {30*clock} 0 {30*clock+edge} {vddd} {48*clock} {vddd} {48*clock+edge} 0)
 rsel1 sel1_src rd_sel1 1k
-vstep step_src 0 pwl(0 0 {cal_step*clock} 0 {cal_step*clock+edge} {vddd} {second*clock} {vddd} {second*clock+edge} 0
-+ {(second+cal_step)*clock} 0 {(second+cal_step)*clock+edge} {vddd} {(read1-4)*clock} {vddd} {(read1-4)*clock+edge} 0)
+vzero zero 0 0
+rsel2 zero rd_sel2 1k
+vstep step_src 0 pwl(0 0 {14*clock} 0 {14*clock+edge} {vddd} {24*clock} {vddd}
++ {24*clock+edge} 0 {38*clock} 0 {38*clock+edge} {vddd} {48*clock} {vddd} {48*clock+edge} 0)
 rstep step_src ref_step 1k
 
 * the run starts balanced, which also gives the held gate a dc point
-vbal bal_src 0 pwl(0 {vddd} {cal_bal_end*clock} {vddd} {cal_bal_end*clock+edge} 0
-+ {second*clock} 0 {second*clock+edge} {vddd} {(second+cal_bal_end)*clock} {vddd} {(second+cal_bal_end)*clock+edge} 0
-+ {read1*clock} 0 {read1*clock+edge} {vddd} {(read1+read_bal_end)*clock} {vddd} {(read1+read_bal_end)*clock+edge} 0
-+ {read2*clock} 0 {read2*clock+edge} {vddd} {(read2+read_bal_end)*clock} {vddd} {(read2+read_bal_end)*clock+edge} 0)
+vbal bal_src 0 pwl(0 {vddd} {6*clock} {vddd} {6*clock+edge} 0 {24*clock} 0
++ {24*clock+edge} {vddd} {30*clock} {vddd} {30*clock+edge} 0 {52*clock} 0
++ {52*clock+edge} {vddd} {61*clock} {vddd} {61*clock+edge} 0 {76*clock} 0
++ {76*clock+edge} {vddd} {85*clock} {vddd} {85*clock+edge} 0)
 rbal bal_src bal 1k
-vaz az_src 0 pwl(0 {vddd} {cal_az_end*clock} {vddd} {cal_az_end*clock+edge} 0
-+ {second*clock} 0 {second*clock+edge} {vddd} {(second+cal_az_end)*clock} {vddd} {(second+cal_az_end)*clock+edge} 0
-+ {read1*clock} 0 {read1*clock+edge} {vddd} {(read1+read_az_end)*clock} {vddd} {(read1+read_az_end)*clock+edge} 0
-+ {read2*clock} 0 {read2*clock+edge} {vddd} {(read2+read_az_end)*clock} {vddd} {(read2+read_az_end)*clock+edge} 0)
+vaz az_src 0 pwl(0 {vddd} {13*clock} {vddd} {13*clock+edge} 0 {24*clock} 0
++ {24*clock+edge} {vddd} {37*clock} {vddd} {37*clock+edge} 0 {52*clock} 0
++ {52*clock+edge} {vddd} {64*clock} {vddd} {64*clock+edge} 0 {76*clock} 0
++ {76*clock+edge} {vddd} {88*clock} {vddd} {88*clock+edge} 0)
 raz az_src az 1k
-vlatch latch_src 0 pwl(0 0 {cal_latch*clock} 0 {cal_latch*clock+edge} {vddd} {(cal_latch+1)*clock} {vddd} {(cal_latch+1)*clock+edge} 0
-+ {(second+cal_latch)*clock} 0 {(second+cal_latch)*clock+edge} {vddd} {(second+cal_latch+1)*clock} {vddd} {(second+cal_latch+1)*clock+edge} 0
-+ {(read1+read_latch)*clock} 0 {(read1+read_latch)*clock+edge} {vddd} {(read1+read_latch+1)*clock} {vddd} {(read1+read_latch+1)*clock+edge} 0
-+ {(read2+read_latch)*clock} 0 {(read2+read_latch)*clock+edge} {vddd} {(read2+read_latch+1)*clock} {vddd} {(read2+read_latch+1)*clock+edge} 0)
+vlatch latch_src 0 pwl(0 0 {22*clock} 0 {22*clock+edge} {vddd} {23*clock} {vddd}
++ {23*clock+edge} 0 {46*clock} 0 {46*clock+edge} {vddd} {47*clock} {vddd} {47*clock+edge} 0
++ {75*clock} 0 {75*clock+edge} {vddd} {76*clock} {vddd} {76*clock+edge} 0)
 rlatch latch_src latch 1k
-vtx tx_src 0 pwl(0 0 {(read1+tx_start)*clock} 0 {(read1+tx_start)*clock+edge} {vddd} {(read1+tx_end)*clock} {vddd} {(read1+tx_end)*clock+edge} 0
-+ {(read2+tx_start)*clock} 0 {(read2+tx_start)*clock+edge} {vddd} {(read2+tx_end)*clock} {vddd} {(read2+tx_end)*clock+edge} 0)
+vtx tx_src 0 pwl(0 0 {65*clock} 0 {65*clock+edge} {vddd} {67*clock} {vddd} {67*clock+edge} 0
++ {89*clock} 0 {89*clock+edge} {vddd} {91*clock} {vddd} {91*clock+edge} 0)
 rtx tx_src tx 1k
 
 * photo-charge in nA while the transfer gate is open: a quarter and three quarters of the
 * 10x range, as in the whole-column run
-vcharge charge 0 pwl(0 0.085 {read2*clock} 0.085 {read2*clock+edge} 0.25)
+vcharge charge 0 pwl(0 0.085 {76*clock} 0.085 {76*clock+edge} 0.25)
 
 .control
 save v(out_cg) v(line_d_col) v(fd_a) v(inp) v(inn) v(xcolumn.ref)
-tran 20n 48u
+tran 20n 50u
 let diff = v(out_cg) - v(line_d_col)
 let input = v(inp) - v(inn)
 let period = 0.5u
 
 * each decision: the stored levels just before the az release, the second sample just
 * before the latch
-let t_stored_a = 11 * period - 20n
-let t_decide_a = 20 * period - 20n
-let t_stored_b = 33 * period - 20n
-let t_decide_b = 42 * period - 20n
+let t_stored_a = 13 * period - 20n
+let t_decide_a = 22 * period - 20n
+let t_stored_b = 37 * period - 20n
+let t_decide_b = 46 * period - 20n
 meas tran a_diff0 find diff at=$&t_stored_a
 meas tran a_diff1 find diff at=$&t_decide_a
 meas tran a_fd0 find v(fd_a) at=$&t_stored_a
@@ -110,10 +112,10 @@ meas tran b_in0 find input at=$&t_stored_b
 meas tran b_in1 find input at=$&t_decide_b
 
 * reads: reset sample just before the az release, signal just before the latch
-let t_reset1 = 60 * period - 20n
-let t_signal1 = 71 * period - 20n
-let t_reset2 = 84 * period - 20n
-let t_signal2 = 95 * period - 20n
+let t_reset1 = 64 * period - 20n
+let t_signal1 = 75 * period - 20n
+let t_reset2 = 88 * period - 20n
+let t_signal2 = 99 * period - 20n
 meas tran r1_diff0 find diff at=$&t_reset1
 meas tran r1_diff1 find diff at=$&t_signal1
 meas tran r1_fd0 find v(fd_a) at=$&t_reset1

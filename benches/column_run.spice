@@ -51,7 +51,7 @@ bcharge charge 0 v = pwl(v(since), 0, 0.085, 12.2, 0.085, 12.3, 0.25, 24.7, 0.25
 
 .control
 save v(fd_a) v(out_cg) v(line_d_col) v(line_s_col) v(rd) v(az) v(latch) v(bal) v(rst_a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-+ v(half) v(cal_done) v(cal_fail) v(bias_ok) v(busy) v(verify) v(comp)
++ v(half) v(cal_done) v(cal_fail) v(bias_ok) v(busy) v(verify) v(comp) v(since)
 * the record ends 76 us after cal_done, past the fifth read's latch, so a calibration that
 * restarts still reads; the deck's ceiling only bounds a run that never ends its calibration
 stop when v(since) > 76
