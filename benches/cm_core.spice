@@ -1,7 +1,7 @@
 * the column's core around the common-mode loop, with cg_amp's vlr input on node sense;
 * the deck sets balance and joins sense to vlr
 xbias vdda 0 vtap vbn vbt vbp vbpc ok bias
-xladder vref 0 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
+xladder vref 0 0 vdda 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
 xbuffer rd_tap rd ref_tap ref vref vdda 0 ladder_buffer
 
 * 10x after the balance, mid code, pixel a at its reset level

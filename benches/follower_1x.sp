@@ -13,8 +13,8 @@ ibias vdda vbn {ibias}
 xdiode vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 xvbn vbn 0 cap_cmim w=18u l=18u m=1
 
-* ladder at code 3 and its rd buffer; the ref buffer idles on its tap
-xladder vref 0 vdda 0 vdda 0 0 vdda rd_tap ref_tap vlr_ref vtap ladder
+* ladder at code 4 and its rd buffer; the ref buffer idles on its tap
+xladder vref 0 0 vdda 0 vdda vdda 0 0 vdda rd_tap ref_tap vlr_ref vtap ladder
 xbuffer rd_tap rd ref_tap ref vref vdda 0 ladder_buffer
 xw_rd rd 0 cap_cmim w=5u l=5u m=1
 

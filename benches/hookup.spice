@@ -1,6 +1,6 @@
 * the column on its two lines, with pixel a on its row lines and pixel b on the deck's
 xcolumn vdda vddd 0 vref line_d_col line_s_col rd rs_drv rst_drv tx_drv
-+ trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch rd_sel0 rd_sel1 ref_step rs rst tx
++ trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch rd_sel0 rd_sel1 rd_sel2 ref_step rs rst tx
 + comp bias_ok out_cg inp inn column
 xline_d line_d_col line_d 0 column_line
 xline_s line_s_col line_s 0 column_line

@@ -34,6 +34,7 @@ rrs rs_src rs 1k
 vzero zero 0 0
 rsel0 zero rd_sel0 1k
 rsel1 zero rd_sel1 1k
+rsel2 zero rd_sel2 1k
 rstep zero ref_step 1k
 vrs_b rs_b 0 0
 vtx_b tx_b 0 0

@@ -11,7 +11,7 @@ vddd vddd 0 {vddd}
 vref vref 0 3.0
 
 * 1x from the start; fd starts at the 10x reset level and a transfer takes it down to
-* about 1 V, as after a full 1x signal, before rd moves to the ladder top (code 3)
+* about 1 V, as after a full 1x signal, before rd moves to the ladder top (code 4)
 vgain gain_src 0 0
 rgain gain_src gain_hi 1k
 vrs rs_src 0 {vddd}
@@ -22,12 +22,13 @@ vtx tx_src 0 pwl(0 0 1u 0 1.005u {vddd} 2u {vddd} 2.005u 0)
 rtx tx_src tx 1k
 vcharge charge 0 pwl(0 3 2.1u 3 2.2u 0)
 vsel sel_src 0 pwl(0 0 2.5u 0 2.505u {vddd})
-rsel0 sel_src rd_sel0 1k
-rsel1 sel_src rd_sel1 1k
+rsel2 sel_src rd_sel2 1k
 * az starts high so that no node floats at the operating point
 vaz az_src 0 pwl(0 {vddd} 6.5u {vddd} 6.505u 0)
 raz az_src az 1k
 vzero zero 0 0
+rsel0 zero rd_sel0 1k
+rsel1 zero rd_sel1 1k
 rbal zero bal 1k
 rlatch zero latch 1k
 rstep zero ref_step 1k

@@ -8,7 +8,7 @@ vreference refsrc 0 dc 3.0 pwl(0 0 {vref_delay} 0 {vref_delay+1u} 3.0)
 rreference refsrc vref 100
 
 * ladder for the supply sense tap
-xladder vref 0 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
+xladder vref 0 0 vdda 0 vdda 0 vdda 0 vdda rd_tap ref_tap vlr_ref vtap ladder
 
 xbias vdda 0 vtap vbn vbt vbp vbpc ok bias
 

@@ -2,7 +2,7 @@
 .include comparator.spice
 
 .subckt column vdda vddd vss vref line_d line_s rd rs_drv rst_drv tx_drv
-+ trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch rd_sel0 rd_sel1 ref_step rs rst tx
++ trim0 trim1 trim2 trim3 trim4 trim5 half gain_hi bal az latch rd_sel0 rd_sel1 rd_sel2 ref_step rs rst tx
 + comp bias_ok out_cg inp inn
 
 * controls to vdda
@@ -19,6 +19,7 @@ xup_az az a ab vddd vdda vss level_up
 xup_latch latch l lb vddd vdda vss level_up
 xup_r0 rd_sel0 r0 r0b vddd vdda vss level_up
 xup_r1 rd_sel1 r1 r1b vddd vdda vss level_up
+xup_r2 rd_sel2 r2 r2b vddd vdda vss level_up
 xup_step ref_step s sb vddd vdda vss level_up
 
 * the cg-side resistor opens during the balance, so mcg takes its own source's current
@@ -35,7 +36,7 @@ xr_rst rst_up rst_drv vss rhigh w=0.5u l=40u m=1 b=0
 
 * bias and references
 xbias vdda vss vtap vbn vbt vbp vbpc ok bias
-xladder vref vss r0 r0b r1 r1b s sb rd_tap ref_tap vlr_ref vtap ladder
+xladder vref vss r0 r0b r1 r1b r2 r2b s sb rd_tap ref_tap vlr_ref vtap ladder
 xbuffer rd_tap rd ref_tap ref vref vdda vss ladder_buffer
 xdown_ok ok bias_ok vddd vss level_down
 
