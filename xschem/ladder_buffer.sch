@@ -115,6 +115,10 @@ C {lab_pin.sym} 1420 600 0 0 {name=l64 sig_type=std_logic lab=krd}
 C {lab_pin.sym} 1460 630 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 600 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {matches the mirror diode} 1500 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 800 0 0 {name=CRD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 770 0 0 {name=l113 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1440 830 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {0.5 pf: stable with the wiring alone, a short array} 1470 780 0 0 0.2 0.2 {}
 T {ref buffer, input pair} 1860 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 0 0 0 {name=MTref l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l67 sig_type=std_logic lab=tref}
