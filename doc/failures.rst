@@ -57,6 +57,15 @@ Operating points lost at slow_cold after the load change
 Held gate drained by the simulator's shunt
    With the wider trim step of 0.73%, the reads at tt and fast_hot ended at 10.23 and 10.21 (codes 34 and 40), outside the ``gain`` row (``signoff run`` of commit 9e14f16). After the balance the output drifted by 0.38 mV/us with FD held (the ``model`` bench's step deck at tt, run for 30 us outside the bench), because the held gate ``vg`` fell by 36 uV/us: about 60 pA out of its 1.5 pF. Doubling the hold capacitance halved the drift. Removing the balance switches, the 1x switch or the gate current of the models did not change it. The current was the simulator's: ``rshunt=1e12`` puts 1 TOhm from every node to ground, internal nodes of the devices included, and the 34 extracted fingers of MCG hang about 1.6 pA each on ``vg``. A calibration decision comes 5.5 us after its reset sample, so the drift took about 2 mV from the 300 mV it compares, while the slope between two reads cancels it. With ``rshunt=1e14`` the gate falls by 0.36 uV/us, and the output moves by 0.02 mV over a decision, under 0.01% of the step (same deck). The ``column`` bench at tt then calibrates to code 33 and reads 10.14 again. The rest of the offset between the reads and the calibration is not traced (``calibration_read_offset`` in ``signoff/pending``). The operating points that the shunt was added for now start from the ``make nodeset`` seed, and three ``cm_dc`` samples at slow_cold take the transient fallback with 10 ns steps.
 
+Reads offset by the simulator's gmin
+   Each 10x read of the ``column`` bench left an output offset near -3.4 mV, and every calibrated run read 1.0 to 1.7% above 10 (``calibration_read_offset``). ngspice's default ``gmin`` of 1e-12 S sits across every junction, so it drained the floating FD during each read: the quarter and three-quarter steps measured 15.7 and 38.6 mV at tt, and 11.9 and 34.8 mV with ``gmin=1e-15`` beside ``rshunt=1e14`` (``signoff sim ... column --corner tt``, before and after). The same leak pulled the held gate during each decision. Every configuration now sets ``gmin=1e-15``; the calibrated gain at tt went from 10.14 at code 33 to 10.05 at code 32 in the same bench. The reads' midpoint then lies 23 mV below the balance at every corner (``chord`` bench), not the 27 mV measured with the leak.
+
+Calibration chord below the reads' slope
+   With the leak gone, the ``chord`` bench split the calibration's error at code 32 into its parts: the chord from the balance to 30 mV below it lay 0.33%, 0.40% and 0.52% below the slope of the quarter and three-quarter reads at tt, slow_cold and fast_hot, while the decision path (the reference's ten units against the rd step, the comparator after its autozero, the two inputs' attenuation) added -0.003%, -0.05% and +0.006%. The whole error is the chord's placement: the reads' curvature about their midpoint 23 mV below the balance, and the reads balancing near 1.645 V while the calibration balanced at VB_cal = 1.615 V. A first version of the bench referred the decision's input to the output through the attenuation measured in the reads, where the preamplifier saturates; at fast_hot, 12 mV from the threshold, it showed a false path error of +0.25% (+0.05% at a code near the threshold). The bench now interpolates the threshold between decisions at two codes.
+
+Whole-column record that did not stop
+   The ``column`` bench stops 76 us after ``cal_done`` on a condition on ``v(since)``, a node that its ``save`` line left out. ngspice reported the missing node at every time point and ran to its 500 us ceiling (20 minutes at slow_cold, and every figure void). The node is now saved; the run ends about 190 us into the record.
+
 Start-up bench without its reference currents at slow_cold
    With ``rshunt=1e14`` the operating point of the ``startup`` bench at slow_cold, which gives the running currents that the start-up is judged against, settled in the bias's state without current (8.7e-7 uA in the tail), so ``bias_startup`` read the whole record (140 us and 60 us; ``signoff run`` of commit 02f432b). The transient start-up itself was unchanged. The bench now starts that operating point from the column's seed (``benches/nodeset_core.spice``): 1.08, 1.67 and 0.61 us at tt, slow_cold and fast_hot, as before.
 
@@ -107,6 +116,15 @@ Dummy switches in sample_sub
 
 Logic and flow
 --------------
+
+Flow placement over the core
+   The first flow run of the controller with the tracking step and the 12-bit ``bias_ok`` wait stopped at global placement at 107% utilization (12.4k um2 of cells in the 110 um core). The core is now 130 um wide.
+
+Tracking request lost at a clock edge
+   In a deck of the controller alone, a ``recal`` edge at the instant of a clock edge was lost, because its edge detector read the pin directly. A two-flop synchroniser ahead of the edge detector fixed it.
+
+Warm-up bench at its limit
+   With one request every 1.5 K the warm-up from -40 to 105 C around the model reached 1.100 steps from 10 against the bench's 1.1, because the bench's temperature also rises during each step. The bench requests once a kelvin (1.070 steps).
 
 Vote count that no sweep could reach
    The calibration sweep first judged a vote count on the 99th percentile of the error that noise adds to a column, against the budget's 0.3%. It stayed near 0.6% from 5 to 15 votes at tt (0.52% at fast_hot), because a column whose chord sits within the decision noise of a threshold takes either of two codes one step apart at any count, so the sweep would have run to its limit of 31 without a count. The budget adds its lines in quadrature, so the line is now judged on the rms of the noise's change of the calibrated chord gain, which 13 votes held at every corner with the trim step of that time (0.291% at tt, 0.294% at slow_cold, 0.299% at fast_hot with 9, on efc6337); since the step was widened, 19 votes hold it. The 99th percentile is still printed.
