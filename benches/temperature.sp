@@ -31,6 +31,7 @@ raz az_src az 1k
 rlatch zero latch 1k
 rsel0 zero rd_sel0 1k
 rsel1 zero rd_sel1 1k
+rsel2 zero rd_sel2 1k
 rstep zero ref_step 1k
 rrst zero rst 1k
 rtx zero tx 1k
