@@ -5,7 +5,7 @@ gain against the fd level of the balance: at VB_cal, where the calibration balan
 .include controls.spice
 
 .param code=32 halfstep=1
-.param mid=1.615 high=1.66 low=1.57 drop=0.03
+.param mid=1.645 high=1.69 low=1.60 drop=0.03
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 vref vref 0 3.0
 
 * inputs at the calibration levels through about the ladder's tap resistance
-vin_rd in_rd 0 dc 1.615 ac 1
+vin_rd in_rd 0 dc 1.645 ac 1
 rin_rd in_rd rd_tap 300k
 vin_ref in_ref 0 dc 2.4 ac 1
 rin_ref in_ref ref_tap 300k
@@ -41,7 +41,7 @@ xdiode vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 
 * light loads, a second buffer: rd with its wiring alone (a short array), ref with the two
 * sampling capacitors in series and no comparator
-vin_light in_light 0 dc 1.615 ac 1
+vin_light in_light 0 dc 1.645 ac 1
 rin_light in_light light_tap 300k
 xlight light_tap light ref_tap ref_light vref vdda 0 ladder_buffer
 xw_light light 0 cap_cmim w=5u l=5u m=1

@@ -12,7 +12,7 @@ vref vref 0 3.0
 vcharge charge 0 0
 
 * fd driven by the noise input; the transient steps it by 30 mV for the trim search
-vfd fd_a 0 dc 1.615 ac 1 pwl(0 1.615 6u 1.615 7u 1.585)
+vfd fd_a 0 dc 1.645 ac 1 pwl(0 1.645 6u 1.645 7u 1.615)
 vbal bal_src 0 dc 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 rbal bal_src bal 1k
 

@@ -5,7 +5,7 @@ settling at 10x: the transfer step of a read after a saturated 10x row, and of t
 .include controls.spice
 
 .param code=32 halfstep=0
-.param level=1.615
+.param level=1.645
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

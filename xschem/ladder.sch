@@ -81,14 +81,14 @@ C {sg13g2_pr/rhigh.sym} 960 400 0 0 {name=RT w=1e-6 l=10.04e-6 model=rhigh body=
 C {lab_pin.sym} 960 370 0 0 {name=l33 sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 960 430 0 1 {name=l34 sig_type=std_logic lab=vb}
 T {1 unit, vb at 57 units} 990 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 960 600 0 0 {name=RP w=1e-6 l=32.02e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 960 600 0 0 {name=RP w=1e-6 l=21.87e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 570 0 0 {name=l35 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 960 630 0 1 {name=l36 sig_type=std_logic lab=vb_cal}
-T {95 mv, the mean reset pedestal} 990 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 960 800 0 0 {name=RO w=1e-6 l=3.95e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {65 mv, the reset pedestal: vb_cal is where the reads balance} 990 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 960 800 0 0 {name=RO w=1e-6 l=2.60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 770 0 0 {name=l37 sig_type=std_logic lab=vb_cal}
 C {lab_pin.sym} 960 830 0 1 {name=l38 sig_type=std_logic lab=vb_reset}
-T {12 mv, set from the reads' midpoint} 990 780 0 0 0.2 0.2 {}
+T {8 mv: the chord's centre on the reads' midpoint, 23 mv below the balance} 990 780 0 0 0.2 0.2 {}
 T {0.51 um of length moves vb_reset by 1.5 mv; the other taps move by under 0.7 mv a step} 990 840 0 0 0.2 0.2 {}
 T {rd step, 2 x 2 matched units} 1380 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 1440 0 0 0 {name=RU11 w=7.6e-6 l=82.82e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -106,10 +106,10 @@ C {sg13g2_pr/rhigh.sym} 1440 600 0 0 {name=RU14 w=7.6e-6 l=82.82e-6 model=rhigh 
 C {lab_pin.sym} 1440 570 0 0 {name=l45 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1440 630 0 1 {name=l46 sig_type=std_logic lab=vb_step}
 T {lower string} 1860 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=RN w=1e-6 l=44.88e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=RN w=1e-6 l=56.38e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l47 sig_type=std_logic lab=vb_step}
 C {lab_pin.sym} 1920 30 0 1 {name=l48 sig_type=std_logic lab=vlr_ref}
-T {4.43 units} 1950 -20 0 0 0.2 0.2 {}
+T {5.57 units} 1950 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1920 200 0 0 {name=RL1 w=1e-6 l=81.07e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 170 0 0 {name=l49 sig_type=std_logic lab=vlr_ref}
 C {lab_pin.sym} 1920 230 0 1 {name=l50 sig_type=std_logic lab=l5}
