@@ -1,10 +1,10 @@
 bias start-up with the column's loads on its outputs: supply ramps of 1 us and 1 ms, vref late
 .param tramp=1u vref_delay=0
 
-* supplies; vref rises in 1 us, with vdda or vref_delay after it
+* supplies; vref ramps as vdda does, together with it or vref_delay after it
 vramp ramp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsupply ramp vdda 10
-vreference refsrc 0 dc 3.0 pwl(0 0 {vref_delay} 0 {vref_delay+1u} 3.0)
+vreference refsrc 0 dc 3.0 pwl(0 0 {vref_delay} 0 {vref_delay+tramp} 3.0)
 rreference refsrc vref 100
 
 * ladder for the supply sense tap
@@ -22,9 +22,10 @@ xsource source vbp vdda vdda sg13_hv_pmos w=11.5u l=4u ng=1
 vsource source 0 1.5
 xcascodes vdda vbpc vdda vdda sg13_hv_pmos w=48u l=1u ng=12
 
-* ok into a level shifter input
-xokp okb ok vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
-xokn okb ok 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
+* ok into level_down's input stage, which runs on vddd
+vddd vddd 0 {vddd}
+xokp okb ok vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1
+xokn okb ok 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 * the operating point that gives the running currents starts from the column's running state
 * (make nodeset), since the bias also has a state without current, which the operating point
 * found at slow_cold
@@ -46,7 +47,7 @@ if tail_op lt 2e-6
   echo "the operating point holds no bias current"
 end
 
-save v(vdda) v(ok) v(xbias.kick) i(vtail) i(vcomparator) i(vsource)
+save v(vdda) v(vref) v(ok) v(xbias.kick) i(vtail) i(vcomparator) i(vsource)
 let tstop = vref_delay + tramp + 40u
 tran 10n $&tstop 0 0.1u
 let last = length(time) - 1
@@ -83,9 +84,18 @@ print t_start_us
 let high = v(ok) gt 0.5 * v(vdda)
 let ok_final = high[last]
 print ok_final
+
+* both supplies where ok rises for the last time; ok must wait for vdda above 2.9 V and for
+* vref, whose threshold the margin is judged against
+meas tran t_vref when v(vref)=2.7 rise=1
 if ok_final gt 0
-  let t_ok_us = 1e6 * (vecmax(time * (1 - high)) - t90)
-  print t_ok_us
+  let t_rise = vecmax(time * (1 - high))
+  let t_ok_us = 1e6 * (t_rise - t90)
+  meas tran vdda_at_ok find v(vdda) at=$&t_rise
+  meas tran vref_at_ok find v(vref) at=$&t_rise
+  let vref_wait_us = 1e6 * (t_rise - t_vref)
+  let vref_margin_v = vref_at_ok - 2.7
+  print t_ok_us vdda_at_ok vref_at_ok vref_wait_us vref_margin_v
 end
 .endc
 .end

@@ -486,7 +486,7 @@ T {small, drives one gate} 1080 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2800 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 2770 0 1 {name=l325 sig_type=std_logic lab=nor}
 C {lab_pin.sym} 1340 2800 0 0 {name=l326 sig_type=std_logic lab=under}
-C {lab_pin.sym} 1380 2830 0 1 {name=l327 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1380 2830 0 1 {name=l327 sig_type=std_logic lab=nor2}
 C {lab_pin.sym} 1380 2800 0 1 {name=l328 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2800 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2770 0 1 {name=l329 sig_type=std_logic lab=ok}
@@ -498,14 +498,86 @@ C {lab_pin.sym} 2060 2770 0 1 {name=l333 sig_type=std_logic lab=ok}
 C {lab_pin.sym} 2020 2800 0 0 {name=l334 sig_type=std_logic lab=under}
 C {lab_pin.sym} 2060 2830 0 1 {name=l335 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 2800 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2800 0 0 {name=MI1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2800 0 0 {name=MI1 w=1u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 2770 0 1 {name=l337 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2360 2800 0 0 {name=l338 sig_type=std_logic lab=ok}
 C {lab_pin.sym} 2400 2830 0 1 {name=l339 sig_type=std_logic lab=okb}
 C {lab_pin.sym} 2400 2800 0 1 {name=l340 sig_type=std_logic lab=vdda}
-T {drives MH only} 2440 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MI2 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {drives MH only; long, so that its crowbar current on vdda stays small} 2440 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MI2 w=0.5u l=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 1 {name=l341 sig_type=std_logic lab=okb}
 C {lab_pin.sym} -20 3000 0 0 {name=l342 sig_type=std_logic lab=ok}
 C {lab_pin.sym} 20 3030 0 1 {name=l343 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3000 0 1 {name=l344 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 3000 0 0 {name=MQ5 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2970 0 1 {name=l345 sig_type=std_logic lab=nor2}
+C {lab_pin.sym} 320 3000 0 0 {name=l346 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 360 3030 0 1 {name=l347 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 360 3000 0 1 {name=l348 sig_type=std_logic lab=vdda}
+T {third input: vref below its range} 400 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 3000 0 0 {name=MQ6 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2970 0 1 {name=l349 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 660 3000 0 0 {name=l350 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 700 3030 0 1 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 3000 0 1 {name=l352 sig_type=std_logic lab=vss}
+T {vref sense: vtap against two stacked vgs of the core current, loose but independent of both supplies} 0 3110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MPL w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l353 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 3200 0 0 {name=l354 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 3230 0 1 {name=l355 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 20 3200 0 1 {name=l356 sig_type=std_logic lab=vdda}
+T {as MPN, 0.8 ua at tt} 60 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 3200 0 0 {name=MCL w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 3170 0 1 {name=l357 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 320 3200 0 0 {name=l358 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 360 3230 0 1 {name=l359 sig_type=std_logic lab=level}
+C {lab_pin.sym} 360 3200 0 1 {name=l360 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 3200 0 0 {name=MDL w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3170 0 1 {name=l361 sig_type=std_logic lab=level}
+C {lab_pin.sym} 660 3200 0 0 {name=l362 sig_type=std_logic lab=level}
+C {lab_pin.sym} 700 3230 0 1 {name=l363 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 700 3200 0 1 {name=l364 sig_type=std_logic lab=vss}
+T {as MNN} 740 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 3200 0 0 {name=MDM w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 3170 0 1 {name=l365 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1000 3200 0 0 {name=l366 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1040 3230 0 1 {name=l367 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 3200 0 1 {name=l368 sig_type=std_logic lab=vss}
+T {weak inversion; level at 1.45 v at tt and 1.23 to 1.66 v over the corners} 1080 3240 0 0 0.2 0.2 {}
+T {comparator, vref_low high while vtap lies below level, that is vref under 2.1 to 2.9 v} 0 3310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=MTR w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l375 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} -20 3400 0 0 {name=l376 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 3430 0 1 {name=l377 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3400 0 1 {name=l378 sig_type=std_logic lab=vss}
+T {as MT} 60 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 3400 0 0 {name=MAR w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 3370 0 1 {name=l379 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 320 3400 0 0 {name=l380 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 360 3430 0 1 {name=l381 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 360 3400 0 1 {name=l382 sig_type=std_logic lab=vss}
+T {matched pair, as MA and MB} 400 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 3400 0 0 {name=MBR w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3370 0 1 {name=l383 sig_type=std_logic lab=rstage}
+C {lab_pin.sym} 660 3400 0 0 {name=l384 sig_type=std_logic lab=level}
+C {lab_pin.sym} 700 3430 0 1 {name=l385 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 700 3400 0 1 {name=l386 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 3400 0 0 {name=MLR1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 3370 0 1 {name=l387 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 3400 0 0 {name=l388 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 1040 3430 0 1 {name=l389 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 1040 3400 0 1 {name=l390 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 3400 0 0 {name=MLR2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 3370 0 1 {name=l391 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1340 3400 0 0 {name=l392 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 1380 3430 0 1 {name=l393 sig_type=std_logic lab=rstage}
+C {lab_pin.sym} 1380 3400 0 1 {name=l394 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 3400 0 0 {name=MOR w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 3370 0 1 {name=l395 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 3400 0 0 {name=l396 sig_type=std_logic lab=rstage}
+C {lab_pin.sym} 1720 3430 0 1 {name=l397 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 1720 3400 0 1 {name=l398 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/rhigh.sym} 2040 3400 0 0 {name=RKR w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 3370 0 0 {name=l399 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 2040 3430 0 0 {name=l400 sig_type=std_logic lab=vss}
+T {as RK: no current while vref is up} 2100 3440 0 0 0.2 0.2 {}
