@@ -27,6 +27,12 @@ xladder vref 0 sel0 sel0b sel1 sel1b sel2 sel2b step stepb rd_tap ref_tap vlr_re
 xbuffer rd_tap rd ref_tap ref vref vdda 0 ladder_buffer
 xload rd 0 cap_cmim w=48u l=48u m=1
 
+* the decoder's series nodes float between two open devices, and at slow_cold the operating
+* point of some codes failed without a start
+.nodeset v(rd)=1.6 v(rd_tap)=1.6 v(ref)=2.4 v(ref_tap)=2.4
+.nodeset v(xladder.x0)=3 v(xladder.x1)=3 v(xladder.x2)=3 v(xladder.x3)=3
+.nodeset v(xladder.y0)=3 v(xladder.y1)=3 v(xladder.y2)=3 v(xladder.y3)=3
+
 .control
 op
 let tap_step_mv = 1000 * (v(xladder.vb_reset) - v(xladder.vb_step))
