@@ -109,15 +109,19 @@ results:
 	python3 doc/results.py $(RUN) doc/results.rst
 
 # calibration in the model over 100 noise seeds and 64 mismatch draws at each corner, for vote
-# counts 1, 3, 5 and up until the decision noise holds its budget line; doc/calibration.rst.
-# The model bench misses model_gain away from tt, where it is not judged, so its status is not
-# the target's; a run that wrote no parameters stops the sweep.
+# counts 1, 3, 5 and up until the decision noise holds its budget line by two standard errors;
+# doc/calibration.rst. The model bench misses model_gain away from tt, where it is not judged,
+# so its status is not the target's; a run that wrote no parameters stops the sweep. The model
+# benches take turns under a lock, since each runs two ngspice decks at a time, and the Icarus
+# sweeps run side by side under make -j3.
 calibration_corners := tt slow_cold fast_hot
 
 calibration-noise: $(addprefix calibration-noise-,$(calibration_corners))
 	cat $(foreach corner,$(calibration_corners),build/calibration-noise/$(corner)/runs/results.txt)
 
 calibration-noise-%: netlist rtl layout
-	-signoff sim signoff/column.toml model --corner $* --out build/calibration-noise/$*
+	@mkdir -p build/calibration-noise
+	-flock build/calibration-noise/model.lock \
+		signoff sim -j 1 signoff/column.toml model --corner $* --out build/calibration-noise/$*
 	tclsh benches/calibration_noise.tcl $* build/calibration-noise/$*/spec/model/$*/params.txt \
 		build/calibration-noise/$*/runs

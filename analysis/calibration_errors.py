@@ -1,6 +1,7 @@
 """Calibrated gain errors of the model's calibration runs."""
 
 import math
+import random
 import re
 import sys
 from pathlib import Path
@@ -53,19 +54,69 @@ def summary(results):
     }
 
 
+def changes_by_draw(results, quiet):
+    """Each draw's chord changes against its noiseless calibration, and the changes in the
+    error's magnitude."""
+    reference = {draw: chord for (_, draw), (_, _, _, chord) in quiet.items()}
+    draws = {}
+    for (seed, draw), (_, _, _, chord) in results.items():
+        if draw not in reference:
+            raise ValueError(f"draw {draw} has no noiseless calibration")
+        changes, added = draws.setdefault(draw, ([], []))
+        changes.append(chord - reference[draw])
+        added.append(abs(chord) - abs(reference[draw]))
+    return draws
+
+
 def noise_effect(results, quiet, budget_pct):
     """The noise's change of each column's calibrated chord gain against the same draw's
     noiseless calibration: its rms, which the budget's quadrature sum takes as the decision-noise
     line, and the 99th percentile of the change in the error's magnitude."""
-    reference = {draw: chord for (_, draw), (_, _, _, chord) in quiet.items()}
-    changes, added = [], []
-    for (seed, draw), (_, _, _, chord) in results.items():
-        if draw not in reference:
-            raise ValueError(f"draw {draw} has no noiseless calibration")
-        changes.append(chord - reference[draw])
-        added.append(abs(chord) - abs(reference[draw]))
+    draws = changes_by_draw(results, quiet)
+    changes = [change for draw in draws.values() for change in draw[0]]
+    added = [value for draw in draws.values() for value in draw[1]]
     rms = math.sqrt(sum(change ** 2 for change in changes) / len(changes))
     return {"noise_rms_pct": rms, "noise_p99_pct": percentile(added, 0.99), "holds": int(rms <= budget_pct)}
+
+
+def standard_errors(results, quiet, resamples=1000, seed=1):
+    """Standard errors of the 99th percentile of the calibrated error and of the noise's rms,
+    by a bootstrap over mismatch draws: each resample takes as many draws as were run, with
+    replacement and every seed of each, since the seeds of one column share its distance from
+    a threshold; the error is the standard deviation of the figure over the resamples."""
+    draws = changes_by_draw(results, quiet)
+    errors = {}
+    for (_, draw), (error, _, _, _) in results.items():
+        errors.setdefault(draw, []).append(abs(error))
+    names = sorted(draws)
+    if len(names) < 2:
+        raise ValueError("a bootstrap over draws needs two draws or more")
+    squares = {draw: sum(change ** 2 for change in draws[draw][0]) for draw in names}
+    counts = {draw: len(draws[draw][0]) for draw in names}
+
+    generator = random.Random(seed)
+    percentiles, rms_values = [], []
+    for _ in range(resamples):
+        picked = [generator.choice(names) for _ in names]
+        pooled = [value for draw in picked for value in errors[draw]]
+        percentiles.append(percentile(pooled, 0.99))
+        rms_values.append(math.sqrt(sum(squares[draw] for draw in picked) / sum(counts[draw] for draw in picked)))
+    return {"cal_error_p99_se_pct": deviation(percentiles), "noise_rms_se_pct": deviation(rms_values)}
+
+
+def deviation(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def judged(results, quiet, budget_pct, margin_errors=2.0):
+    """The noise's effect with its standard errors; a vote count holds the decision-noise line
+    when its rms lies below the line by margin_errors standard errors or more."""
+    figures = noise_effect(results, quiet, budget_pct) | standard_errors(results, quiet)
+    margin = budget_pct - figures["noise_rms_pct"]
+    figures["noise_margin_pct"] = margin
+    figures["holds"] = int(margin >= margin_errors * figures["noise_rms_se_pct"])
+    return figures
 
 
 def show(figures, digits=4):
@@ -80,7 +131,7 @@ def main(argv):
         _, _, path, expected, quiet_path, draws, budget = argv
         results = read(path, int(expected))
         # more digits than the sweep's table prints, so that it rounds once
-        show(summary(results) | noise_effect(results, read(quiet_path, int(draws)), float(budget)), 6)
+        show(summary(results) | judged(results, read(quiet_path, int(draws)), float(budget)), 6)
     else:
         sys.exit("usage: python3 -m analysis.calibration_errors LOG COUNT\n"
                  "       python3 -m analysis.calibration_errors noise LOG COUNT QUIET_LOG DRAWS BUDGET_PCT")

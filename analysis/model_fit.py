@@ -162,7 +162,157 @@ def sampled_noise(capacitance, celsius, attenuation, gain):
     return math.sqrt(variance) / attenuation / gain
 
 
-def derive(figures, ramp, frequency, density, netlist):
+def subcircuit(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not match:
+        raise ValueError(f"no {name} in the netlist")
+    return match.group(1)
+
+
+def device_area(netlist, cell, device):
+    """Gate area of one device of a cell, square microns, from its total width and length."""
+    for line in subcircuit(netlist, cell).splitlines():
+        words = line.split()
+        if words and words[0].lower() == device.lower():
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if "w" not in values or "l" not in values:
+                break
+            return spice_number(values["w"]) * spice_number(values["l"]) * 1e12
+    raise ValueError(f"no device {device} with w and l in {cell}")
+
+
+def mismatch_coefficients(text):
+    """Pelgrom coefficients of the kit's hv devices: (model, parameter) to its sigma at 1 um2,
+    volts for delvto and a fraction for factuo."""
+    coefficients = {}
+    for match in re.finditer(r"^\.param\s+sg13g2_hv_(nmos|pmos)_(delvto|factuo)_mm\s*=\s*(\S+)", text, re.M):
+        kind, parameter, value = match.groups()
+        coefficients[(f"sg13_hv_{kind}", parameter)] = float(value)
+    if len(coefficients) != 4:
+        raise ValueError("the kit's mismatch file lacks the hv delvto and factuo coefficients")
+    return coefficients
+
+
+def read_sensitivities(path):
+    """Rows of cell, device, parameter, change at the latch's inputs (volts) and step."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 5 or words[2] not in ("delvto", "factuo"):
+            raise ValueError(f"{path}:{number}: garbled sensitivity {line!r}")
+        change, step = float(words[3]), float(words[4])
+        if math.isnan(change) or step <= 0:
+            raise ValueError(f"{path}:{number}: change {words[3]}, step {words[4]}")
+        rows.append((words[0], words[1], words[2], change, step))
+    if not rows:
+        raise ValueError(f"{path}: no sensitivities")
+    return rows
+
+
+def device_model(netlist, cell, device):
+    for line in subcircuit(netlist, cell).splitlines():
+        words = [word.lower() for word in line.split()]
+        if words and words[0] == device.lower():
+            for model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                if model in words:
+                    return model
+    raise ValueError(f"no hv device {device} in {cell}")
+
+
+def comparator_offset(rows, netlist, coefficients):
+    """Sigma of the comparator's offset at the latch's inputs, volts.
+
+    Each row moves one device of a matched pair by a step of its Vt (delvto, volts) or of its
+    mobility (factuo, relative) and gives the change of the held level (preamplifiers) or of
+    the threshold (latch) at the latch's inputs. The kit draws each device's delvto and factuo
+    with a sigma of coefficient / sqrt(W L) (W L in um2, W over every finger), and the pair's
+    other device, whose change is the same with the sign turned, is drawn apart, so
+
+        sigma^2 = sum over rows of 2 (change / step * coefficient / sqrt(W L))^2
+
+    Left out are the preamplifiers' loads, tails and capacitors, whose errors the autozero
+    stores, and the latch's tail and output stage, which are common to both sides or act only
+    after the decision."""
+    variance, parts = 0.0, {}
+    for cell, device, parameter, change, step in rows:
+        model = device_model(netlist, cell, device)
+        sigma = coefficients[(model, parameter)] / math.sqrt(device_area(netlist, cell, device))
+        part = 2 * (change / step * sigma) ** 2
+        variance += part
+        parts[f"{cell}_{device}_{parameter}"] = math.sqrt(part)
+    return math.sqrt(variance), parts
+
+
+def log_interpolate(x, xs, ys):
+    """ys at x, straight between points on log-log axes; x must lie within xs."""
+    if not xs[0] <= x <= xs[-1]:
+        raise ValueError(f"{x:.4g} Hz lies outside {xs[0]:.4g} to {xs[-1]:.4g} Hz")
+    for i in range(len(xs) - 1):
+        if x <= xs[i + 1]:
+            share = math.log(x / xs[i]) / math.log(xs[i + 1] / xs[i])
+            return ys[i] * (ys[i + 1] / ys[i]) ** share
+    return ys[-1]
+
+
+def comparator_noise(frequency, latch_density, input_density, chain_frequency, chain_response):
+    """Rms noise (volts) of the comparator's own devices at the latch's inputs: the latch's
+    density less the inputs' density through the preamplifiers' response, integrated over the
+    frequencies given (trapezoids in power)."""
+    if not len(frequency) == len(latch_density) == len(input_density) >= 5:
+        raise ValueError("the latch's and the inputs' noise need the same five points or more")
+    if min(chain_response) <= 0 or min(frequency) <= 0:
+        raise ValueError("the preamplifiers' response has a point at or below zero")
+    own = [latch ** 2 - (log_interpolate(f, chain_frequency, chain_response) * source) ** 2
+           for f, latch, source in zip(frequency, latch_density, input_density)]
+    variance = sum((frequency[i + 1] - frequency[i]) * (own[i] + own[i + 1]) / 2 for i in range(len(own) - 1))
+    if variance <= 0:
+        raise ValueError("the latch's noise is no larger than its inputs' noise through the preamplifiers")
+    return math.sqrt(variance)
+
+
+def coupling_capacitance(netlist, nodes=("outp", "outn")):
+    """cap_cmim area on each output of preamp_oos, whose reset freezes kT/C there, farads."""
+    capacitance = {node: 0.0 for node in nodes}
+    for line in subcircuit(netlist, "preamp_oos").splitlines():
+        words = line.split()
+        if len(words) < 4 or "cap_cmim" not in [word.lower() for word in words]:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        area = spice_number(values["w"]) * spice_number(values["l"]) * int(spice_number(values.get("m", "1")))
+        for node in words[1:3]:
+            if node in capacitance:
+                capacitance[node] += CMIM_DENSITY * area
+    empty = [node for node, value in capacitance.items() if value == 0]
+    if empty:
+        raise ValueError(f"no coupling capacitor on {', '.join(empty)}")
+    return capacitance
+
+
+def decision_noise(in_band, capacitance, celsius):
+    """Rms noise at the latch's inputs in a decision: the second stage stores its inputs' noise
+    when it releases and the latch sees it again, so the band's variance counts twice, beside
+    the kT/C that the release freezes on the coupling capacitors."""
+    frozen = sum(BOLTZMANN * (celsius + 273.15) / value for value in capacitance.values())
+    return math.sqrt(2 * in_band ** 2 + frozen)
+
+
+def temperature_coefficient(temperatures, gains, reference=27.0):
+    """Least-squares slope of the gain against temperature, per kelvin of the gain at the
+    reference temperature, which must be among the points."""
+    if len(temperatures) != len(gains) or len(temperatures) < 2 or len(set(temperatures)) < 2:
+        raise ValueError("the gain needs two temperatures or more")
+    if reference not in temperatures:
+        raise ValueError(f"no gain at {reference} C")
+    mean_t = sum(temperatures) / len(temperatures)
+    mean_g = sum(gains) / len(gains)
+    slope = sum((t - mean_t) * (g - mean_g) for t, g in zip(temperatures, gains)) / sum(
+        (t - mean_t) ** 2 for t in temperatures)
+    return slope / gains[temperatures.index(reference)]
+
+
+def derive(figures, ramp, frequency, density, netlist, comparator, sensitivities, coefficients):
     """Model parameters, and the checks printed beside them."""
     resistance = {code: figures[f"r_{code}"] for code in range(64)}
     base, bits, half, additive_error = load_segments(resistance, figures["r_half"])
@@ -195,12 +345,31 @@ def derive(figures, ramp, frequency, density, netlist):
     capacitance = sampling_capacitance(netlist)
     ktc = sampled_noise(capacitance, figures["celsius"], figures["attenuation"], figures["gain_ac"])
 
+    # the comparator, referred to its inputs through the gain to the latch and then to the
+    # differential output ahead of sample_sub through the attenuation
+    referral = figures["chain_gain"] * figures["attenuation"]
+    if figures["chain_gain"] <= 1:
+        raise ValueError(f"the preamplifiers' gain to the latch is {figures['chain_gain']}")
+    in_band = comparator_noise(*comparator)
+    latch_noise = decision_noise(in_band, coupling_capacitance(netlist), figures["celsius"])
+    offset, offset_parts = comparator_offset(sensitivities, netlist, coefficients)
+
+    temperatures = [-40.0, 27.0, 105.0]
+    gains = [figures["gain_t_m40"], figures["gain_t_27"], figures["gain_t_105"]]
+    gain_tc = temperature_coefficient(temperatures, gains)
+
     parameters = {
         "gm_cs": gm_cs, "gm_cg": gm_cg, "g_out": g_out, "rl_base": base,
         **{f"rl_bit{bit}": bits[bit] for bit in range(6)}, "rl_half": half,
         "nl_a2": a2, "nl_a3": a3,
         "noise_white": white, "noise_flicker": flicker, "noise_pole": pole, "ktc_v": ktc,
+        "read_interval": figures["read_interval"],
         "attenuation": figures["attenuation"],
+        "comp_offset_sigma": offset / referral, "comp_noise": latch_noise / referral,
+        "gain_sigma": figures["gain_sigma"],
+        "gain_tc": gain_tc, "temp_ref": figures["celsius"],
+        "vb_cal": figures["vb_cal"], "rd_store": figures["rd_store"],
+        "read_low": figures["read_low"], "read_high": figures["read_high"],
         "follower_gain": figures["follower_gain"], "clip_1x_v": figures["clip_1x_v"],
     }
     checks = {
@@ -211,6 +380,11 @@ def derive(figures, ramp, frequency, density, netlist):
         "noise_fit_band_uv": 1e6 * band_noise(white, flicker),
         "noise_spectrum_uv": 1e6 * figures["inoise_total"],
         "ktc_uv": 1e6 * ktc,
+        "comp_offset_latch_mv": 1e3 * offset,
+        **{f"offset_{name}_uv": 1e6 * value / referral for name, value in offset_parts.items()},
+        "comp_noise_band_latch_uv": 1e6 * in_band,
+        "comp_noise_latch_uv": 1e6 * latch_noise,
+        "gain_tc_pct_per_k": 100 * gain_tc,
     }
     return parameters, checks
 
@@ -227,20 +401,32 @@ def read_ramp(path, level):
     return drop, output
 
 
-def main(figures_path, ramp_path, density_path, netlist_path, out_path):
+def main(figures_path, ramp_path, density_path, chain_path, latch_path, input_path, sensitivities_path,
+         netlist_path, mismatch_path, out_path):
     names = [f"r_{code}" for code in range(64)] + [
         "r_half", "i_cs", "i_cg", "source_share", "z_side", "pair_code", "gain_ac", "attenuation",
-        "inoise_total", "celsius", "follower_gain", "clip_1x_v", "ramp_level"]
+        "inoise_total", "celsius", "follower_gain", "clip_1x_v", "ramp_level", "chain_gain",
+        "gain_t_m40", "gain_t_27", "gain_t_105", "vb_cal", "rd_store", "read_low", "read_high",
+        "read_interval", "gain_sigma"]
     figures = read_figures(figures_path, names)
     ramp = read_ramp(ramp_path, figures["ramp_level"])
     frequency, density = read_density(density_path)
-    parameters, checks = derive(figures, ramp, frequency, density, Path(netlist_path).read_text())
+    chain = waveform.read(chain_path, ["chain"])
+    latch = waveform.read(latch_path, ["density"])
+    source = waveform.read(input_path, ["density"])
+    if latch["scale"] != source["scale"]:
+        raise ValueError("the latch's and the inputs' noise were taken at different frequencies")
+    comparator = (latch["scale"], latch["density"], source["density"], chain["scale"], chain["chain"])
+    parameters, checks = derive(figures, ramp, frequency, density, Path(netlist_path).read_text(), comparator,
+                                read_sensitivities(sensitivities_path),
+                                mismatch_coefficients(Path(mismatch_path).read_text()))
     Path(out_path).write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
     for name, value in {**parameters, **checks}.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: python3 -m analysis.model_fit FIGURES RAMP DENSITY NETLIST PARAMETERS")
+    if len(sys.argv) != 11:
+        sys.exit("usage: python3 -m analysis.model_fit FIGURES RAMP DENSITY CHAIN LATCH_DENSITY INPUT_DENSITY "
+                 "SENSITIVITIES NETLIST MISMATCH_LIB PARAMETERS")
     main(*sys.argv[1:])

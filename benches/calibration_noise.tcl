@@ -1,5 +1,5 @@
 # calibration in the model over noise seeds and mismatch draws at one corner, for rising
-# vote counts until the decision noise stays within its budget line
+# vote counts until the decision noise stays within its budget line by two standard errors
 lassign $argv corner parameters out
 if {$out eq "" || ![file exists $parameters]} {
     puts stderr "usage: tclsh benches/calibration_noise.tcl CORNER PARAMETERS OUT (parameters from the model bench)"
@@ -16,13 +16,23 @@ proc fail {message} {
     exit 1
 }
 
+# the calibration runs at the temperature of the model bench's block runs
+set channel [open $parameters r]
+set celsius ""
+foreach line [split [read $channel] "\n"] {
+    if {[regexp {^temp_ref\s+(\S+)$} $line -> value]} { set celsius $value }
+}
+close $channel
+if {![string is double -strict $celsius]} { fail "no temp_ref in $parameters" }
+
 # one Icarus build and run a vote count, with the noise silenced when quiet is set
 proc start {name votes seeds noise} {
-    global parameters out draws
+    global parameters out draws celsius
     set bench [file join $out $name.vvp]
     if {[catch {exec iverilog -g2012 -s calibration_tb "-DMODEL_PARAMS=\"$parameters\"" \
             -P calibration_tb.SEEDS=$seeds -P calibration_tb.DRAWS=$draws -P calibration_tb.FIRST_DRAW=1 \
-            -P calibration_tb.VOTES=$votes -P calibration_tb.NOISE_SCALE=$noise -o $bench \
+            -P calibration_tb.VOTES=$votes -P calibration_tb.NOISE_SCALE=$noise \
+            -P calibration_tb.TEMP_C=$celsius -o $bench \
             rtl/column_ctrl.sv model/column_model.sv tb/calibration_tb.sv 2>@1} message]} {
         if {[regexp -nocase {error} $message]} { fail "$name: $message" }
     }
@@ -54,7 +64,7 @@ finish quiet [start quiet 1 1 0.0]
 
 set table [file join $out results.txt]
 set channel [open $table w]
-puts $channel "corner votes worst_pct p99_pct noise_rms_pct noise_p99_pct fails beyond_2pct holds"
+puts $channel "corner votes worst_pct p99_pct p99_se_pct noise_rms_pct noise_rms_se_pct margin_pct noise_p99_pct fails beyond_2pct holds"
 set chosen 0
 for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
     set counts [list $votes]
@@ -67,9 +77,11 @@ for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
         if {$chosen} break
         set figures [judge votes_$count [expr {$seeds * $draws}]]
         set holds [dict get $figures holds]
-        set line [format "%s %d %.3f %.3f %.3f %.3f %d %d %s" $corner $count \
+        set line [format "%s %d %.3f %.3f %.3f %.3f %.3f %.3f %.3f %d %d %s" $corner $count \
             [dict get $figures cal_error_worst_pct] [dict get $figures cal_error_p99_pct] \
-            [dict get $figures noise_rms_pct] [dict get $figures noise_p99_pct] \
+            [dict get $figures cal_error_p99_se_pct] [dict get $figures noise_rms_pct] \
+            [dict get $figures noise_rms_se_pct] [dict get $figures noise_margin_pct] \
+            [dict get $figures noise_p99_pct] \
             [dict get $figures cal_fail_count] [dict get $figures cal_beyond_2pct] [expr {$holds ? "yes" : "no"}]]
         puts $channel $line
         flush $channel
@@ -79,7 +91,7 @@ for {set votes 1} {$votes <= $largest_count && !$chosen} {incr votes 4} {
 }
 close $channel
 if {!$chosen} {
-    puts "$corner: no vote count up to $largest_count holds the decision-noise line of $budget_pct%"
+    puts "$corner: no vote count up to $largest_count holds the decision-noise line of $budget_pct% by two standard errors"
     exit 1
 }
 puts "$corner: chosen votes $chosen"

@@ -4,8 +4,34 @@ set corner $env(SIGNOFF_CORNER)
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set stdcells $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set votes [expr {[info exists env(MODEL_VOTES)] ? $env(MODEL_VOTES) : 19}]
-set level 1.615
 set pair_code 32
+
+# rd levels of the calibration as the ladder sets them: the balance at VB_cal, the stored reset
+# rd_store below it; the block runs balance at VB_cal. Both follow the ladder's taps, which are
+# still moving (VB_cal toward 1.640 V, where the reads balance, and rd_store toward 8 mV).
+set vb_cal 1.615
+set rd_store 0.012
+
+# FD's drop below the balance at the quarter and three-quarter reads of the column bench (chord
+# bench at tt), the two points of the gain row
+set read_low 0.0119
+set read_high 0.0348
+
+# column-to-column sigma over mean of the uncalibrated gain at mid code, from the mismatch
+# bench's 16 samples at each corner (signoff sim signoff/column.toml mismatch --samples 16),
+# since a command bench runs once a sample and its nominal run draws no mismatch
+set gain_spread {tt 0.01413 slow_cold 0.02146 fast_hot 0.02223}
+
+# the kit's mismatch coefficients for the comparator's offset
+set mismatch_lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib
+
+# Vt step in the comparator's sensitivity runs, volts
+set vt_step 0.01
+
+# az release to latch in a calibration decision (9 clocks) and in a 10x read (11 clocks)
+set decision_hold 4.5e-6
+set read_interval 5.5e-6
+set noise_low [format %.4g [expr {1 / (2 * 3.141592653589793 * $decision_hold)}]]
 
 proc fail {message} {
     puts stderr "model bench: $message"
@@ -101,8 +127,9 @@ vtx_b tx_b 0 0
 vrst_b rst_b 0 {vdd}
 }
 
-# the column core at a code, balanced until 4 us, with fd driven through 10 kohm
-proc balanced {code wave} {
+# the column core at a code, balanced until 4 us and sampled when az falls, with fd driven
+# through 10 kohm
+proc balanced {code wave {az_end 4u}} {
     global root sources
     return ".include $root/benches/hookup.spice
 .include $root/benches/controls.spice
@@ -112,7 +139,7 @@ vfd fd_src 0 pwl($wave)
 rfd fd_src fd_a 10k
 vbal bal_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 rbal bal_src bal 1k
-vaz az_src 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+vaz az_src 0 pwl(0 {vddd} $az_end {vddd} [expr {[string map {u e-6} $az_end] + 5e-9}] 0)
 raz az_src az 1k"
 }
 
@@ -122,7 +149,7 @@ set pair [deck pair "model bench: the pair at its balanced point, its output imp
 .include $root/benches/controls.spice
 .param code=$pair_code halfstep=0
 $sources
-vfd fd_a 0 dc $level ac 1
+vfd fd_a 0 dc $vb_cal ac 1
 vbal bal_src 0 dc 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 rbal bal_src bal 1k
 vaz az_src 0 dc 0 pwl(0 {vddd} 1 {vddd})
@@ -216,6 +243,23 @@ print inoise_total
 setplot
 setplot previous
 wrdata $work/density.txt inoise_spectrum
+
+* the comparator's gain from its inputs to the latch's, and the noise at both from the hold of
+* a calibration decision upward, the band that the second stage's release leaves to the latch;
+* ngspice's integrated noise of each device does not add up at the latch, so the comparator's
+* own part is what the latch's density keeps beyond the inputs' density through that gain
+ac lin 1 100k 100k
+let chain_gain = mag(v(xcolumn.xcomp.latch_p) - v(xcolumn.xcomp.latch_n)) / mag(v(inp) - v(inn))
+print chain_gain
+ac dec 10 $noise_low 1g
+let chain_response = mag(v(xcolumn.xcomp.latch_p) - v(xcolumn.xcomp.latch_n)) / mag(v(inp) - v(inn))
+wrdata $work/chain.txt chain_response
+noise v(xcolumn.xcomp.latch_p, xcolumn.xcomp.latch_n) vfd dec 10 $noise_low 1g 1
+setplot previous
+wrdata $work/latch_density.txt onoise_spectrum
+noise v(inp, inn) vfd dec 10 $noise_low 1g 1
+setplot previous
+wrdata $work/input_density.txt onoise_spectrum
 .endc
 .end
 "]
@@ -238,7 +282,7 @@ set load [deck load "model bench: load resistance of every trim code" "$load_bod
 
 # slow fd ramp after the balance, for the nonlinearity
 set ramp [deck ramp "model bench: slow ramp of fd after the balance" "
-[balanced $pair_code "0 $level 6u $level 38u [expr {$level - 0.06}]"]
+[balanced $pair_code "0 $vb_cal 6u $vb_cal 38u [expr {$vb_cal - 0.06}]"]
 
 .control
 save v(out_cg) v(line_d_col) v(fd_a)
@@ -264,18 +308,141 @@ foreach line $range_lines {
 }
 set range [deck range "model bench: 1x follower gain and clipping" $range_body]
 
+# the comparator after its release in the column's decision, the reset stored 3.5 us after the
+# balance (7 clocks) and held until the latch, at nominal and with the Vt of one device of each
+# pair of the preamplifiers raised by vt_step
+set release 7.5e-6
+set decide_at [expr {$release + 5e-9 + $decision_hold}]
+set preamp_devices {
+    xcolumn.xcomp.xfirst.xm1 sg13_hv_nmos
+    xcolumn.xcomp.xfirst.xm3 sg13_hv_pmos
+    xcolumn.xcomp.xfirst.xm4 sg13_hv_nmos
+    xcolumn.xcomp.xsecond.xm1 sg13_hv_nmos
+    xcolumn.xcomp.xsecond.xm3 sg13_hv_pmos
+}
+set offset_control "save v(xcolumn.xcomp.latch_p) v(xcolumn.xcomp.latch_n)\n"
+set index 0
+foreach {path model} [concat {none none} $preamp_devices] {
+    set device "@n.$path.n$model\[delvto\]"
+    if {$path ne "none"} { append offset_control "alter $device = $vt_step\n" }
+    append offset_control "tran 20n [expr {$decide_at + 0.1e-6}]\n"
+    append offset_control "let held = v(xcolumn.xcomp.latch_p) - v(xcolumn.xcomp.latch_n)\n"
+    append offset_control "meas tran held_$index find held at=$decide_at\n"
+    if {$path eq "none"} {
+        append offset_control "meas tran latch_cm find v(xcolumn.xcomp.latch_p) at=$decide_at\nprint latch_cm\n"
+    } else {
+        append offset_control "alter $device = 0\n"
+    }
+    append offset_control "print held_$index\n"
+    incr index
+}
+set offset [deck offset "model bench: comparator's held offset after its release, and its Vt sensitivities" "
+[balanced $pair_code "0 $vb_cal" $release]
+
+.control
+$offset_control.endc
+.end
+"]
+
+# gain at the pair code from the same 30 mV step after the balance at three temperatures
+set temperatures {-40 27 105}
+set temperature_control "save v(out_cg) v(line_d_col) v(fd_a)\n"
+foreach celsius $temperatures {
+    set name [string map {- m} $celsius]
+    append temperature_control "option temp=$celsius
+tran 20n 10u
+let diff = v(out_cg) - v(line_d_col)
+meas tran before_$name find diff at=5.8u
+meas tran after_$name find diff at=10u
+meas tran fd_before_$name find v(fd_a) at=5.8u
+meas tran fd_after_$name find v(fd_a) at=10u
+let gain_t_$name = (before_$name - after_$name) / (fd_before_$name - fd_after_$name)
+print gain_t_$name
+"
+}
+set temperature [deck temperature "model bench: gain at the pair code at [join $temperatures {, }] C" "
+[balanced $pair_code "0 $vb_cal 6u $vb_cal 7u [expr {$vb_cal - 0.03}]"]
+
+.control
+$temperature_control.endc
+.end
+"]
+
 # block runs, two at a time
 set started [clock milliseconds]
 run_decks [list $pair $ramp]
 run_decks [list $range $load]
+run_decks [list $offset $temperature]
+
+# the latch alone at its inputs' level in the column: its threshold by bisection, at nominal
+# and with the Vt (or the mobility) of one device of each pair moved
+set latch_cm [figure offset [read_text [file join $work offset.log]] latch_cm]
+set latch_devices {
+    xm2 sg13_hv_nmos delvto
+    xm4 sg13_hv_nmos delvto
+    xm6 sg13_hv_pmos delvto
+    xm8 sg13_hv_pmos delvto
+    xm10 sg13_hv_pmos delvto
+    xm2 sg13_hv_nmos factuo
+    xm4 sg13_hv_nmos factuo
+    xm6 sg13_hv_pmos factuo
+}
+set latch_control ""
+set index 0
+foreach {path model parameter} [concat {none none none} $latch_devices] {
+    set device "@n.xprobe.$path.n$model\[$parameter\]"
+    set moved [expr {$parameter eq "delvto" ? $vt_step : 1.0 + $vt_step}]
+    set rest [expr {$parameter eq "delvto" ? 0 : 1}]
+    if {$path ne "none"} { append latch_control "alter $device = $moved\n" }
+    append latch_control "set low = -0.05
+set high = 0.05
+repeat 16
+let middle = (\$low + \$high) / 2
+set middle = \"\$&middle\"
+let input = $latch_cm + \$middle
+alter vp = \$&input
+tran 5p 4n
+let decided = v(q)\[length(v(q)) - 1\] gt v(qb)\[length(v(qb)) - 1\]
+if decided eq \$sense
+set high = \"\$middle\"
+else
+set low = \"\$middle\"
+end
+end
+let threshold_$index = (\$low + \$high) / 2
+print threshold_$index
+"
+    if {$path ne "none"} { append latch_control "alter $device = $rest\n" }
+    incr index
+}
+set latch [deck latch "model bench: latch threshold and its sensitivities" "
+xprobe inp inn clk q qb vdda 0 latch
+vdda vdda 0 {vdd}
+vp inp 0 $latch_cm
+vn inn 0 $latch_cm
+vclk clk 0 pwl(0 0 1n 0 1.05n {vdd})
+cq q 0 5f
+cqb qb 0 5f
+
+.control
+save v(q) v(qb)
+* the side that a large positive input decides
+alter vp = [expr {$latch_cm + 0.05}]
+tran 5p 4n
+let decided = v(q)\[length(v(q)) - 1\] gt v(qb)\[length(v(qb)) - 1\]
+set sense = \"\$&decided\"
+$latch_control.endc
+.end
+"]
+run_decks [list $latch]
 set pin_error [figure pair [read_text [file join $work pair.log]] vg_pin_error_mv]
 if {abs($pin_error) > 1.0} { fail "the held gate sits $pin_error mV off its held level in the ac runs" }
 
 set figures ""
-foreach name {pair load range} {
+foreach name {pair load range temperature} {
     set text [read_text [file join $work $name.log]]
-    foreach key [dict get {pair {gain_ac i_cs i_cg source_share attenuation z_side inoise_total}
-                           range {follower_gain clip_1x_v} load {}} $name] {
+    foreach key [dict get {pair {gain_ac i_cs i_cg source_share attenuation z_side inoise_total chain_gain}
+                           range {follower_gain clip_1x_v} load {} temperature {gain_t_m40 gain_t_27 gain_t_105}} $name] {
         append figures "$key = [figure $name $text $key]\n"
     }
     if {$name eq "load"} {
@@ -284,13 +451,43 @@ foreach name {pair load range} {
         }
     }
 }
-append figures "pair_code = $pair_code\nramp_level = $level\ncelsius = $env(SIGNOFF_TEMP)\n"
+if {![dict exists $gain_spread $corner] || [dict get $gain_spread $corner] <= 0} {
+    fail "no gain spread from the mismatch bench for $corner"
+}
+append figures "pair_code = $pair_code\nramp_level = $vb_cal\ncelsius = $env(SIGNOFF_TEMP)\n"
+append figures "vb_cal = $vb_cal\nrd_store = $rd_store\nread_low = $read_low\nread_high = $read_high\n"
+append figures "read_interval = $read_interval\ndecision_hold = $decision_hold\n"
+append figures "gain_sigma = [dict get $gain_spread $corner]\n"
 write_text [file join $work figures.txt] $figures
+
+# each sensitivity run against the nominal one, at the latch's inputs: cell, device, parameter,
+# change, step
+set sensitivities ""
+set text [read_text [file join $work offset.log]]
+set nominal [figure offset $text held_0]
+set index 1
+foreach {path model} $preamp_devices {
+    set cell [dict get {xfirst preamp xsecond preamp_oos} [lindex [split $path .] 2]]
+    set change [expr {[figure offset $text held_$index] - $nominal}]
+    append sensitivities "$cell [lindex [split $path .] end] delvto $change $vt_step\n"
+    incr index
+}
+set text [read_text [file join $work latch.log]]
+set nominal [figure latch $text threshold_0]
+set index 1
+foreach {path model parameter} $latch_devices {
+    set change [expr {[figure latch $text threshold_$index] - $nominal}]
+    append sensitivities "latch $path $parameter $change $vt_step\n"
+    incr index
+}
+write_text [file join $work sensitivities.txt] $sensitivities
 
 # parameters
 set parameters [file join $work params.txt]
 if {[catch {exec python3 -m analysis.model_fit [file join $work figures.txt] [file join $work ramp.txt] \
-        [file join $work density.txt] $env(SIGNOFF_NETLIST) $parameters 2>@1} fitted]} {
+        [file join $work density.txt] [file join $work chain.txt] [file join $work latch_density.txt] \
+        [file join $work input_density.txt] [file join $work sensitivities.txt] \
+        $env(SIGNOFF_NETLIST) $mismatch_lib $parameters 2>@1} fitted]} {
     fail "parameter fit: $fitted"
 }
 puts $fitted
@@ -301,7 +498,8 @@ if {[catch {exec iverilog -g2012 -Wall -s column_model_tb "-DMODEL_PARAMS=\"$par
         -o $model_bench model/column_model.sv tb/column_model_tb.sv 2>@1} message]} {
     if {[regexp -nocase {error} $message]} { fail "model compile: $message" }
 }
-if {[catch {exec vvp -n $model_bench "+gain_code=[file join $work gain_code.txt]" 2>@1} model_log]} {
+if {[catch {exec vvp -n $model_bench "+gain_code=[file join $work gain_code.txt]" \
+        "+temp_c=$env(SIGNOFF_TEMP)" 2>@1} model_log]} {
     fail "model run: $model_log"
 }
 write_text [file join $work model.log] $model_log
@@ -312,7 +510,7 @@ puts $model_log
 
 # the column core at that code: the same 30 mV step after the balance
 set step [deck step "model bench: 30 mV step on fd after the balance at the model's code" "
-[balanced $step_code "0 $level 6u $level 7u [expr {$level - 0.03}]"]
+[balanced $step_code "0 $vb_cal 6u $vb_cal 7u [expr {$vb_cal - 0.03}]"]
 
 .control
 save v(out_cg) v(line_d_col) v(fd_a)
@@ -334,7 +532,7 @@ set transistor_gain [figure step [read_text [file join $work step.log]] transist
 set calibration_bench [file join $work calibration_tb.vvp]
 if {[catch {exec iverilog -g2012 -s calibration_tb "-DMODEL_PARAMS=\"$parameters\"" \
         -P calibration_tb.SEEDS=16 -P calibration_tb.DRAWS=4 -P calibration_tb.FIRST_DRAW=1 \
-        -P calibration_tb.VOTES=$votes -o $calibration_bench \
+        -P calibration_tb.VOTES=$votes -P calibration_tb.TEMP_C=$env(SIGNOFF_TEMP) -o $calibration_bench \
         rtl/column_ctrl.sv model/column_model.sv tb/calibration_tb.sv 2>@1} message]} {
     if {[regexp -nocase {error} $message]} { fail "calibration compile: $message" }
 }

@@ -17,7 +17,7 @@ module column_model #(
 );
 
   localparam real PI = 3.141592653589793;
-  localparam int FLICKER_SECTIONS = 14;
+  localparam int FLICKER_SECTIONS = 20;
 
   // defaults are the model bench's figures at tt
 
@@ -36,27 +36,35 @@ module column_model #(
   real nl_a2 = 0.334;
   real nl_a3 = -1.96;
 
-  // input-referred noise density: noise_white + noise_flicker / f (V^2/Hz)
+  // input-referred noise density: noise_white + noise_flicker / f (V^2/Hz), the white part
+  // rolled off at noise_pole; ktc_v is sampled once a read, when az opens
   real noise_white = 3.45e-15;
   real noise_flicker = 7.16e-10;
   real noise_pole = 1.36e6;
   real flicker_low = 10.0;
   real ktc_v = 24.3e-6;
 
-  // comparator offset and noise, referred to the differential output ahead of sample_sub
-  real attenuation = 0.42;
-  real comp_offset_sigma = 0.5e-3;
-  real comp_noise = 0.1e-3;
+  // az release to latch in a 10x read, seconds
+  real read_interval = 5.5e-6;
 
-  // column-to-column spread of the uncalibrated gain, relative: the mismatch bench at tt
+  // comparator offset sigma and noise, referred to the differential output ahead of sample_sub
+  real attenuation = 0.42;
+  real comp_offset_sigma = 73e-6;
+  real comp_noise = 137e-6;
+
+  // column-to-column spread of the uncalibrated gain, relative
   real gain_sigma = 0.0141;
 
-  // gain's temperature coefficient at a fixed code, per kelvin from 27 C: the landed column at tt
+  // gain's temperature coefficient at a fixed code, per kelvin of the gain at 27 C; the gain
+  // composed from the block runs holds at temp_ref
   real gain_tc = -0.00031;
+  real temp_ref = 27.0;
 
-  // calibration steps and levels on rd, volts; the reset is stored rd_store below the balance
+  // calibration steps and levels on rd, volts: the balance at vb_cal, the reset stored rd_store
+  // below it and the second sample rd_step lower; the model bench sets the ladder's rd_store,
+  // and the default of 0 keeps the logic bench's chord, whose cases are tuned to it
   real rd_step = 0.030;
-  real rd_store = 0.012;
+  real rd_store = 0.0;
   real ref_units = 10.0;
   real ref_ratio_error = 0.0;
   real vb = 1.71;
@@ -67,14 +75,16 @@ module column_model #(
   real follower_gain = 0.808;
   real clip_1x_v = 1.52;
 
-  // read range at 10x, on FD
-  real read_range = 0.040;
+  // drops of FD below the balance at the gain row's quarter and three-quarter reads
+  real read_low = 0.0119;
+  real read_high = 0.0348;
 
   // state
   real gain_draw = 1.0;
   real offset_draw = 0.0;
   real fd = 1.71;
   real fd_az = 1.71;
+  real fd_balance = 1.71;
   real ref_level = 0.0;
   real ref_az = 0.0;
   real noise_az = 0.0;
@@ -82,6 +92,7 @@ module column_model #(
   real flicker_state [0:FLICKER_SECTIONS-1];
   real flicker_tau [0:FLICKER_SECTIONS-1];
   real flicker_sigma = 0.0;
+  int   flicker_count = 0;
   real white_state = 0.0;
   real noise_time = 0.0;
   integer noise_seed = SEED;
@@ -100,36 +111,59 @@ module column_model #(
     real load_eff;
     load_eff = 1.0 / (1.0 / load_resistance(code, half) + g_out);
     return 2.0 * load_eff / (1.0 / gm_cs + 1.0 / gm_cg) * (1.0 + GAIN_ERROR) * gain_draw
-           * (1.0 + gain_tc * (temp_c - 27.0));
+           * (1.0 + gain_tc * (temp_c - 27.0)) / (1.0 + gain_tc * (temp_ref - 27.0));
   endfunction
 
+  // normalised output for a drop of FD below the level at which the pair was balanced
   function automatic real transfer(input real drop);
     return drop + nl_a2 * drop ** 2 + nl_a3 * drop ** 3;
   endfunction
 
-  // slope between reads at a quarter and three quarters of the range, as the gain row
+  // slope between the quarter and three-quarter reads, as the gain row
   function automatic real read_gain(input int code, input bit half);
-    real low, high;
-    low = 0.25 * read_range;
-    high = 0.75 * read_range;
-    return gain_at(code, half) * (transfer(high) - transfer(low)) / (high - low);
+    return gain_at(code, half) * (transfer(read_high) - transfer(read_low)) / (read_high - read_low);
   endfunction
 
-  // the calibration's chord, one rd step from the balanced level
+  // the gain that a calibration decision compares with 10: the chord between the stored reset
+  // and the second sample, both below the balance, against the reference's ten units
   function automatic real chord_gain(input int code, input bit half);
-    return gain_at(code, half) * transfer(rd_step) / rd_step;
+    return gain_at(code, half) * (transfer(rd_store + rd_step) - transfer(rd_store)) / rd_step
+           * 10.0 / (ref_units * (1.0 + ref_ratio_error));
   endfunction
 
-  // input-referred noise from 1 kHz to 1 MHz with the sampled kT/C; the white section's pole
-  // is set so that its variance is what .noise integrates beside the flicker term
+  // input-referred noise from 1 kHz to 1 MHz, as .noise integrates it
   function automatic real input_noise();
-    return $sqrt(noise_white * PI * noise_pole / 2.0 + noise_flicker * $ln(1.0e3) + ktc_v ** 2);
+    return $sqrt(noise_white * PI * noise_pole / 2.0 + noise_flicker * $ln(1.0e3));
+  endfunction
+
+  // rms of the noise between the reset sample and a latch an interval later, from the
+  // sections of start_noise, with the sampled kT/C once
+  function automatic real read_noise(input real interval);
+    real variance, section_variance, tau;
+    variance = ktc_v ** 2;
+    section_variance = noise_flicker / (2.0 / $ln(10.0));
+    for (int k = 0; k < flicker_sections(); k++) begin
+      tau = 1.0 / (2.0 * PI * flicker_low * 10.0 ** (0.5 * k));
+      variance += 2.0 * section_variance * (1.0 - $exp(-interval / tau));
+    end
+    variance += 2.0 * noise_white * PI * noise_pole / 2.0 * (1.0 - $exp(-2.0 * PI * noise_pole * interval));
+    return $sqrt(variance);
   endfunction
 
   function automatic real dynamic_range_db();
     real full_scale;
     full_scale = (clip_1x_v < 0.8) ? clip_1x_v : 0.8;
-    return 20.0 * $log10(full_scale / input_noise());
+    return 20.0 * $log10(full_scale / read_noise(read_interval));
+  endfunction
+
+  // two sections a decade from flicker_low up to the white section's pole, above which the
+  // density falls as the column's does
+  function automatic int flicker_sections();
+    int count;
+    count = $rtoi($floor(2.0 * $log10(noise_pole / flicker_low) + 1.0e-9)) + 1;
+    if (count < 1) count = 1;
+    if (count > FLICKER_SECTIONS) count = FLICKER_SECTIONS;
+    return count;
   endfunction
 
   function automatic real noise_gaussian();
@@ -182,6 +216,8 @@ module column_model #(
     else if (name == "comp_noise") comp_noise = value;
     else if (name == "gain_sigma") gain_sigma = value;
     else if (name == "gain_tc") gain_tc = value;
+    else if (name == "temp_ref") temp_ref = value;
+    else if (name == "read_interval") read_interval = value;
     else if (name == "rd_step") rd_step = value;
     else if (name == "rd_store") rd_store = value;
     else if (name == "ref_units") ref_units = value;
@@ -191,7 +227,8 @@ module column_model #(
     else if (name == "v_top") v_top = value;
     else if (name == "follower_gain") follower_gain = value;
     else if (name == "clip_1x_v") clip_1x_v = value;
-    else if (name == "read_range") read_range = value;
+    else if (name == "read_low") read_low = value;
+    else if (name == "read_high") read_high = value;
     else $fatal(1, "column_model: unknown parameter %s", name);
   endtask
 
@@ -244,13 +281,14 @@ module column_model #(
   endtask
 
   // noise as first-order sections advanced exactly to the present time: one at noise_pole
-  // for the white part, and equal-variance sections two a decade from flicker_low up for
-  // the 1/f part, whose sum approaches noise_flicker / f
+  // for the white part, and equal-variance sections two a decade for the 1/f part, whose sum
+  // approaches noise_flicker / f
   task automatic start_noise();
     real sections_per_neper;
     sections_per_neper = 2.0 / $ln(10.0);
     flicker_sigma = $sqrt(noise_flicker / sections_per_neper);
-    for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+    flicker_count = flicker_sections();
+    for (int k = 0; k < flicker_count; k++) begin
       flicker_tau[k] = 1.0 / (2.0 * PI * flicker_low * 10.0 ** (0.5 * k));
       flicker_state[k] = flicker_sigma * noise_gaussian();
     end
@@ -264,7 +302,7 @@ module column_model #(
     step = now - noise_time;
     noise_time = now;
     value = 0.0;
-    for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+    for (int k = 0; k < flicker_count; k++) begin
       decay = $exp(-step / flicker_tau[k]);
       flicker_state[k] = flicker_state[k] * decay
                          + flicker_sigma * $sqrt(1.0 - decay ** 2) * noise_gaussian();
@@ -273,7 +311,7 @@ module column_model #(
     white_sigma = $sqrt(noise_white * PI * noise_pole / 2.0);
     decay = $exp(-2.0 * PI * noise_pole * step);
     white_state = white_state * decay + white_sigma * $sqrt(1.0 - decay ** 2) * noise_gaussian();
-    value = NOISE_SCALE * (value + white_state + ktc_v * noise_gaussian());
+    value = NOISE_SCALE * (value + white_state);
   endtask
 
   initial begin
@@ -285,41 +323,49 @@ module column_model #(
     end
     fd = vb;
     fd_az = vb;
+    fd_balance = vb;
     start_noise();
     comp = 1'b0;
   end
 
-  // floating diffusion: on rd in reset, lowered by the charge at each transfer
+  // floating diffusion: on rd in reset, lowered by the charge at each transfer; FD follows rd
+  // 1 ps late, so that a balance that ends on the clock edge that moves rd holds the old level
   always @(rst, rd_sel, vb, vb_cal, rd_store, rd_step, v_top)
-    if (rst) fd = rd_level(rd_sel);
+    if (rst) fd <= #0.001 rd_level(rd_sel);
 
   always @(posedge tx)
     if (!rst) fd = fd - charge_v;
 
+  // the balance holds the pair's split at the level FD has while bal is high
+  always @(bal, fd)
+    if (bal) fd_balance = fd;
+
   always @(ref_step, ref_units, rd_step, ref_ratio_error)
     ref_level = ref_step ? -ref_units * rd_step * (1.0 + ref_ratio_error) : 0.0;
 
-  // reset sample
+  // reset sample, with its kT/C
   always @(negedge az) begin
     fd_az = fd;
     ref_az = ref_level;
     sample_noise(noise_az);
+    noise_az += NOISE_SCALE * ktc_v * noise_gaussian();
     noise_held = 0.0;
   end
 
-  // output: the signal since az fell, and the noise sampled at the last latch
+  // output: the signal since az fell, and the noise sampled at the last latch; at 10x both
+  // samples go through the transfer about the balance
   function automatic real output_now();
     real drop;
     drop = fd_az - fd;
     if (az)
       return 0.0;
     else if (gain_hi)
-      return -gain_at(trim, half) * (transfer(drop) + noise_held);
+      return -gain_at(trim, half) * (transfer(fd_balance - fd) - transfer(fd_balance - fd_az) + noise_held);
     else
       return -follower_gain * (((drop > clip_1x_v) ? clip_1x_v : drop) + noise_held);
   endfunction
 
-  always @(az, gain_hi, trim, half, fd, fd_az, noise_held, temp_c)
+  always @(az, gain_hi, trim, half, fd, fd_az, fd_balance, noise_held, temp_c)
     out_v = output_now();
 
   // decision: the preamplifier sees the output step less the reference step, and comp

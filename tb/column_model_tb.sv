@@ -8,11 +8,11 @@
 
 module column_model_tb;
 
-  localparam int READS = 400;
+  localparam int READS = 4000;
   localparam real STEP = 0.030;
 
   logic [5:0] trim = 6'd32;
-  logic half = 1'b0, gain_hi = 1'b1, bal = 1'b0, az = 1'b1, latch = 1'b0, ref_step = 1'b0;
+  logic half = 1'b0, gain_hi = 1'b1, bal = 1'b1, az = 1'b1, latch = 1'b0, ref_step = 1'b0;
   logic rs = 1'b1, rst = 1'b1, tx = 1'b0;
   logic [2:0] rd_sel = 3'd1;
   real charge_v = 0.0;
@@ -33,7 +33,10 @@ module column_model_tb;
   initial begin
     string path;
     int file, best;
-    real gain, sum_square;
+    real gain, sum_square, interval;
+
+    // the block runs' temperature, so that the gain is compared where the transistors ran
+    if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 27.0;
 
     // gain of every code, half step open
     if (!$value$plusargs("gain_code=%s", path)) path = "gain_code.txt";
@@ -47,8 +50,9 @@ module column_model_tb;
     end
     $fclose(file);
 
-    // one step of fd after the reset sample at the code nearest 10
+    // one step of fd after the balance and the reset sample at VB_cal, at the code nearest 10
     trim = 6'(best);
+    #1000 bal = 1'b0;
     #1000 rst = 1'b0;
     #1000 az = 1'b0;
     #1000 charge_v = STEP;
@@ -58,16 +62,21 @@ module column_model_tb;
     $display("step_code = %0d", best);
     $display("model_gain = %.6f", gain);
     $display("small_signal_gain = %.6f", quiet.gain_at(best, 1'b0));
+    $display("model_read_gain = %.6f", quiet.read_gain(best, 1'b0));
+    $display("model_chord_gain = %.6f", quiet.chord_gain(best, 1'b0));
+    $display("chord_placement_pct = %.4f", 100.0 * (quiet.chord_gain(best, 1'b0) / quiet.read_gain(best, 1'b0) - 1.0));
     $display("input_noise_uv = %.3f", 1.0e6 * quiet.input_noise());
+    $display("model_read_noise_uv = %.3f", 1.0e6 * quiet.read_noise(quiet.read_interval));
     $display("dr_db = %.4f", quiet.dynamic_range_db());
 
-    // read noise through the two samples, no charge
+    // read noise through the two samples, no charge, as a check on the sections
     charge_v = 0.0;
     sum_square = 0.0;
+    interval = 1.0e9 * quiet.read_interval;
     for (int read = 0; read < READS; read++) begin
       az = 1'b1;
       #2000 az = 1'b0;
-      #5000 latch = 1'b1;
+      #(interval) latch = 1'b1;
       #500 latch = 1'b0;
       sum_square += (noisy_out / noisy.gain_at(best, 1'b0)) ** 2;
     end
