@@ -3,7 +3,7 @@ set work $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set stdcells $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-set votes [expr {[info exists env(MODEL_VOTES)] ? $env(MODEL_VOTES) : 19}]
+set votes [expr {[info exists env(MODEL_VOTES)] ? $env(MODEL_VOTES) : 29}]
 set pair_code 32
 
 # rd levels of the calibration as the ladder sets them: the balance at VB_cal, the stored reset
