@@ -6,11 +6,10 @@ set stdcells $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set votes [expr {[info exists env(MODEL_VOTES)] ? $env(MODEL_VOTES) : 29}]
 set pair_code 32
 
-# rd levels of the calibration as the ladder sets them: the balance at VB_cal, the stored reset
-# rd_store below it; the block runs balance at VB_cal. Both follow the ladder's taps, which are
-# still moving (VB_cal toward 1.640 V, where the reads balance, and rd_store toward 8 mV).
-set vb_cal 1.615
-set rd_store 0.012
+# rd levels of the calibration as the ladder sets them: the balance at VB_cal, where the reads
+# balance, and the stored reset rd_store below it; the block runs balance at VB_cal
+set vb_cal 1.645
+set rd_store 0.008
 
 # FD's drop below the balance at the quarter and three-quarter reads of the column bench (chord
 # bench at tt), the two points of the gain row
