@@ -4,6 +4,10 @@ pixel-to-pixel gain: two pixels on one line at mid code, each read by an fd step
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver; the
+* nominal run at tt stopped at 16 us with "timestep too small" under the default solver
+.option klu
+
 .param code=32 halfstep=0
 .param level=1.6 drop=0.03
 
