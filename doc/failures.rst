@@ -81,6 +81,18 @@ Comparisons redirected to files
 Bias and ladder
 ---------------
 
+Diode level of bias_ok on the kit's npn13G2
+   The ``vref`` sense of ``bias_ok`` first compared ``vtap`` with two HBT diodes and resistors, the tightest level tried (plus or minus 7.7% over corners). Their model stopped with "timestep too small" during the 1 ms ramps of the ``startup`` bench at ff, -40 C and at ss with bcs passives, with self-heating off and with shunt resistors or capacitors across the diodes alike. The level is now two stacked NMOS diodes on a copy of the core current (1.45 V at tt, 1.23 to 1.66 V over the corners simulated).
+
+Hysteresis that lost the operating point
+   A switch under ``ok`` that shifted the level of the ``vref`` comparator lost the operating point at ss, -40 C, 3.0 V with bcs passives (the zero-current state, then "timestep too small"); removing any one part of that loop fixed it. The comparator has no hysteresis of its own; the controller's wait after ``bias_ok`` covers its chatter.
+
+ok edge read as a bias error
+   With ``vref`` 20 us late at ss, -40 C, 3.6 V, the edge of ``ok`` made ``vdda`` dip 1.8 mV through the bench's 10 Ohm supply, the source current read 2.2% off, and ``t_start_us`` was 21.4 us. The crowbar current of the ok inverter and of the bench's stand-in for ``level_down``, which ran from ``vdda``, caused it. The stand-in now runs from ``vddd`` and the inverter's devices are 1.5 um long (at 2 um a 1 us ramp failed at ff, -40 C, 3.6 V, bcs; at 1 um the 1 ms ramp failed at ff, 105 C, 3.0 V).
+
+Ladder ratio at slow_cold from an unsettled operating point
+   ``ladder_mismatch`` with rd at code 2 reached its operating point at slow_cold only through the transient fallback and gave a step of -377 mV. Starting values for the decoder's series nodes and the buffers fixed it.
+
 Reference current 15 uA instead of 1 uA
    RB was first sized from the square law, but the devices run in moderate inversion. RB was sized by simulation instead (2 um by 108 um, 76.6 kOhm at tt).
 
@@ -221,6 +233,15 @@ Held gate off its level in the small-signal runs
 
 Noise density rising above the output pole
    Input-referred, the .noise density falls as 1/f to about 88 nV/rtHz near 250 kHz and rises again to 102 nV/rtHz at 1 MHz, where the gain falls faster than the output noise. A white plus 1/f fit over the whole band gave 101.6 uV against the 111.0 uV that .noise integrates at tt. The fit now takes the band below 200 kHz, and the pole of the model's white section is set so that the model's noise integrates to the .noise figure.
+
+Comparator offset runs that measured a gain
+   The first deck for the comparator's offset released ``az`` together with the balance, so the column's output fell 150 mV and pushed the first stage 0.95 V off balance, and the Vt steps read a change of gain. The deck now stores the reset 3.5 us after the balance, as the controller does.
+
+Noise of the latch by device
+   ngspice's integrated noise by device at the latch summed to 1.68 V against a total of 94 mV. The comparator's own noise is taken as the latch's density less the input's density through the measured preamplifier response.
+
+Logic bench's bit-1 flip case with the new chord
+   With the model's chord moved 12 mV below the balance, the logic bench's case of a flipped bit-1 decision ended at code 31 instead of 34. The model's default ``rd_store`` is 0, which keeps that case's chord, and the ``model`` bench always sets the ladder's value.
 
 Model gain above the transistor step at the outer corners
    The model's 30 mV step gain was 0.62% above the transistors at tt, 1.54% at slow_cold and 1.69% at fast_hot, with the simulator's shunt at 1e12 ohm, which also drained the held gate during the transistor step (0.11%, 0.55% and 1.11% since it is at 1e14). The small-signal gain that the model composes from the pair and the load is within 0.11% (tt), 0.06% (slow_cold) and 1.1% (fast_hot) of an AC run of the same column. The rest is the curvature of the cubic fitted to the slow ramp, which adds 0.8% between the balanced level and the end of the 30 mV step, while the 3 us step after the balance shows less. The specification holds the model to the transistors at typical only, so the outer corners are printed and not judged.
