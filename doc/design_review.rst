@@ -216,3 +216,126 @@ Review of the revised plan
      - serious
      - The 1 um stacked reference took it to plus or minus 5%; a fifth of each load in rppd cancels the rest.
      - Project row ``uncalibrated_gain`` at every corner; ``make crossings``.
+
+Review of the complete column
+-----------------------------
+
+Three reviewers read the complete column (drawn core extracted, model, logic, flow and datasheet), one on the circuit, one on the benches and measurements, one on the logic, model, flow and documents, with a clean-clone CI run, the whole column at seven crossings and over 8 mismatch draws, the gain at a fixed code over temperature, and a plain follower of the pixel device on a quiet sink. W3, W4, W6, W11 and W12 concern the noise measurement, the noise itself, the settling measurement, the power at fast_hot and the stress record; they are left to the next piece of work, which measures both readouts with FD floating, and are listed as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The calibration trimmed a chord from the balance to 30 mV below it, while ``gain`` is the slope between the quarter and three-quarter reads; every calibrated run read 1.0 to 1.7% above 10.
+     - serious
+     - ngspice's default gmin drained FD and the held gate (``doc/failures.rst``); with it at 1e-15 the path from rd to the decision adds under 0.05%. VB_cal moved to the reads' balance level (VB - 65 mV), and the stored reset 8 mV below it, so the 30 mV chord is centred on the reads' midpoint, 23 mV below the balance; ``rd_sel`` is three bits.
+     - Project row ``chord_error`` (``chord`` bench) at every corner; ``rd_step_error``; ``column`` at every corner and at the crossings (``make column-crossings``, ``doc/column_runs.rst``).
+   * - W2
+     - At a fixed code the gain fell 0.031%/K, 4.5% from -40 to 105 C.
+     - serious
+     - Every load unit, fixed and trimmed, is rhigh in series with 37% rppd; the ``recal`` tracking step holds the code while the die warms.
+     - Project row ``gain_over_temperature`` (``temperature`` bench, -40, 27 and 105 C in one run); ``logic`` bench warm-up from -40 to 105 C with periodic requests.
+   * - W3
+     - The column does not beat a plain follower of the same pixel on a quiet sink.
+     - serious
+     - Left to the next piece of work (quiet common-mode loop and load sources, the split chosen with FD floating).
+     - ``tail_filter``, ``comparator_bias`` and ``power_fast_hot`` in ``signoff/pending``; the next piece of work adds the ratio row.
+   * - W4
+     - ``.noise`` holds FD with an ideal source.
+     - serious
+     - Left to the next piece of work.
+     - As W3.
+   * - W5
+     - The default gmin drained held nodes at slow_cold (0.36 mV/us at the output).
+     - moderate
+     - ``gmin=1e-15`` beside ``rshunt=1e14`` in every configuration; the operating-point seeds were rewritten (``make nodeset``).
+     - Every bench; ``settling`` and ``column`` at slow_cold in sign-off.
+   * - W6
+     - The settling window cannot see a slow tail.
+     - moderate
+     - Left to the next piece of work.
+     - ``settling`` as now.
+   * - W7
+     - The rd and reference buffers had no stability row; the rd buffer had 51 deg with its wiring alone.
+     - serious
+     - 0.5 pF on the rd buffer's output; ``buffer_loop`` judges each buffer at both ends of its load range.
+     - Locked rows ``rd_buffer_stability`` and ``ref_buffer_stability``; project row ``rd_step_error`` (``rd_drive``).
+   * - W8
+     - The model assumed its comparator offset, noise and spread, drew kT/C twice, ran 1/f sections above the pole, left out the chord's placement and gave ``dr_db`` on the ``.noise`` figure; the vote count held its line by 0.0002%.
+     - moderate
+     - The ``model`` bench measures the comparator's offset (Pelgrom coefficients through simulated sensitivities) and noise, takes each corner's spread from the ``mismatch`` bench, draws kT/C once, stops the 1/f sections at the pole, carries the chord about the balance and gives ``dr_db`` on its own two-sample read noise; the vote sweep prints bootstrap standard errors and ships the first count that holds the line by two of them.
+     - ``model`` bench at every corner; ``make calibration-noise`` (``doc/calibration.rst``).
+   * - W9
+     - At ff, 3.0 V, -40 C, bcs a noiseless verification contradicted the search, and the fixed record lost three reads.
+     - moderate
+     - The record now ends 76 us after ``cal_done``, so a restarted calibration still reads; the controller's decisions match the model's chord at every code in a one-vote sweep.
+     - ``column`` at ``ff_cold_low`` (``make column-crossings``); ``logic`` bench's one-vote sweep.
+   * - W10
+     - With ``vdda`` and ``vref`` ramping together, ``bias_ok`` rose near 1.1 V and the calibration ended at code 63.
+     - serious
+     - ``bias_ok`` also needs ``vtap`` above two stacked Vgs of the bias core; the controller starts the search only after ``bias_ok`` has stayed high for 2200 clocks (1.1 ms).
+     - Project row ``bias_ok_waits_for_vref`` (``startup`` with ``vref`` 20 us late); ``make column-slow-ramp``.
+   * - W11
+     - Power at fast_hot is 471 uW, because every branch follows the constant-gm bias.
+     - minor
+     - Left to the next piece of work.
+     - ``power_fast_hot`` in ``signoff/pending``.
+   * - W12
+     - ``doc/soa.rst`` judges against the model's VDS_MAX and counts solver iterates.
+     - minor
+     - Left to the next piece of work.
+     - ``make soa`` as now.
+   * - W13
+     - A flipped bit-1 decision with one vote ends two steps off without ``cal_fail``; the README said one step.
+     - minor
+     - Documents corrected: the verification's margin is 1.5 steps.
+     - ``logic`` bench case with an explicit limit on the code.
+   * - W14
+     - The schematics are grids of devices joined by labels.
+     - minor
+     - Left to later work; the leaves are unchanged in form.
+     - Read at review.
+
+Review of the plan's revision after the complete column
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A bias-core level tells that ``vref`` is high, not that it has stopped rising; the search could start 140 us before a 1 ms ramp ends.
+     - serious
+     - ``BIAS_WAIT_CLOCKS`` = 2200 (1.1 ms); any fall of ``bias_ok`` restarts the count. The CI benches use the ``ctrl_short_wait`` image (20 clocks) and say so.
+     - ``make column-slow-ramp``; ``logic`` bench with ``bias_ok`` chattering during a ramp.
+   * - X2
+     - A temperature-flat common-mode amplifier cannot feed the load sources.
+     - serious
+     - Left to the next piece of work, with W11.
+     - ``cm_dc``, ``power`` and ``cm_loop`` as now.
+   * - X3
+     - With FD floating the tail's noise cancels near 0.6 gm_cs.
+     - serious
+     - Left to the next piece of work, with W3 and W4.
+     - As W3.
+   * - X4
+     - The reads' midpoint lies off the chord's, the 5 mV grid cannot place it, and the two comparator inputs' attenuations set the decided gain.
+     - serious
+     - A tap 8 mV below VB_cal and a three-bit ``rd_sel``; the ``chord`` bench interpolates the decision's threshold and prints the path's part (the inputs' attenuation and offsets), under 0.05% at every corner.
+     - Project rows ``chord_error`` and ``rd_step_error``.
+   * - X5
+     - The tracking step needs 10x while the column may hold 1x.
+     - moderate
+     - The step leaves 1x with the 16-clock wait and restores it with another before ``busy`` falls.
+     - ``logic`` bench: a request after a 1x read.
