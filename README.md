@@ -1,8 +1,8 @@
 # vicoda column readout
 
-The vicoda column readout is the column amplifier of an automotive image sensor on IHP SG13G2. Each column reads its 4T pixel as a noise-coupled amplifier: the pixel's sg13_hv NMOS (MCS) works as a common-source stage into a composite load, its source sits on a common-gate amplifier (MCG, an array of units much larger than MCS), and the output is the common-gate output minus the common-source output. The tail current's noise splits between the two sides and largely cancels in the difference, and MCG's own 1/f noise is small. A 6-bit trim of the load resistors calibrates the 10x gain at power-up against a 30 mV step taken from an rhigh ladder; a switch around the load gives a 1x source-follower mode.
+The vicoda column readout is the column amplifier of an automotive image sensor on IHP SG13G2. Each column reads its 4T pixel as a noise-coupled amplifier: the pixel's sg13_hv NMOS (MCS) works as a common-source stage into a composite load, its source sits on a common-gate amplifier (MCG, an array of units much larger than MCS), and the output is the common-gate output minus the common-source output. The tail current's noise splits between the two sides and largely cancels in the difference, and MCG's own 1/f noise is small. A 6-bit trim of the load resistors calibrates the 10x gain at power-up against a 30 mV step taken from an rhigh ladder, and a tracking step on request holds it while the die warms; a switch around the load gives a 1x source-follower mode.
 
-The gain is set by ratios. A constant-gm bias whose reference is stacked from the same 1 um long units as MCS sets gm RB, RB is built of 1 um wide rhigh units like the load's, and a fifth of each load is rppd, whose +170 ppm/K against rhigh's -2300 ppm/K cancels the residual temperature slope of gm RB. MCG is a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so gm_cg equals gm_cs and the tail's noise cancels in the difference. The comparator chains two autozeroed stages ahead of a StrongARM latch. rd and the reference are driven by unity buffers from an rhigh ladder. The pixel, `cg_amp` and `load` are drawn in Magic (`layout/`) and the benches simulate them extracted.
+The gain is set by ratios. A constant-gm bias whose reference is stacked from the same 1 um long units as MCS sets gm RB, RB is built of 1 um wide rhigh units like the load's, and every load unit, fixed and trimmed alike, is rhigh in series with rppd (37% of its resistance), whose +170 ppm/K against rhigh's -2300 ppm/K cancels most of the residual temperature slope of gm RB. MCG is a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so gm_cg equals gm_cs and the tail's noise cancels in the difference. The comparator chains two autozeroed stages ahead of a StrongARM latch. rd and the reference are driven by unity buffers from an rhigh ladder, with five rd levels on a three-bit select. The pixel, `cg_amp` and `load` are drawn in Magic (`layout/`) and the benches simulate them extracted.
 
 The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixel Noise Reduction Using Noise-Coupled Amplifier" (C. Park, I. Park, W. Jo, J. Cheon, Y. Chae), Section III.
 
@@ -19,12 +19,12 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
  |                               |    cm_amp       |         |                         |
  |                            out_cs            out_cg ---- cg_amp: MCG stack, cascode,  |
  |  bias: constant gm, start-up, |                 |         tail, balance, vg hold;    |
- |  ok (vdda > 2.9 V)            +--- sample_sub --+         tail_1x                    |
+ |  ok (vdda, vref in range)     +--- sample_sub --+         tail_1x                    |
  |                                    (cap_cmim)                                        |
  |                         inp, inn -> comparator (two preamps, latch) -> comp          |
- |  level_up x16 <- trim, half, gain_hi, bal, az, latch, rd_sel, ref_step               |
+ |  level_up x17 <- trim, half, gain_hi, bal, az, latch, rd_sel, ref_step               |
  +--------------------------------------------------------------------------------------+
-                  column_ctrl (SystemVerilog, 1.2 V): calibration SAR, read sequencer
+                  column_ctrl (SystemVerilog, 1.2 V): calibration SAR, tracking step, read sequencer
 ```
 
 ## Results
@@ -89,8 +89,8 @@ The datasheet, `doc/datasheet.rst`, is the reference manual of the IP: its ports
 | `line_d`, `line_s` | inout | analog | drain and source lines of the pixel array |
 | `rd` | output | analog | reset drain of the pixel array |
 | `rs_drv`, `rst_drv`, `tx_drv` | output | `vdda` logic | row signals for the selected row |
-| `trim0` to `trim5`, `half`, `gain_hi`, `bal`, `az`, `latch`, `rd_sel0`, `rd_sel1`, `ref_step`, `rs`, `rst`, `tx` | input | `vddd` logic | from `column_ctrl` |
-| `comp`, `bias_ok` | output | `vddd` logic | comparator decision; bias up and `vdda` above 2.9 V, with `vref` at its 3.0 V |
+| `trim0` to `trim5`, `half`, `gain_hi`, `bal`, `az`, `latch`, `rd_sel0` to `rd_sel2`, `ref_step`, `rs`, `rst`, `tx` | input | `vddd` logic | from `column_ctrl` |
+| `comp`, `bias_ok` | output | `vddd` logic | comparator decision; bias up, `vdda` above 2.9 V against a tap of `vref`, and that tap above two stacked Vgs of the bias core (`vref` above 2.1 to 2.9 V over the corners) |
 | `out_cg`, `inp`, `inn` | output | analog | observation points (`out_cs` is `line_d`) |
 
 ## Operation
@@ -100,21 +100,25 @@ In a 10x read the row is selected and FD is reset from rd at VB. The balance sta
 | rd code | Level | Use |
 |---|---|---|
 | 0 | VB, 1.71 V | 10x reads |
-| 1 | VB_cal, 1.615 V | calibration balance and stored reset |
-| 2 | VB_cal - 30 mV | calibration's second sample |
-| 3 | 2.55 V | 1x reads (soft reset) |
+| 1 | VB_cal, 1.645 V, where the reads balance after the reset pedestal | calibration balance |
+| 2 | VB_cal - 8 mV | calibration's stored reset |
+| 3 | code 2 - 30 mV, one matched step | calibration's second sample |
+| 4 | 2.55 V | 1x reads (soft reset); codes 5 to 7 give the same |
 
-At power-up `column_ctrl` waits for `bias_ok` and 20 clocks, holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal and stores the reset levels there, then moves rd 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10. A decision takes 22 clocks. Every bit takes the majority of `votes` decisions, and a majority high clears the bit. After the search the half step closes and the verification checks the code two steps above the result, which must decide high, and the code two steps below, which must decide low, with the same votes. A contradiction restarts the search once, and a second one raises `cal_fail`. A search that ends at code 0 or 63 raises `cal_fail` at once, since no code lies beyond it. At codes 1 and 62 the check on the open side is made at the end code, one step away. If `bias_ok` falls, the calibration starts again.
+At power-up `column_ctrl` waits until `bias_ok` has stayed high for 2200 clocks (1.1 ms, longer than the slowest specified supply ramp, since `bias_ok` can rise while `vref` still climbs), holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal, moves rd 8 mV lower and stores the reset levels there 3.5 us later, then moves rd a further 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10. The two samples lie 15 mV either side of the midpoint of the quarter and three-quarter reads, 23 mV below the balance at every corner, so the chord is the slope that the `gain` row measures. A decision takes 24 clocks (12 us). Every bit takes the majority of `votes` decisions, and a majority high clears the bit. After the search the half step closes and the verification checks the code two steps above the result, which must decide high, and the code two steps below, which must decide low, with the same votes. A contradiction restarts the search once, and a second one raises `cal_fail`. A search that ends at code 0 or 63 raises `cal_fail` at once, since no code lies beyond it. At codes 1 and 62 the check on the open side is made at the end code, one step away. If `bias_ok` falls, the wait and the calibration start again.
+
+A rising edge of `recal`, taken while the column waits for a read after a successful calibration (a request during a read waits for its end), runs a tracking step: the checks one step above and one step below the held code, with the half step closed and the strapped votes. The code moves one step toward a check that contradicts, at most one step a request, and both contradicting leave it; `cal_fail` rises if the code reaches 0 or 63. The checks run in 10x, so after a 1x read the step waits 16 clocks into 10x and 16 clocks back before `busy` falls. A step takes 2 N decisions, 0.70 ms at the shipped 29 votes. The gain then stays within one step plus the drift between two requests: at the landed column's former slope of -0.031%/K and the smallest step of 0.46%, one request a kelvin keeps it within 1.07 steps (the `logic` bench's warm-up from -40 to 105 C), and in general a request every 0.046/|s| kelvin, with s the gain's slope in %/K, holds 1.1 steps.
 
 | Port | Direction | Function |
 |---|---|---|
 | `votes` | input | decisions a bit, strapped; odd, its width set by the parameter `MAX_VOTES` (31, five bits); an even strap counts one vote more |
-| `verify` | output | high during the verification |
+| `recal` | input | a rising edge requests a tracking step |
+| `verify` | output | high while the trim shows a check's code, in the verification and in a tracking step |
 | `busy` | output | low only while the column waits for a read |
 | `cal_done` | output | the calibration has ended, with `trim` and `half` at its result |
 | `cal_fail` | output | the gain is beyond the trim, or the verification contradicted the search twice |
 
-With one vote, a wrong decision on bit 1 or bit 0 leaves the code one step off, which the verification's two steps cannot see, so only the majority removes it. A calibration takes 8 N decisions of 11 us, where N is the vote count. The shipped count comes from the model's calibration over noise seeds. The whole-column transistor run straps one vote, because an ngspice transient is noiseless and every vote there repeats the same decision.
+The verification's margin is 1.5 steps: with one vote, a wrong decision on bit 1 or bit 0 leaves the code one or two steps off, which the verification's checks two steps away cannot see, so only the majority removes it. A calibration takes 8 N decisions of 12 us after the 1.1 ms wait, where N is the vote count: 2.78 ms at the shipped N = 29, the first count that holds the calibration budget's decision-noise line (0.3%) by two standard errors at every corner in the model's calibration over noise seeds (`doc/calibration.rst`). The whole-column transistor run straps one vote, because an ngspice transient is noiseless and every vote there repeats the same decision.
 
 ## Use
 
@@ -125,7 +129,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work:
 | `make column` | netlists the schematics, builds the logic, draws the core, and runs the whole column at tt: power-up, calibration, three 10x reads, a 1x read and a 10x read after it; it prints the final code, `gain` and `read_gain` |
 | `bash .ci/run` | what CI runs: builds everything from source, runs the Python tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's short bench at the five crossing corners of `crossings/corners.toml` and rewrites `doc/crossings.rst` from what the benches print.
+`make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's short bench at the six crossing corners of `crossings/corners.toml` and rewrites `doc/crossings.rst` from what the benches print.
 
 The longer records are make targets, each written up in `doc/`, failures too:
 
@@ -133,7 +137,8 @@ The longer records are make targets, each written up in `doc/`, failures too:
 |---|---|---|
 | `make calibration-noise` | calibration in the model over 100 noise seeds on 64 mismatch draws at each corner, for 1, 3, 5 votes and up to the first count that holds the decision-noise line (`make -j3` runs the corners side by side) | `doc/calibration.rst` |
 | `make column-mismatch` | the whole column over 8 mismatch samples at tt and at slow_cold | `doc/column_runs.rst` |
-| `make column-slow-ramp` | the whole column after a 1 ms ramp of `vdda` and `vref` | `doc/column_runs.rst` |
+| `make -j6 column-crossings` | the whole column at each crossing corner of `crossings/corners.toml` | `doc/column_runs.rst` |
+| `make column-slow-ramp` | the whole column after a 1 ms ramp of `vdda` and `vref` together, with the controller's shipped 1.1 ms wait (the `column` bench and the other CI benches use a 20-clock wait) | `doc/column_runs.rst` |
 | `make soa` | a 10x read cycle at fast_hot with the kit's safe-operating-area warnings on | `doc/soa.rst` |
 | `make nodeset` | the mismatch bench's operating-point seed at slow_cold | `benches/nodeset.spice` |
 
