@@ -14,11 +14,11 @@ Each column reads its pixel as a noise-coupled amplifier, the principle of "A 75
 
 The noise of the tail and of the bias behind it splits between the two sides in the ratio of their transconductances and cancels in the difference where the two are equal. MCG is therefore a stack of 1 um units at MCS's W/L and current in 36 times its area, under an NMOS drain cascode whose gate follows the source line, so its transconductance matches MCS's while its own 1/f noise is small. A plain source-follower column sees the tail's noise in full.
 
-Each load is a cascoded PMOS current source in parallel with a segmented resistor of rhigh units (a fifth of it rppd) returned to ``vlr``, a node near 1.45 V. A common-mode loop sets the PMOS currents so that no DC current flows into ``vlr`` and ``vlr`` equals its ladder tap. A constant-gm bias whose reference is stacked from the same 1 um units as MCS sets gm RB, and RB is built of the load's own rhigh units, so the gain follows the ratio RL/RB. The rppd fifth of each load (+170 ppm/K against rhigh's -2300 ppm/K) cancels the residual temperature slope of gm RB.
+Each load is a cascoded PMOS current source in parallel with a segmented resistor returned to ``vlr``, a node near 1.45 V. A common-mode loop sets the PMOS currents so that no DC current flows into ``vlr`` and ``vlr`` equals its ladder tap. A constant-gm bias whose reference is stacked from the same 1 um units as MCS sets gm RB, and RB is built of the load's own rhigh units, so the gain follows the ratio RL/RB. Every unit of each load, fixed and trimmed alike, is rhigh in series with rppd, 37% of the unit's resistance (+170 ppm/K against rhigh's -2300 ppm/K), which cancels most of the residual temperature slope of gm RB, and every trim step carries the same coefficient.
 
 The pair is balanced at every reset. ``bal`` ties MCG's gate to the cascode's drain and opens the cg-side load resistor, so MCG takes exactly its own source's current. The gate voltage is then held on a 1.5 pF cap_cmim for the rest of the read, and its sampled noise is common to the reset and signal samples. ``sample_sub`` stores the reset levels of both outputs and of the reference on cap_cmim when ``az`` opens, and presents the difference of the changes to the comparator, which chains two autozeroed preamplifiers ahead of a StrongARM latch.
 
-A 6-bit trim of both load resistors calibrates the gain at power-up. The pixel is held in hard reset, and rd, its reset drain, steps 30 mV down from VB_cal while the reference falls by ten 30 mV units, so the comparator sees 300 mV - G x 30 mV. A successive-approximation search over the trim ends with a half-step segment closed, which centres the residual. The rd levels and the reference come from an rhigh ladder on ``vref`` through unity buffers.
+A 6-bit trim of both load resistors calibrates the gain at power-up. The pixel is held in hard reset, the pair is balanced at VB_cal, the reset levels are stored 8 mV below it, and rd, the pixel's reset drain, then steps a further 30 mV down while the reference falls by ten 30 mV units, so the comparator sees 300 mV - G x 30 mV over the chord whose midpoint is that of the reads. A successive-approximation search over the trim ends with a half-step segment closed, which centres the residual. The rd levels and the reference come from an rhigh ladder on ``vref`` through unity buffers. A tracking step on request moves the code by at most one step while the die warms.
 
 Ports
 -----
@@ -63,7 +63,7 @@ Ports
      - input
      - ``vddd`` logic
      - balance, autozero and sampling, comparator clock
-   * - ``rd_sel0``, ``rd_sel1``, ``ref_step``
+   * - ``rd_sel0`` to ``rd_sel2``, ``ref_step``
      - input
      - ``vddd`` logic
      - rd level and the reference step of the calibration
@@ -78,7 +78,7 @@ Ports
    * - ``bias_ok``
      - output
      - ``vddd`` logic
-     - bias running and ``vdda`` above 2.9 V, with ``vref`` at its 3.0 V
+     - bias running, ``vdda`` above 2.9 V against a tap of ``vref``, and that tap above two stacked Vgs of the bias core (``vref`` above 2.1 to 2.9 V over the corners)
    * - ``out_cg``, ``inp``, ``inn``
      - output
      - analog
@@ -103,10 +103,13 @@ Ports
    * - ``start``, ``mode``
      - input
      - starts a read, 10x when ``mode`` is high
+   * - ``recal``
+     - input
+     - a rising edge requests a tracking step
    * - ``votes[4:0]``
      - input
      - decisions a bit, strapped; odd, its width set by the parameter ``MAX_VOTES`` (31); an even strap counts one vote more
-   * - ``trim[5:0]``, ``half``, ``gain_hi``, ``bal``, ``az``, ``latch``, ``rd_sel[1:0]``, ``ref_step``, ``rs``, ``rst``, ``tx``
+   * - ``trim[5:0]``, ``half``, ``gain_hi``, ``bal``, ``az``, ``latch``, ``rd_sel[2:0]``, ``ref_step``, ``rs``, ``rst``, ``tx``
      - output
      - to the inputs of ``column`` of the same names
    * - ``cal_done``, ``cal_fail``
@@ -114,7 +117,7 @@ Ports
      - calibration finished, and finished at code 0 or 63 or after a second contradiction of the verification
    * - ``busy``, ``verify``
      - output
-     - a calibration or read in progress, and the verification in progress
+     - a calibration, read or tracking step in progress, and the trim at a check's code (verification or tracking step)
 
 Operating conditions
 --------------------
@@ -156,18 +159,18 @@ Modes and timing
    * - Parameter
      - Clocks
      - Use
-   * - ``WAIT_CLOCKS``
-     - 20
-     - wait after ``bias_ok`` before the calibration
+   * - ``BIAS_WAIT_CLOCKS``
+     - 2200
+     - ``bias_ok`` high without a break before the calibration starts (1.1 ms, past the slowest supply ramp); the CI benches use an image built with 20
    * - ``RST_CLOCKS``
      - 2
      - reset pulse of a read
    * - ``BAL_CLOCKS``
      - 6
      - balance after the reset
-   * - ``PRESAMPLE_CLOCKS``
-     - 2
-     - calibration, from the end of the balance to the reset sample
+   * - ``STORE_CLOCKS``
+     - 7
+     - calibration, rd at the stored-reset level before ``az`` opens
    * - ``AZ_CLOCKS``
      - 2
      - reset sample at the end of ``az``
@@ -181,7 +184,7 @@ Modes and timing
      - 16
      - hard reset before a read in the other mode
 
-rd takes four levels from the ladder, selected by ``rd_sel``.
+rd takes five levels from the ladder, selected by ``rd_sel``.
 
 .. list-table::
    :header-rows: 1
@@ -194,12 +197,15 @@ rd takes four levels from the ladder, selected by ``rd_sel``.
      - VB, 1.71 V
      - 10x reads
    * - 1
-     - VB_cal, 1.615 V
-     - calibration balance and stored reset
+     - VB_cal, 1.645 V, where the reads balance after the reset pedestal
+     - calibration balance
    * - 2
-     - VB_cal - 30 mV
-     - calibration's second sample
+     - VB_cal - 8 mV
+     - calibration's stored reset
    * - 3
+     - code 2 - 30 mV, one matched step
+     - calibration's second sample
+   * - 4 (5 to 7 the same)
      - 2.55 V
      - 1x reads (soft reset)
 
@@ -261,7 +267,7 @@ Between reads the column holds the last read's mode. A read in the other mode fi
 Calibration
 ~~~~~~~~~~~
 
-After reset release the controller waits for ``bias_ok`` and 20 clocks (10 us), then holds the pixel in hard reset and searches the trim from code 32, one bit at a time from the top. Every decision takes 22 clocks (11 us) from the rising edge of ``bal``, the last one for ``comp``'s flop:
+After reset release the controller waits until ``bias_ok`` has stayed high for 2200 clocks (1.1 ms), then holds the pixel in hard reset and searches the trim from code 32, one bit at a time from the top. ``bias_ok`` can rise while ``vref`` still climbs on a slow ramp, and the wait outlasts the slowest specified ramp of 1 ms. Every decision takes 24 clocks (12 us) from the rising edge of ``bal``, the last one for ``comp``'s flop:
 
 .. list-table:: One calibration decision, clocks from the start of ``bal``
    :header-rows: 1
@@ -270,20 +276,30 @@ After reset release the controller waits for ``bias_ok`` and 20 clocks (10 us), 
    * - Signal
      - Clocks
      - Time
-   * - ``bal`` (rd at VB_cal)
+   * - ``bal``, ``rd_sel`` = 1 (VB_cal)
      - 0 to 5
      - 0 to 3 us
+   * - ``rd_sel`` = 2 (stored reset)
+     - 6 to 13
+     - 3 to 7 us
    * - ``az``
-     - 0 to 10
-     - 0 to 5.5 us
-   * - ``rd_sel`` = 2, ``ref_step``
-     - from 12
-     - from 6 us
+     - 0 to 12
+     - 0 to 6.5 us
+   * - ``rd_sel`` = 3, ``ref_step``
+     - from 14
+     - from 7 us
    * - ``latch``
-     - 20
-     - 10 us
+     - 22
+     - 11 us
 
-``comp`` high means a gain above 10 and clears the trial bit. Each bit is the majority of N decisions (``votes``), and after the search the half-step segment closes and a two-sided verification decides the codes two steps above and two below the result with N decisions each: the code above must decide high and the code below low. A contradiction restarts the search once, and a second one raises ``cal_fail``, as does a search that ends at code 0 or 63. The calibration therefore takes 8 N decisions, 8 N x 11 us = 88 N us after the 10 us wait. The shipped count is N = 19, the first count that holds the calibration budget's decision-noise line at every corner in the model's calibration over noise seeds (``doc/calibration.rst``), so a calibration takes 1.68 ms. A fall of ``bias_ok`` restarts the calibration.
+The stored reset and the second sample lie 15 mV either side of the midpoint of the quarter and three-quarter reads, 23 mV below the balance at every corner (``chord`` bench), so the calibration trims the slope that the ``gain`` row measures. ``comp`` high means a gain above 10 and clears the trial bit. Each bit is the majority of N decisions (``votes``), and after the search the half-step segment closes and a two-sided verification decides the codes two steps above and two below the result with N decisions each: the code above must decide high and the code below low. Its margin is 1.5 steps, so with one vote a wrong decision on bit 1 or bit 0 can leave the code two steps off unseen. A contradiction restarts the search once, and a second one raises ``cal_fail``, as does a search that ends at code 0 or 63. The calibration therefore takes 8 N decisions, 8 N x 12 us = 96 N us after the wait. The shipped count is N = 29, the first count that holds the calibration budget's decision-noise line of 0.3% by two standard errors at every corner in the model's calibration over noise seeds (``doc/calibration.rst``), so a calibration takes 2.78 ms. A fall of ``bias_ok`` restarts the wait and the calibration.
+
+Tracking step
+~~~~~~~~~~~~~
+
+A rising edge of ``recal`` while the column waits for a read, after a calibration without ``cal_fail``, runs a tracking step; a request during a read waits for its end. The step decides the codes one step above and one below the held code, with the half step closed and N decisions each, and moves the code one step toward a check that contradicts (up if the code above decides low, down if the code below decides high). Both contradicting leave the code, and ``cal_fail`` rises at code 0 or 63. The checks run in 10x; after a 1x read the step first waits 16 clocks into 10x and afterwards 16 clocks back in 1x, so the next 1x read starts without a mode change. A step takes 2 N decisions, 0.70 ms at N = 29 (0.75 ms from 1x).
+
+The gain then stays within one step of 10 plus the drift between two requests. A camera must request a step every 0.046/|s| kelvin of die temperature to hold 1.1 steps, with s the gain's slope at a fixed code in %/K: once a kelvin at the slope of -0.031%/K of the earlier load (the ``logic`` bench's warm-up from -40 to 105 C around the model gives 1.07 steps), and every 3 to 1 K at the slopes of this load (``gain_tc`` of the ``model`` bench and the ``temperature`` bench). At a warming rate of 0.1 K/s one request every 10 s, 300 frames at 30 frames a second, holds that bound.
 
 Results
 -------
