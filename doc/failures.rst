@@ -66,6 +66,12 @@ Calibration chord below the reads' slope
 Whole-column record that did not stop
    The ``column`` bench stops 76 us after ``cal_done`` on a condition on ``v(since)``, a node that its ``save`` line left out. ngspice reported the missing node at every time point and ran to its 500 us ceiling (20 minutes at slow_cold, and every figure void). The node is now saved; the run ends about 190 us into the record.
 
+Gain over temperature held by the rppd share at one process only
+   With rppd in every load unit the gain at code 32 moves from -40 to 105 C by -0.71% at tt, +1.12% at slow_cold and -1.12% at fast_hot (``temperature`` bench, extracted load), against the project's plus or minus 1% and -2.84%, -1.89% and -4.27% before. Three shares of rppd were tried on a schematic copy of the load: 34.6% gave +0.73% and -1.51% at slow_cold and fast_hot, 36.2% gave +1.01% and -1.23%, 36.8% gave +1.12% and -1.13%. Each 1.5 points of share raise the hot gain by about 0.28% at every corner, while the hot gain at fast_hot stays 2.24% below slow_cold's: at ff MCS's current doubles from 27 to 105 C (11.7 to 23.3 uA), its drain resistance falls from 926 to 638 kOhm, and the drift grows with the code (-0.83% at code 0, -1.61% at 63), about 2 MOhm in parallel with the load. The share of 37% centres the two corners; the row stays in ``signoff/pending``, and the tracking step on ``recal`` holds the calibrated code in operation.
+
+Trim step at the carry above the calibration budget
+   The largest trim step is 0.92% of code 32 at tt (0.98% at fast_hot, 1.09% at ff, 3.0 V, bcs), at the carry from 31 to 32, where the switch resistance counts twice; the budget's trim line assumes 0.63 to 0.79%. It was there with the earlier load as well (0.93 to 0.96%). The trim stays monotonic at every corner (project rows ``trim_monotonic`` and ``trim_switch`` of the load).
+
 Start-up bench without its reference currents at slow_cold
    With ``rshunt=1e14`` the operating point of the ``startup`` bench at slow_cold, which gives the running currents that the start-up is judged against, settled in the bias's state without current (8.7e-7 uA in the tail), so ``bias_startup`` read the whole record (140 us and 60 us; ``signoff run`` of commit 02f432b). The transient start-up itself was unchanged. The bench now starts that operating point from the column's seed (``benches/nodeset_core.spice``): 1.08, 1.67 and 0.61 us at tt, slow_cold and fast_hot, as before.
 
