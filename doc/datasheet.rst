@@ -299,7 +299,7 @@ Tracking step
 
 A rising edge of ``recal`` while the column waits for a read, after a calibration without ``cal_fail``, runs a tracking step; a request during a read waits for its end. The step decides the codes one step above and one below the held code, with the half step closed and N decisions each, and moves the code one step toward a check that contradicts (up if the code above decides low, down if the code below decides high). Both contradicting leave the code, and ``cal_fail`` rises at code 0 or 63. The checks run in 10x; after a 1x read the step first waits 16 clocks into 10x and afterwards 16 clocks back in 1x, so the next 1x read starts without a mode change. A step takes 2 N decisions, 0.70 ms at N = 29 (0.75 ms from 1x).
 
-The gain then stays within one step of 10 plus the drift between two requests. A camera must request a step every 0.046/|s| kelvin of die temperature to hold 1.1 steps, with s the gain's slope at a fixed code in %/K: once a kelvin at the slope of -0.031%/K of the earlier load (the ``logic`` bench's warm-up from -40 to 105 C around the model gives 1.07 steps), and every 3 to 1 K at the slopes of this load (``gain_tc`` of the ``model`` bench and the ``temperature`` bench). At a warming rate of 0.1 K/s one request every 10 s, 300 frames at 30 frames a second, holds that bound.
+The gain then stays within one step of 10 plus the drift between two requests. A camera must request a step every 0.046/|s| kelvin of die temperature to hold 1.1 steps, with s the gain's slope at a fixed code in %/K: once a kelvin at the slope of -0.031%/K of the earlier load (the ``logic`` bench's warm-up from -40 to 105 C around the model gives 1.07 steps), and every 3.2 K at the steepest slope of this load, 0.0144%/K between 27 and 105 C at slow_cold and fast_hot (``temperature`` bench). At a warming rate of 0.1 K/s that is one request every 32 s, about 960 frames at 30 frames a second.
 
 Results
 -------
