@@ -61,3 +61,43 @@ Slow supply ramp
 
 ``make column-slow-ramp`` ran the column at tt with ``vdda`` and ``vref`` ramping together over 1 ms and the shipped wait (32 minutes). ``bias_ok`` rose at 777 us, with ``vdda`` near 2.74 V and ``vref`` near 2.51 V, before both supplies were up. The controller waited 2200 clocks, and the calibration ended at code 32 at 1974 us with one verification and ``cal_fail`` low. The reads then gave ``gain`` 10.086 and ``read_gain`` 10.038, and the first 10x read after the 1x read differed by -0.22% from the 10x read of the same charge before it.
 
+Mismatch
+--------
+
+``make column-mismatch`` ran the nominal column and 8 mismatch samples at tt and at slow_cold, on the circuits of commit 44d707b with the seeds of a5e23f8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - ``cal_fail``
+     - Verifications
+     - ``gain``
+     - ``read_gain``
+   * - tt nominal
+     - 32
+     - 0
+     - 1
+     - 10.054
+     - 10.038
+   * - tt samples 1 to 8
+     - 33, 37, 32, 33, 30, 32, 33, 34
+     - 0
+     - 1 (2 in sample 5)
+     - 10.022, 9.983, 10.055, 10.016, 10.025, 10.074, 10.003, 10.003
+     - 9.968 to 10.060
+   * - slow_cold nominal
+     - 37
+     - 0
+     - 1
+     - 10.055
+     - 10.057
+   * - slow_cold samples 1 to 8
+     - 39, 47, 36, 39, 33, 36, 39, 42
+     - 0
+     - 1
+     - 10.022, 10.030, 10.046, 10.023, 10.034, 10.011, 9.989, 10.050
+     - 9.992 to 10.057
+
+Every run calibrates within 0.8% of 10, against the specification's 2% and the review's runs of 10.002 to 10.294 before the chord was placed on the reads. The codes spread from 30 to 37 at tt and from 33 to 47 at slow_cold, which the trim reaches with room. In tt sample 5 the verification contradicted the first search once, as at the ``ff_res_wcs`` crossing, and the restarted search verified.
