@@ -3,8 +3,6 @@ calibration chord against the reads' slope: two calibration decisions and two 10
 .include array.spice
 .include hookup.spice
 
-* klu: a transient-only deck, about twice as fast
-.option klu
 
 * the reads and the first decision run at code, the second decision two steps higher, so
 * that the decision's threshold can be interpolated between them

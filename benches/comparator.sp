@@ -3,8 +3,6 @@ comparator decisions after autozero: 0.5 mV either side, then the calibration at
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include netlist/comparator.spice
 
-* transient only: klu factors the matrix several times faster than the default solver
-.option klu
 
 .param step=0.5m
 .param cs0=1.3 cg0=1.6 ref0=2.4

@@ -1,8 +1,6 @@
 1x follower with its own tail alone: soft reset from the ladder top, then fd pulled down to the clipping level
 .include array.spice
 
-* transient only: klu factors the matrix several times faster than the default solver
-.option klu
 
 .param ibias=1u
 
