@@ -3,7 +3,6 @@ calibration chord against the reads' slope: two calibration decisions and two 10
 .include array.spice
 .include hookup.spice
 
-
 * the reads and the first decision run at code, the second decision two steps higher, so
 * that the decision's threshold can be interpolated between them
 .param code=32 halfstep=0

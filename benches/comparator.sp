@@ -3,7 +3,6 @@ comparator decisions after autozero: 0.5 mV either side, then the calibration at
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include netlist/comparator.spice
 
-
 .param step=0.5m
 .param cs0=1.3 cg0=1.6 ref0=2.4
 .param ref_cal=0.3 half_hi={10.1*0.015} half_lo={9.9*0.015}

@@ -1,7 +1,6 @@
 1x follower with its own tail alone: soft reset from the ladder top, then fd pulled down to the clipping level
 .include array.spice
 
-
 .param ibias=1u
 
 vdda vdda 0 {vdd}

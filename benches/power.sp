@@ -4,7 +4,6 @@ power of one column over a 10x read cycle, trim fixed at mid code
 .include hookup.spice
 .include controls.spice
 
-
 .param code=32 halfstep=1
 
 * the kit's safe-operating-area warnings, off unless a run sets soa=1

@@ -4,7 +4,6 @@
 .include hookup.spice
 .include controls.spice
 
-
 .param code=32 halfstep=0
 
 vdda vdda 0 {vdd}

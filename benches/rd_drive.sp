@@ -4,7 +4,6 @@ rd drive: fd reset level over three 10x reads, then rd settling after code chang
 .include hookup.spice
 .include controls.spice
 
-
 .param code=32 halfstep=0
 
 vdda vdda 0 {vdd}

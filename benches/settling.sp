@@ -4,7 +4,6 @@ settling at 10x: the transfer step of a read after a saturated 10x row, and of t
 .include hookup.spice
 .include controls.spice
 
-
 .param code=32 halfstep=0
 .param level=1.645
 

@@ -4,7 +4,6 @@ gain at a fixed code over temperature: pixel a read by an fd step after its bala
 .include hookup.spice
 .include controls.spice
 
-
 .param code=32 halfstep=0
 .param level=1.6 drop=0.03
 
