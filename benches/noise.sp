@@ -94,11 +94,13 @@ alter vhold = $vg_held
 op
 let gate = v(xcolumn.xcg.vg)
 set gate_low = $&gate
-let raised = $vg_held + 0.1
+* a 10 mV trial step keeps the pair near its balance; 0.1 V unbalanced it so far at slow_cold
+* that the operating point failed
+let raised = $vg_held + 0.01
 set raised = $&raised
 alter vhold = $raised
 op
-let slope = (v(xcolumn.xcg.vg) - $gate_low) / 0.1
+let slope = (v(xcolumn.xcg.vg) - $gate_low) / 0.01
 set slope = $&slope
 let pin = $vg_held + ($vg_held - $gate_low) / $slope
 set pin = $&pin
