@@ -3,6 +3,10 @@ calibration chord against the reads' slope: two calibration decisions and two 10
 .include array.spice
 .include hookup.spice
 
+* transient only: klu solved this deck's operating point at slow_cold, where the default
+* solver failed it
+.option klu
+
 * the reads and the first decision run at code, the second decision two steps higher, so
 * that the decision's threshold can be interpolated between them
 .param code=32 halfstep=0
@@ -24,7 +28,8 @@ vref vref 0 3.0
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param u5={floor(upper/32)} u4={floor(upper/16)-2*floor(upper/32)} u3={floor(upper/8)-2*floor(upper/16)}
 .param u2={floor(upper/4)-2*floor(upper/8)} u1={floor(upper/2)-2*floor(upper/4)} u0={upper-2*floor(upper/2)}
-.param t_up={(second-0.5)*clock} t_down={(read1-4)*clock}
+* the trim returns a clock before rd and the reference move for the reads, not with them
+.param t_up={(second-0.5)*clock} t_down={(read1-5)*clock}
 vtrim0 trim0 0 pwl(0 {vddd*b0} {t_up} {vddd*b0} {t_up+edge} {vddd*u0} {t_down} {vddd*u0} {t_down+edge} {vddd*b0})
 vtrim1 trim1 0 pwl(0 {vddd*b1} {t_up} {vddd*b1} {t_up+edge} {vddd*u1} {t_down} {vddd*u1} {t_down+edge} {vddd*b1})
 vtrim2 trim2 0 pwl(0 {vddd*b2} {t_up} {vddd*b2} {t_up+edge} {vddd*u2} {t_down} {vddd*u2} {t_down+edge} {vddd*b2})

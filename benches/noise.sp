@@ -110,6 +110,10 @@ let pin = $pin + ($vg_held - v(xcolumn.xcg.vg)) / $slope
 set pin = $&pin
 alter vhold = $pin
 op
+let pin = $pin + ($vg_held - v(xcolumn.xcg.vg)) / $slope
+set pin = $&pin
+alter vhold = $pin
+op
 let vg_pin_error_mv = 1000 * (v(xcolumn.xcg.vg) - $vg_held)
 print vg_pin_error_mv
 
