@@ -13,58 +13,58 @@ C {opin.sym} -200 -300 0 0 {name=p6 lab=vbp}
 C {opin.sym} -200 -280 0 0 {name=p7 lab=vbpc}
 C {opin.sym} -200 -260 0 0 {name=p8 lab=ok}
 T {beta multiplier, both stacks of 1 um units as in mcs} 0 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR0 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR0 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {11 in series of 4u/1u: w/l 0.36 at mcs's density, 44 um2; deeper stacks stall the operating point} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MR1 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {11 in series of 8u/1u: w/l 0.73 at mcs's density, 88 um2, on twice mk's current; deeper stacks stall the operating point} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MR1 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 0 0 0 {name=MR2 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 0 0 0 {name=MR2 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 660 0 0 0 {name=l10 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 30 0 1 {name=l11 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 700 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 0 0 0 {name=MR3 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 0 0 0 {name=MR3 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l13 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 1000 0 0 0 {name=l14 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1040 30 0 1 {name=l15 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=MR4 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=MR4 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l17 sig_type=std_logic lab=a4}
 C {lab_pin.sym} 1340 0 0 0 {name=l18 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1380 30 0 1 {name=l19 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1380 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MR5 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=MR5 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l21 sig_type=std_logic lab=a5}
 C {lab_pin.sym} 1680 0 0 0 {name=l22 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1720 30 0 1 {name=l23 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 1720 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MR6 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=MR6 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l25 sig_type=std_logic lab=a6}
 C {lab_pin.sym} 2020 0 0 0 {name=l26 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2060 30 0 1 {name=l27 sig_type=std_logic lab=a7}
 C {lab_pin.sym} 2060 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MR7 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 0 0 0 {name=MR7 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l29 sig_type=std_logic lab=a7}
 C {lab_pin.sym} 2360 0 0 0 {name=l30 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2400 30 0 1 {name=l31 sig_type=std_logic lab=a8}
 C {lab_pin.sym} 2400 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR8 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MR8 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l33 sig_type=std_logic lab=a8}
 C {lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 230 0 1 {name=l35 sig_type=std_logic lab=a9}
 C {lab_pin.sym} 20 200 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 200 0 0 {name=MR9 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 200 0 0 {name=MR9 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 170 0 1 {name=l37 sig_type=std_logic lab=a9}
 C {lab_pin.sym} 320 200 0 0 {name=l38 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 360 230 0 1 {name=l39 sig_type=std_logic lab=a10}
 C {lab_pin.sym} 360 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 200 0 0 {name=MR10 w=4u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 200 0 0 {name=MR10 w=8u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 170 0 1 {name=l41 sig_type=std_logic lab=a10}
 C {lab_pin.sym} 660 200 0 0 {name=l42 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 230 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1040 170 0 1 {name=l45 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1000 200 0 0 {name=l46 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1040 230 0 1 {name=l47 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1040 200 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {k = 4, same units} 1080 240 0 0 0.2 0.2 {}
+T {k = 4 in density, same 1u/1u fingers} 1080 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 200 0 0 {name=MK1 w=16u l=1u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 170 0 1 {name=l49 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1340 200 0 0 {name=l50 sig_type=std_logic lab=g1}
@@ -306,278 +306,300 @@ C {lab_pin.sym} 0 2030 0 0 {name=l206 sig_type=std_logic lab=rb3_14}
 C {sg13g2_pr/rhigh.sym} 340 2000 0 0 {name=RB3_14 w=1u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 1970 0 0 {name=l207 sig_type=std_logic lab=rb3_14}
 C {lab_pin.sym} 340 2030 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 680 2000 0 0 {name=MP2 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 2000 0 0 {name=MP2A w=32u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1970 0 1 {name=l209 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 660 2000 0 0 {name=l210 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 700 2030 0 1 {name=l211 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 700 2030 0 1 {name=l211 sig_type=std_logic lab=p2m}
 C {lab_pin.sym} 700 2000 0 1 {name=l212 sig_type=std_logic lab=vdda}
-T {64 um2 each, mirror within 0.4%} 740 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2000 0 0 {name=MC2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 1970 0 1 {name=l213 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1000 2000 0 0 {name=l214 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1040 2030 0 1 {name=l215 sig_type=std_logic lab=vbp}
+T {two in series of 32u/4u: the w/l of 16u/4u in 256 um2, so that vbp's offset stays under 0.3 mV} 740 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2000 0 0 {name=MP2B w=32u l=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1970 0 1 {name=l213 sig_type=std_logic lab=p2m}
+C {lab_pin.sym} 1000 2000 0 0 {name=l214 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1040 2030 0 1 {name=l215 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1040 2000 0 1 {name=l216 sig_type=std_logic lab=vdda}
-T {cascode, diode taken at its drain} 1080 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2000 0 0 {name=MP1 w=16u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1970 0 1 {name=l217 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1340 2000 0 0 {name=l218 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1380 2030 0 1 {name=l219 sig_type=std_logic lab=p1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2000 0 0 {name=MC2 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1970 0 1 {name=l217 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1340 2000 0 0 {name=l218 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1380 2030 0 1 {name=l219 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1380 2000 0 1 {name=l220 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2000 0 0 {name=MC1 w=16u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1970 0 1 {name=l221 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1680 2000 0 0 {name=l222 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1720 2030 0 1 {name=l223 sig_type=std_logic lab=g1}
+T {cascode, diode taken at its drain} 1420 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2000 0 0 {name=MP1A w=64u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1970 0 1 {name=l221 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 2000 0 0 {name=l222 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1720 2030 0 1 {name=l223 sig_type=std_logic lab=p1m}
 C {lab_pin.sym} 1720 2000 0 1 {name=l224 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 2040 2000 0 0 {name=CP w=18u l=18u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 2040 1970 0 0 {name=l225 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2040 2030 0 0 {name=l226 sig_type=std_logic lab=vbp}
-T {holds vsg of the pmos units} 2100 2040 0 0 0.2 0.2 {}
-T {copies} 2380 1910 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2000 0 0 {name=MPT w=11.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 1970 0 1 {name=l227 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2360 2000 0 0 {name=l228 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2400 2030 0 1 {name=l229 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 2400 2000 0 1 {name=l230 sig_type=std_logic lab=vdda}
-T {0.72 of the core: tail unit at an eighth of 2 ics} 2440 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=MCT w=11.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l231 sig_type=std_logic lab=pt}
-C {lab_pin.sym} -20 2200 0 0 {name=l232 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 2230 0 1 {name=l233 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 20 2200 0 1 {name=l234 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 2200 0 0 {name=MNT w=12.5u l=3.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 2170 0 1 {name=l235 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 320 2200 0 0 {name=l236 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 360 2230 0 1 {name=l237 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 2200 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {tail unit, a sixteenth of mcs's density} 400 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 2200 0 0 {name=CT w=18u l=18u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 680 2170 0 0 {name=l239 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 680 2230 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {keeps column edges off vbt} 740 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2200 0 0 {name=MPN w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 2170 0 1 {name=l241 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 2200 0 0 {name=l242 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1040 2230 0 1 {name=l243 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 1040 2200 0 1 {name=l244 sig_type=std_logic lab=vdda}
-T {1 ua at tt} 1080 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2200 0 0 {name=MCN w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 2170 0 1 {name=l245 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 1340 2200 0 0 {name=l246 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1380 2230 0 1 {name=l247 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1380 2200 0 1 {name=l248 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2200 0 0 {name=MNN w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2170 0 1 {name=l249 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1680 2200 0 0 {name=l250 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1720 2230 0 1 {name=l251 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 2200 0 1 {name=l252 sig_type=std_logic lab=vss}
-T {vbn reference for the comparator and 1x} 1760 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 2200 0 0 {name=CN w=12u l=12u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 2040 2170 0 0 {name=l253 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2040 2230 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {keeps column edges off vbn} 2100 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 2200 0 0 {name=MNC w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2400 2170 0 1 {name=l255 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 2360 2200 0 0 {name=l256 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2400 2230 0 1 {name=l257 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2400 2200 0 1 {name=l258 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPC w=1u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l259 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 2400 0 0 {name=l260 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 2430 0 1 {name=l261 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 2400 0 1 {name=l262 sig_type=std_logic lab=vdda}
-T {weak diode, room for the cascodes} 60 2440 0 0 0.2 0.2 {}
-T {start-up} 340 2310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 2400 0 0 {name=MS1 w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 2370 0 1 {name=l263 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 2400 0 0 {name=l264 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 360 2430 0 1 {name=l265 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 360 2400 0 1 {name=l266 sig_type=std_logic lab=vdda}
-T {weak pull-up, tens of na} 400 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 2400 0 0 {name=MS2 w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 2370 0 1 {name=l267 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 660 2400 0 0 {name=l268 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 700 2430 0 1 {name=l269 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 2400 0 1 {name=l270 sig_type=std_logic lab=vss}
-T {beats MS1 at 3.6 v and -40 c} 740 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 2400 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2370 0 1 {name=l271 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1000 2400 0 0 {name=l272 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1040 2430 0 1 {name=l273 sig_type=std_logic lab=g1}
+T {twice mp2, for mr's branch} 1760 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 2000 0 0 {name=MP1B w=64u l=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 1970 0 1 {name=l225 sig_type=std_logic lab=p1m}
+C {lab_pin.sym} 2020 2000 0 0 {name=l226 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2060 2030 0 1 {name=l227 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 2060 2000 0 1 {name=l228 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2000 0 0 {name=MC1 w=32u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 1970 0 1 {name=l229 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 2360 2000 0 0 {name=l230 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2400 2030 0 1 {name=l231 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 2400 2000 0 1 {name=l232 sig_type=std_logic lab=vdda}
+T {twice mc2} 2440 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CP w=18u l=18u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l233 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 0 2230 0 0 {name=l234 sig_type=std_logic lab=vbp}
+T {holds vsg of the pmos units} 60 2240 0 0 0.2 0.2 {}
+T {copies} 340 2110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 2200 0 0 {name=MPTA w=23u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2170 0 1 {name=l235 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 2200 0 0 {name=l236 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 360 2230 0 1 {name=l237 sig_type=std_logic lab=ptm}
+C {lab_pin.sym} 360 2200 0 1 {name=l238 sig_type=std_logic lab=vdda}
+T {0.72 of mp2: tail unit at an eighth of 2 ics; two in series of 23u/4u, 184 um2} 400 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 2200 0 0 {name=MPTB w=23u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2170 0 1 {name=l239 sig_type=std_logic lab=ptm}
+C {lab_pin.sym} 660 2200 0 0 {name=l240 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 2230 0 1 {name=l241 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 700 2200 0 1 {name=l242 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2200 0 0 {name=MCT w=11.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 2170 0 1 {name=l243 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 1000 2200 0 0 {name=l244 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1040 2230 0 1 {name=l245 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1040 2200 0 1 {name=l246 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2200 0 0 {name=MNT0 w=25u l=3.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2170 0 1 {name=l247 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1340 2200 0 0 {name=l248 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1380 2230 0 1 {name=l249 sig_type=std_logic lab=nt1}
+C {lab_pin.sym} 1380 2200 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {two in series of two tail units in parallel: a unit's w/l and density in four times its area, offset 0.55 mV} 1420 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2200 0 0 {name=MNT1 w=25u l=3.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2170 0 1 {name=l251 sig_type=std_logic lab=nt1}
+C {lab_pin.sym} 1680 2200 0 0 {name=l252 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1720 2230 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 2200 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2040 2200 0 0 {name=CT w=18u l=18u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2040 2170 0 0 {name=l255 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2040 2230 0 0 {name=l256 sig_type=std_logic lab=vss}
+T {keeps column edges off vbt} 2100 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2200 0 0 {name=MPN w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2170 0 1 {name=l257 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 2200 0 0 {name=l258 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2400 2230 0 1 {name=l259 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 2400 2200 0 1 {name=l260 sig_type=std_logic lab=vdda}
+T {1 ua at tt} 2440 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MCN w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l261 sig_type=std_logic lab=pn}
+C {lab_pin.sym} -20 2400 0 0 {name=l262 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 20 2430 0 1 {name=l263 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 2400 0 1 {name=l264 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 2400 0 0 {name=MNN w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2370 0 1 {name=l265 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 320 2400 0 0 {name=l266 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 360 2430 0 1 {name=l267 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2400 0 1 {name=l268 sig_type=std_logic lab=vss}
+T {vbn reference for the comparator and 1x} 400 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 2400 0 0 {name=CN w=12u l=12u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 680 2370 0 0 {name=l269 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 680 2430 0 0 {name=l270 sig_type=std_logic lab=vss}
+T {keeps column edges off vbn} 740 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 2400 0 0 {name=MNC w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 2370 0 1 {name=l271 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1000 2400 0 0 {name=l272 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1040 2430 0 1 {name=l273 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 2400 0 1 {name=l274 sig_type=std_logic lab=vss}
-T {vbp into the core until its own copy on vbn pulls kick down} 1080 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2400 0 0 {name=MS4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2370 0 1 {name=l275 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1340 2400 0 0 {name=l276 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1380 2430 0 1 {name=l277 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 2400 0 1 {name=l278 sig_type=std_logic lab=vss}
-T {opens the cascodes, which vbn alone holds shut at zero current} 1420 2440 0 0 0.2 0.2 {}
-T {supply sense} 1700 2310 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1700 2400 0 0 {name=RH w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 2370 0 0 {name=l279 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1700 2430 0 0 {name=l280 sig_type=std_logic lab=sense_top}
-T {hysteresis, shorted while ok} 1760 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2040 2400 0 0 {name=MH w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 2370 0 1 {name=l281 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 2400 0 0 {name=l282 sig_type=std_logic lab=okb}
-C {lab_pin.sym} 2060 2430 0 1 {name=l283 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 2060 2400 0 1 {name=l284 sig_type=std_logic lab=vdda}
-T {ron well below RH} 2100 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2380 2400 0 0 {name=RA1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 2370 0 0 {name=l285 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 2380 2430 0 0 {name=l286 sig_type=std_logic lab=sense_a}
-T {ratio 3/5 against vtap at 1.74 v} 2440 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 2600 0 0 {name=RA2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2570 0 0 {name=l287 sig_type=std_logic lab=sense_a}
-C {lab_pin.sym} 0 2630 0 0 {name=l288 sig_type=std_logic lab=sense}
-C {sg13g2_pr/rhigh.sym} 340 2600 0 0 {name=RS1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 2570 0 0 {name=l289 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 340 2630 0 0 {name=l290 sig_type=std_logic lab=sense_b}
-C {sg13g2_pr/rhigh.sym} 680 2600 0 0 {name=RS2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2570 0 0 {name=l291 sig_type=std_logic lab=sense_b}
-C {lab_pin.sym} 680 2630 0 0 {name=l292 sig_type=std_logic lab=sense_c}
-C {sg13g2_pr/rhigh.sym} 1020 2600 0 0 {name=RS3 w=0.5u l=318.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 2570 0 0 {name=l293 sig_type=std_logic lab=sense_c}
-C {lab_pin.sym} 1020 2630 0 0 {name=l294 sig_type=std_logic lab=vss}
-T {3% long, centres the threshold} 1080 2640 0 0 0.2 0.2 {}
-T {comparator, ok rises at 2.91 v and falls at 2.89 v} 1360 2510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2600 0 0 {name=MT w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2570 0 1 {name=l295 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1340 2600 0 0 {name=l296 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1380 2630 0 1 {name=l297 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 2600 0 1 {name=l298 sig_type=std_logic lab=vss}
-T {half of the vbn unit} 1420 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2600 0 0 {name=MA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2570 0 1 {name=l299 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1680 2600 0 0 {name=l300 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1720 2630 0 1 {name=l301 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1720 2600 0 1 {name=l302 sig_type=std_logic lab=vss}
-T {matched pair, 8 um2 each for offset} 1760 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2600 0 0 {name=MB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 2570 0 1 {name=l303 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 2020 2600 0 0 {name=l304 sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 2060 2630 0 1 {name=l305 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2060 2600 0 1 {name=l306 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2600 0 0 {name=ML1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 2570 0 1 {name=l307 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2360 2600 0 0 {name=l308 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2400 2630 0 1 {name=l309 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2400 2600 0 1 {name=l310 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=ML2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 1 {name=l311 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 2800 0 0 {name=l312 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 20 2830 0 1 {name=l313 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 20 2800 0 1 {name=l314 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 2800 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 2770 0 1 {name=l315 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 320 2800 0 0 {name=l316 sig_type=std_logic lab=stage}
-C {lab_pin.sym} 360 2830 0 1 {name=l317 sig_type=std_logic lab=under}
-C {lab_pin.sym} 360 2800 0 1 {name=l318 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 680 2800 0 0 {name=RK w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2770 0 0 {name=l319 sig_type=std_logic lab=under}
-C {lab_pin.sym} 680 2830 0 0 {name=l320 sig_type=std_logic lab=vss}
-T {load off the bias lines, no current while ok} 740 2840 0 0 0.2 0.2 {}
-T {ok gate} 1020 2710 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2800 0 0 {name=MQ1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 2770 0 1 {name=l321 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 2800 0 0 {name=l322 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1040 2830 0 1 {name=l323 sig_type=std_logic lab=nor}
-C {lab_pin.sym} 1040 2800 0 1 {name=l324 sig_type=std_logic lab=vdda}
-T {small, drives one gate} 1080 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2800 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 2770 0 1 {name=l325 sig_type=std_logic lab=nor}
-C {lab_pin.sym} 1340 2800 0 0 {name=l326 sig_type=std_logic lab=under}
-C {lab_pin.sym} 1380 2830 0 1 {name=l327 sig_type=std_logic lab=nor2}
-C {lab_pin.sym} 1380 2800 0 1 {name=l328 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 2800 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2770 0 1 {name=l329 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 1680 2800 0 0 {name=l330 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1720 2830 0 1 {name=l331 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 2800 0 1 {name=l332 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2800 0 0 {name=MQ4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 2770 0 1 {name=l333 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 2020 2800 0 0 {name=l334 sig_type=std_logic lab=under}
-C {lab_pin.sym} 2060 2830 0 1 {name=l335 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2060 2800 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2800 0 0 {name=MI1 w=1u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2400 0 0 {name=MPC w=1u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2370 0 1 {name=l275 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1340 2400 0 0 {name=l276 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1380 2430 0 1 {name=l277 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1380 2400 0 1 {name=l278 sig_type=std_logic lab=vdda}
+T {weak diode, room for the cascodes} 1420 2440 0 0 0.2 0.2 {}
+T {start-up} 1700 2310 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2400 0 0 {name=MS1 w=0.3u l=100u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2370 0 1 {name=l279 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 2400 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 2430 0 1 {name=l281 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1720 2400 0 1 {name=l282 sig_type=std_logic lab=vdda}
+T {weak pull-up, tens of na} 1760 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2400 0 0 {name=MS2 w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 2370 0 1 {name=l283 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2020 2400 0 0 {name=l284 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2060 2430 0 1 {name=l285 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 2400 0 1 {name=l286 sig_type=std_logic lab=vss}
+T {beats MS1 at 3.6 v and -40 c} 2100 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 2400 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 1 {name=l287 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2360 2400 0 0 {name=l288 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2400 2430 0 1 {name=l289 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 2400 2400 0 1 {name=l290 sig_type=std_logic lab=vss}
+T {vbp into the core until its own copy on vbn pulls kick down} 2440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MS4 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l291 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -20 2600 0 0 {name=l292 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 20 2630 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l294 sig_type=std_logic lab=vss}
+T {opens the cascodes, which vbn alone holds shut at zero current} 60 2640 0 0 0.2 0.2 {}
+T {supply sense} 340 2510 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 340 2600 0 0 {name=RH w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 2570 0 0 {name=l295 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 340 2630 0 0 {name=l296 sig_type=std_logic lab=sense_top}
+T {hysteresis, shorted while ok} 400 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 2600 0 0 {name=MH w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2570 0 1 {name=l297 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 660 2600 0 0 {name=l298 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 700 2630 0 1 {name=l299 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 700 2600 0 1 {name=l300 sig_type=std_logic lab=vdda}
+T {ron well below RH} 740 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1020 2600 0 0 {name=RA1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 2570 0 0 {name=l301 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} 1020 2630 0 0 {name=l302 sig_type=std_logic lab=sense_a}
+T {ratio 3/5 against vtap at 1.74 v} 1080 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1360 2600 0 0 {name=RA2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 2570 0 0 {name=l303 sig_type=std_logic lab=sense_a}
+C {lab_pin.sym} 1360 2630 0 0 {name=l304 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rhigh.sym} 1700 2600 0 0 {name=RS1 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 2570 0 0 {name=l305 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1700 2630 0 0 {name=l306 sig_type=std_logic lab=sense_b}
+C {sg13g2_pr/rhigh.sym} 2040 2600 0 0 {name=RS2 w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 2570 0 0 {name=l307 sig_type=std_logic lab=sense_b}
+C {lab_pin.sym} 2040 2630 0 0 {name=l308 sig_type=std_logic lab=sense_c}
+C {sg13g2_pr/rhigh.sym} 2380 2600 0 0 {name=RS3 w=0.5u l=318.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2380 2570 0 0 {name=l309 sig_type=std_logic lab=sense_c}
+C {lab_pin.sym} 2380 2630 0 0 {name=l310 sig_type=std_logic lab=vss}
+T {3% long, centres the threshold} 2440 2640 0 0 0.2 0.2 {}
+T {comparator, ok rises at 2.91 v and falls at 2.89 v} 0 2710 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2800 0 0 {name=MT w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=l311 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 2800 0 0 {name=l312 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 2830 0 1 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2800 0 1 {name=l314 sig_type=std_logic lab=vss}
+T {half of the vbn unit} 60 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 2800 0 0 {name=MA w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2770 0 1 {name=l315 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 320 2800 0 0 {name=l316 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 360 2830 0 1 {name=l317 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 360 2800 0 1 {name=l318 sig_type=std_logic lab=vss}
+T {matched pair, 8 um2 each for offset} 400 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 2800 0 0 {name=MB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2770 0 1 {name=l319 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 660 2800 0 0 {name=l320 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 700 2830 0 1 {name=l321 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 700 2800 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 2800 0 0 {name=ML1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 2770 0 1 {name=l323 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 2800 0 0 {name=l324 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1040 2830 0 1 {name=l325 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1040 2800 0 1 {name=l326 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2800 0 0 {name=ML2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2770 0 1 {name=l327 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1340 2800 0 0 {name=l328 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1380 2830 0 1 {name=l329 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 1380 2800 0 1 {name=l330 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2800 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2770 0 1 {name=l331 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1680 2800 0 0 {name=l332 sig_type=std_logic lab=stage}
+C {lab_pin.sym} 1720 2830 0 1 {name=l333 sig_type=std_logic lab=under}
+C {lab_pin.sym} 1720 2800 0 1 {name=l334 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/rhigh.sym} 2040 2800 0 0 {name=RK w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2040 2770 0 0 {name=l335 sig_type=std_logic lab=under}
+C {lab_pin.sym} 2040 2830 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {load off the bias lines, no current while ok} 2100 2840 0 0 0.2 0.2 {}
+T {ok gate} 2380 2710 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 2800 0 0 {name=MQ1 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 2770 0 1 {name=l337 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2360 2800 0 0 {name=l338 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 2400 2830 0 1 {name=l339 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 2360 2800 0 0 {name=l338 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2400 2830 0 1 {name=l339 sig_type=std_logic lab=nor}
 C {lab_pin.sym} 2400 2800 0 1 {name=l340 sig_type=std_logic lab=vdda}
-T {drives MH only; long, so that its crowbar current on vdda stays small} 2440 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MI2 w=0.5u l=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 1 {name=l341 sig_type=std_logic lab=okb}
-C {lab_pin.sym} -20 3000 0 0 {name=l342 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 20 3030 0 1 {name=l343 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3000 0 1 {name=l344 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 3000 0 0 {name=MQ5 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 2970 0 1 {name=l345 sig_type=std_logic lab=nor2}
-C {lab_pin.sym} 320 3000 0 0 {name=l346 sig_type=std_logic lab=vref_low}
-C {lab_pin.sym} 360 3030 0 1 {name=l347 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 360 3000 0 1 {name=l348 sig_type=std_logic lab=vdda}
-T {third input: vref below its range} 400 3040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 3000 0 0 {name=MQ6 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small, drives one gate} 2440 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=MQ2 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l341 sig_type=std_logic lab=nor}
+C {lab_pin.sym} -20 3000 0 0 {name=l342 sig_type=std_logic lab=under}
+C {lab_pin.sym} 20 3030 0 1 {name=l343 sig_type=std_logic lab=nor2}
+C {lab_pin.sym} 20 3000 0 1 {name=l344 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 3000 0 0 {name=MQ3 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2970 0 1 {name=l345 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 320 3000 0 0 {name=l346 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 360 3030 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 3000 0 1 {name=l348 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 3000 0 0 {name=MQ4 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2970 0 1 {name=l349 sig_type=std_logic lab=ok}
-C {lab_pin.sym} 660 3000 0 0 {name=l350 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 660 3000 0 0 {name=l350 sig_type=std_logic lab=under}
 C {lab_pin.sym} 700 3030 0 1 {name=l351 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 3000 0 1 {name=l352 sig_type=std_logic lab=vss}
-T {vref sense: vtap against two stacked vgs of the core current, loose but independent of both supplies} 0 3110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MPL w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3170 0 1 {name=l353 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -20 3200 0 0 {name=l354 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 3230 0 1 {name=l355 sig_type=std_logic lab=pl}
-C {lab_pin.sym} 20 3200 0 1 {name=l356 sig_type=std_logic lab=vdda}
-T {as MPN, 0.8 ua at tt} 60 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 3200 0 0 {name=MCL w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 3170 0 1 {name=l357 sig_type=std_logic lab=pl}
-C {lab_pin.sym} 320 3200 0 0 {name=l358 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 360 3230 0 1 {name=l359 sig_type=std_logic lab=level}
-C {lab_pin.sym} 360 3200 0 1 {name=l360 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 3200 0 0 {name=MDL w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 3170 0 1 {name=l361 sig_type=std_logic lab=level}
-C {lab_pin.sym} 660 3200 0 0 {name=l362 sig_type=std_logic lab=level}
-C {lab_pin.sym} 700 3230 0 1 {name=l363 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 700 3200 0 1 {name=l364 sig_type=std_logic lab=vss}
-T {as MNN} 740 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 3200 0 0 {name=MDM w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 3170 0 1 {name=l365 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1000 3200 0 0 {name=l366 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1040 3230 0 1 {name=l367 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1040 3200 0 1 {name=l368 sig_type=std_logic lab=vss}
-T {weak inversion; level at 1.45 v at tt and 1.23 to 1.66 v over the corners} 1080 3240 0 0 0.2 0.2 {}
-T {comparator, vref_low high while vtap lies below level, that is vref under 2.1 to 2.9 v} 0 3310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3400 0 0 {name=MTR w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3370 0 1 {name=l375 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} -20 3400 0 0 {name=l376 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 3430 0 1 {name=l377 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3400 0 1 {name=l378 sig_type=std_logic lab=vss}
-T {as MT} 60 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 3400 0 0 {name=MAR w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 3370 0 1 {name=l379 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 320 3400 0 0 {name=l380 sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 360 3430 0 1 {name=l381 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 360 3400 0 1 {name=l382 sig_type=std_logic lab=vss}
-T {matched pair, as MA and MB} 400 3440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 3400 0 0 {name=MBR w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 3370 0 1 {name=l383 sig_type=std_logic lab=rstage}
-C {lab_pin.sym} 660 3400 0 0 {name=l384 sig_type=std_logic lab=level}
-C {lab_pin.sym} 700 3430 0 1 {name=l385 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 700 3400 0 1 {name=l386 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 3400 0 0 {name=MLR1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 3370 0 1 {name=l387 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1000 3400 0 0 {name=l388 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 1040 3430 0 1 {name=l389 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 1040 3400 0 1 {name=l390 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 3400 0 0 {name=MLR2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 3370 0 1 {name=l391 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1340 3400 0 0 {name=l392 sig_type=std_logic lab=rfold}
-C {lab_pin.sym} 1380 3430 0 1 {name=l393 sig_type=std_logic lab=rstage}
-C {lab_pin.sym} 1380 3400 0 1 {name=l394 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 3400 0 0 {name=MOR w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 3370 0 1 {name=l395 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1680 3400 0 0 {name=l396 sig_type=std_logic lab=rstage}
-C {lab_pin.sym} 1720 3430 0 1 {name=l397 sig_type=std_logic lab=vref_low}
-C {lab_pin.sym} 1720 3400 0 1 {name=l398 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/rhigh.sym} 2040 3400 0 0 {name=RKR w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 3370 0 0 {name=l399 sig_type=std_logic lab=vref_low}
-C {lab_pin.sym} 2040 3430 0 0 {name=l400 sig_type=std_logic lab=vss}
-T {as RK: no current while vref is up} 2100 3440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 3000 0 0 {name=MI1 w=1u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 2970 0 1 {name=l353 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 3000 0 0 {name=l354 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1040 3030 0 1 {name=l355 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 1040 3000 0 1 {name=l356 sig_type=std_logic lab=vdda}
+T {drives MH only; long, so that its crowbar current on vdda stays small} 1080 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 3000 0 0 {name=MI2 w=0.5u l=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2970 0 1 {name=l357 sig_type=std_logic lab=okb}
+C {lab_pin.sym} 1340 3000 0 0 {name=l358 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1380 3030 0 1 {name=l359 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 3000 0 1 {name=l360 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 3000 0 0 {name=MQ5 w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2970 0 1 {name=l361 sig_type=std_logic lab=nor2}
+C {lab_pin.sym} 1680 3000 0 0 {name=l362 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 1720 3030 0 1 {name=l363 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 1720 3000 0 1 {name=l364 sig_type=std_logic lab=vdda}
+T {third input: vref below its range} 1760 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 3000 0 0 {name=MQ6 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2060 2970 0 1 {name=l365 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 2020 3000 0 0 {name=l366 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 2060 3030 0 1 {name=l367 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 3000 0 1 {name=l368 sig_type=std_logic lab=vss}
+T {vref sense: vtap against two stacked vgs of the core current, loose but independent of both supplies} 2380 2910 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 3000 0 0 {name=MPL w=5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 2970 0 1 {name=l369 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 3000 0 0 {name=l370 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2400 3030 0 1 {name=l371 sig_type=std_logic lab=pl}
+C {lab_pin.sym} 2400 3000 0 1 {name=l372 sig_type=std_logic lab=vdda}
+T {as MPN, 0.8 ua at tt} 2440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=MCL w=5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l373 sig_type=std_logic lab=pl}
+C {lab_pin.sym} -20 3200 0 0 {name=l374 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 20 3230 0 1 {name=l375 sig_type=std_logic lab=level}
+C {lab_pin.sym} 20 3200 0 1 {name=l376 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 3200 0 0 {name=MDL w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 3170 0 1 {name=l377 sig_type=std_logic lab=level}
+C {lab_pin.sym} 320 3200 0 0 {name=l378 sig_type=std_logic lab=level}
+C {lab_pin.sym} 360 3230 0 1 {name=l379 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 360 3200 0 1 {name=l380 sig_type=std_logic lab=vss}
+T {as MNN} 400 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 3200 0 0 {name=MDM w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3170 0 1 {name=l381 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 660 3200 0 0 {name=l382 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 700 3230 0 1 {name=l383 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 3200 0 1 {name=l384 sig_type=std_logic lab=vss}
+T {weak inversion; level at 1.45 v at tt and 1.23 to 1.66 v over the corners} 740 3240 0 0 0.2 0.2 {}
+T {comparator, vref_low high while vtap lies below level, that is vref under 2.1 to 2.9 v} 1020 3110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 3200 0 0 {name=MTR w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 3170 0 1 {name=l385 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1000 3200 0 0 {name=l386 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1040 3230 0 1 {name=l387 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 3200 0 1 {name=l388 sig_type=std_logic lab=vss}
+T {as MT} 1080 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 3200 0 0 {name=MAR w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 3170 0 1 {name=l389 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 1340 3200 0 0 {name=l390 sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 1380 3230 0 1 {name=l391 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1380 3200 0 1 {name=l392 sig_type=std_logic lab=vss}
+T {matched pair, as MA and MB} 1420 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 3200 0 0 {name=MBR w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 3170 0 1 {name=l393 sig_type=std_logic lab=rstage}
+C {lab_pin.sym} 1680 3200 0 0 {name=l394 sig_type=std_logic lab=level}
+C {lab_pin.sym} 1720 3230 0 1 {name=l395 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1720 3200 0 1 {name=l396 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 3200 0 0 {name=MLR1 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 3170 0 1 {name=l397 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 3200 0 0 {name=l398 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 2060 3230 0 1 {name=l399 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 2060 3200 0 1 {name=l400 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 3200 0 0 {name=MLR2 w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 3170 0 1 {name=l401 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2360 3200 0 0 {name=l402 sig_type=std_logic lab=rfold}
+C {lab_pin.sym} 2400 3230 0 1 {name=l403 sig_type=std_logic lab=rstage}
+C {lab_pin.sym} 2400 3200 0 1 {name=l404 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3400 0 0 {name=MOR w=8u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l405 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 3400 0 0 {name=l406 sig_type=std_logic lab=rstage}
+C {lab_pin.sym} 20 3430 0 1 {name=l407 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 20 3400 0 1 {name=l408 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/rhigh.sym} 340 3400 0 0 {name=RKR w=0.5u l=308.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 3370 0 0 {name=l409 sig_type=std_logic lab=vref_low}
+C {lab_pin.sym} 340 3430 0 0 {name=l410 sig_type=std_logic lab=vss}
+T {as RK: no current while vref is up} 400 3440 0 0 0.2 0.2 {}
