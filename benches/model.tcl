@@ -19,7 +19,7 @@ set read_high 0.0348
 # column-to-column sigma over mean of the uncalibrated gain at mid code, from the mismatch
 # bench's 16 samples at each corner (signoff sim signoff/column.toml mismatch --samples 16),
 # since a command bench runs once a sample and its nominal run draws no mismatch
-set gain_spread {tt 0.01413 slow_cold 0.02146 fast_hot 0.02223}
+set gain_spread {tt 0.01130 slow_cold 0.01774 fast_hot 0.01935}
 
 # the kit's mismatch coefficients for the comparator's offset
 set mismatch_lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib

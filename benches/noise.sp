@@ -4,6 +4,7 @@ input-referred noise at 10x: .noise in the signal phase after the balance, sourc
 .include hookup.spice
 .include controls.spice
 
+
 .param code=32 halfstep=0 az_level=0
 
 vdda vdda 0 {vdd}
@@ -91,6 +92,10 @@ alter vhold_n = $&inn_held
 * the gate drifts on its switches' leakage against the 1 gohm pin, so the pin's level is
 * set by secant steps until the operating point has the gate at its held value
 alter vhold = $vg_held
+* ngspice's transient fallback for an operating point takes each source's time-zero value, which
+* for az and bal is high: without these its state is the balance phase, out_cg on the gate
+alter @vaz[pwl] = [ 0 0 1 0 ]
+alter @vbal[pwl] = [ 0 0 1 0 ]
 op
 let gate = v(xcolumn.xcg.vg)
 set gate_low = $&gate
@@ -116,6 +121,7 @@ alter vhold = $pin
 op
 let vg_pin_error_mv = 1000 * (v(xcolumn.xcg.vg) - $vg_held)
 print vg_pin_error_mv
+set pin_error = $&vg_pin_error_mv
 
 ac lin 1 10k 10k
 let gain_10k = mag(v(out_cg) - v(line_d_col))
@@ -127,7 +133,13 @@ set gain_value = $&gain_10k
 set attenuation_value = $&attenuation
 noise v(out_cg, line_d_col) vfd dec 20 1k 1meg 1
 let vn_uv = inoise_total * 1e6
-print vn_uv
+* a figure only from the signal phase: a gain at 10 khz far from 10 or a gate off its held
+* level means the operating point is another state of the column, and the run gives no value
+if $gain_value gt 5 and $gain_value lt 20 and abs($pin_error) lt 0.5
+  print vn_uv
+else
+  echo "noise: the operating point is not the signal phase; no figure"
+end
 print onoise_total
 print all > shares.txt
 * the densities are in the plot before the totals

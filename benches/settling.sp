@@ -4,6 +4,9 @@ settling at 10x: the transfer step of a read after a saturated 10x row, and of t
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver
+.option klu
+
 .param code=32 halfstep=0
 .param level=1.645
 
