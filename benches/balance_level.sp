@@ -4,6 +4,9 @@ gain against the fd level of the balance: at VB_cal, where the calibration balan
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver
+.option klu
+
 .param code=32 halfstep=1
 .param mid=1.645 high=1.69 low=1.60 drop=0.03
 

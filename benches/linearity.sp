@@ -4,6 +4,9 @@ linearity at 10x: trim search for a gain of 10, then a slow ramp of fd
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver
+.option klu
+
 .param code=32 halfstep=0 final=0
 .param level=1.645
 .param drop={final ? 0.075 : 0.03}

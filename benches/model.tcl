@@ -51,10 +51,12 @@ proc write_text {path text} {
 }
 
 # every deck starts with the corner's models, the netlist of this run and the column's levels
-proc deck {name title body} {
+proc deck {name title body {solver ""}} {
     global root work stdcells env
     set text "$title\n"
     append text ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $stdcells\n"
+    # klu factors the matrix several times faster, in decks that run transients only
+    if {$solver eq "klu"} { append text ".option klu\n" }
     append text ".include $root/netlist/column.spice\n.include $root/benches/array.spice\n"
     append text $body
     write_text [file join $work $name.sp] $text
@@ -292,7 +294,7 @@ let out = v(out_cg) - v(line_d_col)
 wrdata $work/ramp.txt v(fd_a) out
 .endc
 .end
-"]
+" klu]
 
 # 1x follower gain and clipping: the range bench's own deck
 set range_text [read_text $root/benches/range1x.sp]
@@ -342,7 +344,7 @@ set offset [deck offset "model bench: comparator's held offset after its release
 .control
 $offset_control.endc
 .end
-"]
+" klu]
 
 # gain at the pair code from the same 30 mV step after the balance at three temperatures
 set temperatures {-40 27 105}
@@ -366,7 +368,7 @@ set temperature [deck temperature "model bench: gain at the pair code at [join $
 .control
 $temperature_control.endc
 .end
-"]
+" klu]
 
 # block runs, two at a time
 set started [clock milliseconds]
@@ -433,7 +435,7 @@ let decided = v(q)\[length(v(q)) - 1\] gt v(qb)\[length(v(qb)) - 1\]
 set sense = \"\$&decided\"
 $latch_control.endc
 .end
-"]
+" klu]
 run_decks [list $latch]
 set pin_error [figure pair [read_text [file join $work pair.log]] vg_pin_error_mv]
 if {abs($pin_error) > 1.0} { fail "the held gate sits $pin_error mV off its held level in the ac runs" }
@@ -524,7 +526,7 @@ let transistor_gain = (before - after) / (fd_before - fd_after)
 print transistor_gain
 .endc
 .end
-"]
+" klu]
 run_decks [list $step]
 set transistor_gain [figure step [read_text [file join $work step.log]] transistor_gain]
 

@@ -4,6 +4,10 @@ input-referred noise at 10x: .noise in the signal phase after the balance, sourc
 .include hookup.spice
 .include controls.spice
 
+* klu for the trim search's transients; ngspice has no .noise under it, so the operating
+* points and the small-signal runs go back to the default solver
+.option klu
+
 
 .param code=32 halfstep=0 az_level=0
 
@@ -94,6 +98,7 @@ alter vhold_n = $&inn_held
 alter vhold = $vg_held
 * ngspice's transient fallback for an operating point takes each source's time-zero value, which
 * for az and bal is high: without these its state is the balance phase, out_cg on the gate
+option sparse
 alter @vaz[pwl] = [ 0 0 1 0 ]
 alter @vbal[pwl] = [ 0 0 1 0 ]
 op

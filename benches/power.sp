@@ -4,6 +4,9 @@ power of one column over a 10x read cycle, trim fixed at mid code
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver
+.option klu
+
 .param code=32 halfstep=1
 
 * the kit's safe-operating-area warnings, off unless a run sets soa=1

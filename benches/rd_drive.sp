@@ -4,6 +4,8 @@ rd drive: fd reset level over three 10x reads, then rd settling after code chang
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver
+.option klu
 .param code=32 halfstep=0
 
 vdda vdda 0 {vdd}

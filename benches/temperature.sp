@@ -4,6 +4,9 @@ gain at a fixed code over temperature: pixel a read by an fd step after its bala
 .include hookup.spice
 .include controls.spice
 
+* transient only: klu factors the matrix several times faster than the default solver
+.option klu
+
 .param code=32 halfstep=0
 .param level=1.6 drop=0.03
 
