@@ -188,6 +188,12 @@ set inn_held = \$&inn_held
 alter vhold_p = \$inp_held
 alter vhold_n = \$inn_held
 
+* the transient ran under klu, which has no .noise: the default solver from here on, with az
+* and bal at their dc level also in the transient fallback of an operating point
+option sparse
+alter @vaz\[pwl\] = \[ 0 0 1 0 \]
+alter @vbal\[pwl\] = \[ 0 0 1 0 \]
+
 * the gate drifts on its switches' leakage against the 1 gohm pin, so the pin's level is
 * set by secant steps until the operating point has the gate at its held value
 alter vhold = \$vg_held
@@ -264,7 +270,7 @@ setplot previous
 wrdata $work/input_density.txt onoise_spectrum
 .endc
 .end
-"]
+" klu]
 
 # the load alone at every code with the half step open, and code 0 with it closed
 set load_body "vdda vdda 0 {vdd}\nvlr vlr 0 1.5\nvhi hi 0 {vdd}\nvlo lo 0 0\n"
