@@ -28,8 +28,23 @@ def figures(text, bench):
     for line in text.splitlines():
         match = re.match(rf"^{bench} \S+( \S+)?: (.*)$", line)
         if match:
-            for name, value in re.findall(r"(\w+)=([^,]+)", match.group(2)):
+            listed = re.sub(r" and \d+ more$", "", match.group(2))
+            for name, value in re.findall(r"(\w+)=([^,]+)", listed):
                 found.setdefault(name, value.strip())
+    return found
+
+
+def logged(text, names):
+    """Figures that the deck printed as 'name = value' in its ngspice log, for the names that
+    signoff's summary line left out once it grew long; a value that is not a number is left out."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if match:
+            try:
+                found[name] = f"{float(match.group(1)):.5g}"
+            except ValueError:
+                pass
     return found
 
 
@@ -38,6 +53,10 @@ def run(config, bench, corner, out):
     result = subprocess.run(command, capture_output=True, text=True, timeout=3600)
     text = result.stdout + result.stderr
     found = figures(text, bench)
+    log = out / f"{bench}.{corner}" / "spec" / bench / corner / "run.log"
+    missing = [name for name in BENCHES[bench] if name not in found]
+    if found and missing and log.exists():
+        found.update(logged(log.read_text(errors="replace"), missing))
     if not found:
         failure = next((line for line in text.splitlines() if line.startswith(bench)), "no output")
         return bench, corner, None, failure[:160]
