@@ -299,7 +299,7 @@ Tracking step
 
 A rising edge of ``recal`` while the column waits for a read, after a calibration without ``cal_fail``, runs a tracking step; a request during a read waits for its end. The step decides the codes one step above and one below the held code, with the half step closed and N decisions each, and moves the code one step toward a check that contradicts (up if the code above decides low, down if the code below decides high). Both contradicting leave the code, and ``cal_fail`` rises at code 0 or 63. The checks run in 10x; after a 1x read the step first waits 16 clocks into 10x and afterwards 16 clocks back in 1x, so the next 1x read starts without a mode change. A step takes 2 N decisions, 0.70 ms at N = 29 (0.75 ms from 1x).
 
-The gain then stays within one step of 10 plus the drift between two requests. A camera must request a step every 0.046/|s| kelvin of die temperature to hold 1.1 steps, with s the gain's slope at a fixed code in %/K: once a kelvin at the slope of -0.031%/K of the earlier load (the ``logic`` bench's warm-up from -40 to 105 C around the model gives 1.07 steps), and every 3.2 K at the steepest slope of this load, 0.0144%/K between 27 and 105 C at slow_cold and fast_hot (``temperature`` bench). At a warming rate of 0.1 K/s that is one request every 32 s, about 960 frames at 30 frames a second.
+The gain then stays within one step of 10 plus the drift between two requests. A camera must request a step every 0.046/|s| kelvin of die temperature to hold 1.1 steps, with s the gain's slope at a fixed code in %/K: once a kelvin at the slope of -0.031%/K of the earlier load (the ``logic`` bench's warm-up from -40 to 105 C around the model gives 1.07 steps), and every 2.6 K at the steepest slope of this column, -0.018%/K between 27 and 105 C at fast_hot (``temperature`` bench at code 32: 10.357 at 27 C and 10.212 at 105 C; at slow_cold +0.0085%/K). At a warming rate of 0.1 K/s that is one request every 26 s, about 770 frames at 30 frames a second.
 
 Results
 -------
@@ -310,7 +310,7 @@ Noise is an estimate from ``.noise`` in the signal phase, since ngspice has no p
 
 .. include:: results.rst
 
-The input-referred noise of the column is printed beside that of a plain source follower of the same pixel device on half the tail, in the same ``noise`` run:
+The input-referred noise of the column is printed beside that of a plain source follower of the same pixel device on half the tail, in the same ``noise`` run, with FD driven by an ideal source in both. The follower's sink is biased from the column's unfiltered ``vbt``, so its figure carries the bias's noise; a comparison of both readouts with FD floating and a quiet follower sink is not made here:
 
 .. list-table:: Input-referred noise, 1 kHz to 1 MHz, schematic with the extracted core
    :header-rows: 1
@@ -321,43 +321,43 @@ The input-referred noise of the column is printed beside that of a plain source 
      - slow_cold
      - fast_hot
    * - column (``vn_uv``), uVrms
-     - 110.2
-     - 103.4
-     - 121.4
+     - 109.1
+     - 102.2
+     - 121.0
    * - plain source follower of the same pixel device on half the tail (``follower_uv``), uVrms
-     - 161.7
-     - 131.1
-     - 192.7
+     - 132.9
+     - 109.2
+     - 157.3
    * - ratio
-     - 0.68
-     - 0.79
-     - 0.63
+     - 0.82
+     - 0.94
+     - 0.77
    * - sampled kT/C outside ``.noise``, referred to FD (``ktc_uv``), uVrms
-     - 23.6
-     - 19.9
+     - 23.5
+     - 19.8
      - 28.3
    * - MCS, the common-mode loop, the loads, MCG, the tail and the bias, uVrms
-     - 66, 63, 50, 23, 17, 17
-     - 58, 65, 45, 23, 17, 12
-     - 77, 60, 61, 25, 17, 22
+     - 66, 62, 50, 23, 17, 13
+     - 58, 64, 45, 23, 16, 9
+     - 77, 61, 61, 24, 18, 19
    * - calibrated code of the bench's own search
-     - 36
-     - 34
-     - 44
+     - 37
+     - 40
+     - 35
 
 Power
 ~~~~~
 
-Power is taken from ``vdda``, ``vddd`` and ``vref`` over one 10x read cycle after start-up with the trim fixed, with the controls driven by the bench, so it does not include ``column_ctrl``. The flow reports 12.6 uW for the logic at its typical corner (9649 um2 of cells), which brings the tt total to 158.2 uW. It is 145.6 uW at tt, against the specification's 200 uW, 57.6 uW at slow_cold and 471.3 uW at fast_hot. The fast_hot figure misses the 200 uW of the stretch row, because the constant-gm bias raises the currents about three times at that corner.
+Power is taken from ``vdda``, ``vddd`` and ``vref`` over one 10x read cycle after start-up with the trim fixed, with the controls driven by the bench, so it does not include ``column_ctrl``. The flow reports 14.4 uW for the logic at its typical corner (12886 um2 of cells), which brings the tt total to 173.5 uW. It is 159.1 uW at tt, against the specification's 200 uW, 62.4 uW at slow_cold and 517.4 uW at fast_hot. The fast_hot figure misses the 200 uW of the stretch row, because the constant-gm bias raises the currents about three times at that corner.
 
 Calibration over corners, mismatch and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the whole-column run of the tables (``column`` bench, one vote on every bit, since a transient is noiseless and every vote would repeat the same decision) the calibration ends at code 33 at tt, 32 at slow_cold and 39 at fast_hot, with ``cal_fail`` low and one verification. The reads then give ``gain`` 10.14, 10.17 and 10.10. Each read leaves an output offset near -3.4 mV, and the slope between reads lies 1.0 to 1.7% above the calibration's target of 10. Part of that offset was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; with 100 TOhm the rest is not traced (``doc/failures.rst``, ``doc/column_runs.rst``). The trim's step is 0.73% of the load at tt, and its span 45.9%, 48.4% and 41.8% of code 32 at tt, slow_cold and fast_hot (extracted load). The uncalibrated gain at mid code is 9.99, 10.11 and 9.62, and its column-to-column sigma is 1.41% of the mean at tt and 2.15% at slow_cold over 16 mismatch samples (``mismatch`` bench).
+In the whole-column run of the tables (``column`` bench, one vote on every bit, since a transient is noiseless and every vote would repeat the same decision) the calibration ends at code 32 at tt, 35 at slow_cold and 28 at fast_hot, with ``cal_fail`` low and one verification. The reads then give ``gain`` 10.08, 10.04 and 10.02 and ``read_gain`` 10.06, 10.04 and 9.97. The ``chord`` bench runs the calibration's two decisions and two reads at code 32: the reads' midpoint lies 23.3, 23.4 and 22.5 mV below the balance at tt, slow_cold and fast_hot, the calibration's chord lies -0.05%, -0.22% and -0.18% from the reads' slope, nearly all of it the chord's placement on the transfer curve (-0.06, -0.23 and -0.19%), and the path from rd through the sampling plates and the comparator adds 0.006 to 0.013%. The uncalibrated gain at mid code is 10.02, 9.79 and 10.21, and its column-to-column sigma is 1.13% of the mean at tt and 1.77% at slow_cold over 16 mismatch samples (``mismatch`` bench; 1.93% at fast_hot in a separate run of the same bench on commit 16f4d8e, ``signoff sim ... mismatch --samples 16``).
 
-The whole column over 8 mismatch samples (``make column-mismatch`` on commit 338ea02, ``doc/column_runs.rst``) calibrates every tt sample within 2% (``gain`` 10.00 to 10.16). At slow_cold the nominal run and six samples end within 2% (10.06 to 10.19); samples 4 and 8 had not finished when the record was written. In the earlier run on commit 2920401 two slow_cold samples ended at 10.29 and 10.26. After a 1 ms ramp of ``vdda`` and ``vref`` together (``make column-slow-ramp``) ``bias_ok`` rises with ``vdda`` near 1.1 V, since the supply comparator is referred to a tap of ``vref``, and the calibration ends at code 63 with ``cal_fail``. ``vref`` must therefore be up before ``vdda`` passes 2.9 V, and a late ``vref`` is not waited for (``bias_ok_vref`` in ``signoff/pending``).
+The whole column calibrates at the six crossings of ``crossings/corners.toml`` to ``gain`` 10.012 to 10.097, and over 8 mismatch samples to 9.983 to 10.106 at tt and 10.013 to 10.081 at slow_cold (``make column-crossings`` and ``make column-mismatch`` on commit b9cb61e, ``doc/column_runs.rst``). Every search verified at once except at ff, 3.6 V, 105 C with wcs passives, where the verification contradicted the first search and the second verified. After a 1 ms ramp of ``vdda`` and ``vref`` together with the shipped wait (``make column-slow-ramp``), ``bias_ok`` rises at 776 us, before both supplies are up, the controller waits 2200 clocks, and the calibration ends at code 32 at 1.97 ms with ``gain`` 10.086.
 
-The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 19 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of 0.66%, 0.60% and 1.23% at tt, slow_cold and fast_hot, against the project's 2% row. The model does not contain the offset between the reads and the calibration's step seen on transistors.
+The model's calibration over 100 noise seeds on 64 mismatch draws per corner (``make calibration-noise``) is recorded in ``doc/calibration.rst``. With the shipped 29 votes, the ``model`` bench's short set of 16 seeds on 4 draws gives a 99th-percentile calibrated gain error of 0.60%, 0.51% and 0.50% at tt, slow_cold and fast_hot, against the project's 2% row. The model carries the chord's placement about the balance (``chord_placement_pct``, -0.04% at tt).
 
 Model
 ~~~~~
@@ -373,38 +373,37 @@ Model
      - slow_cold
      - fast_hot
    * - code of the step
+     - 34
+     - 36
      - 33
-     - 31
-     - 41
    * - model gain
-     - 10.056
-     - 10.051
-     - 10.220
+     - 10.124
+     - 10.066
+     - 10.288
    * - transistor gain
-     - 10.045
-     - 9.997
-     - 10.108
+     - 10.113
+     - 10.011
+     - 10.174
    * - ``gain_error_pct`` (row at tt, at most 1%)
      - 0.11
      - 0.55
-     - 1.11
-   * - ``dr_db`` (at least 66 dB), 0.8 V over the 10x noise with kT/C
-     - 76.95
-     - 77.46
-     - 76.11
+     - 1.12
+   * - ``dr_db`` (at least 66 dB), 0.8 V over the model's read noise through both samples
+     - 74.73
+     - 75.14
+     - 74.09
 
 The agreement away from tt is 0.55% at slow_cold and 1.1% at fast_hot. At fast_hot the small-signal gain that the model composes from the pair and the load is itself 1.1% from an AC run of the column (0.1% at tt and slow_cold), which accounts for that corner's difference (``doc/failures.rst``).
 
 Crossings
 ~~~~~~~~~
 
-Each block's short bench was run once at the five crossing corners of ``crossings/corners.toml`` (``make crossings``), and ``doc/crossings.rst`` records every figure. The following did not hold there and are listed in ``signoff/pending``:
+Each block's short bench was run once at the six crossing corners of ``crossings/corners.toml`` (``make crossings`` on commit b9cb61e), and ``doc/crossings.rst`` records every figure. The bias starts at every crossing (1.06 to 3.19 us), the common-mode loop keeps 63.4 deg or more, the preamplifier 100.9 deg or more, the 1x range 1.09 V or more (ss with bcs passives), the uncalibrated gain lies between 9.95 and 10.47, and the comparator's four decisions are right wherever the run finds a latch edge. The following did not hold there and are listed in ``signoff/pending``:
 
-- At ss with resistors and capacitors at bcs (-40 C, 3.0 V) the bias did not reach its operating point within the start-up run, and ``cm_loop`` and ``cm_dc`` failed their operating point.
 - ``comparator_check`` at ss, -40 C, 3.6 V found no latch edge, with its bias stand-in at 3 uA.
-- ``balance_level`` gave -1.40% at ff, 105 C, 3.0 V, -0.85% at tt, 105 C, 3.0 V and -0.66% at ff with resistors and capacitors at wcs, against the project's 0.3%.
-
-The 1x range held at every crossing (1.09 V at the least, at ss with bcs passives), and the preamplifier's phase margin stayed above 100 deg.
+- ``balance_level`` gave -1.77% at ff, 105 C, 3.0 V, -1.02% at tt, 105 C, 3.0 V and -0.80% at ff with resistors and capacitors at wcs, against the project's 0.3%.
+- ``chord`` gave a chord error of -0.85% at ff, 105 C, 3.0 V, -0.43% at ff with wcs passives and -0.38% at tt, 105 C, 3.0 V, against the project's 0.3%; nearly all of it is the chord's placement, with the reads' midpoint 2 to 3 mV off the chord's and the gain's level dependence steep at those corners (``doc/failures.rst``). The whole column at the same crossings still calibrates to ``gain`` 10.097, 10.059 and 10.058 (``doc/column_runs.rst``).
+- ``cm_dc`` with 3% of the tail planted gave 65 to 217 mV at every crossing, against the project's 50 mV, as at the corners.
 
 Curves
 ------

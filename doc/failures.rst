@@ -88,10 +88,13 @@ Settling bench stalled at slow_cold
    With the ladder at 1.645 V and the simulator's gmin at 1e-15, the trim trials' operating point at slow_cold missed gmin and source stepping, and the default solver's transient fallback had not finished after 30 minutes (sign-off of 3b1049a). Under ``.option klu`` the same fallback ends in seconds: 2.775 us at slow_cold, 1.845 us at tt and 1.113 us at fast_hot, as before (``signoff sim ... settling``).
 
 Noise operating point in the balance phase
-   At tt the operating points that pin the held gate missed Newton, and ngspice's transient fallback took every source's time-zero value, at which the pwl drives of ``az`` and ``bal`` are high: the column sat in its balance phase with ``out_cg`` on the gate, the gain at 10 kHz was 1.12, and the bench printed 659.7 uV (sign-off of 3b1049a, 22 minutes). ``.option klu`` solved the operating point directly but ngspice has no ``.noise`` under it. The bench now sets both pwl drives to their dc level before the first operating point, prints the noise only when the gain at 10 kHz lies between 5 and 20 and the gate within 0.5 mV of its held level, and starts from seeds taken on the current bias; its operating points then solve directly (109.05 uV at tt in 7.5 minutes).
+   At tt the operating points that pin the held gate missed Newton, and ngspice's transient fallback took every source's time-zero value, at which the pwl drives of ``az`` and ``bal`` are high: the column sat in its balance phase with ``out_cg`` on the gate, the gain at 10 kHz was 1.12, and the bench printed 659.7 uV (sign-off of 3b1049a, 22 minutes). ``.option klu`` solved the operating point directly but ngspice has no ``.noise`` under it. The bench now sets both pwl drives to their dc level before the first operating point, prints the noise only when the gain at 10 kHz lies between 5 and 20 and the gate within 0.5 mV of its held level, and starts from seeds taken on the current bias; its operating points then solve directly (109.05 uV at tt in 7.5 minutes). In the working tree's sign-off run on 0eea61a no bench needed the transient fallback for an operating point any more, at any corner.
 
 Sign-off's CPU time
    With the chord, temperature and rd benches added, a whole ``signoff run`` of the column took 35 minutes on 8 cores (2092 s of spec), past the 25 minutes that CI is allowed; ``rd_drive`` alone ran 10 minutes a corner under the default solver. Every transient-only bench and the model bench's transient decks now run under ``.option klu``, and the ``noise`` bench's trim search too, returning to the default solver for its operating points and ``.noise``. The figures are the same to four digits or more (``power``, ``range1x``, ``balance_level``, ``temperature``, ``linearity``, ``rd_drive``, ``model`` and ``noise`` at the three corners), and the runs take a third to a quarter of the time. Under klu the ``linearity`` bench's final ramp had stopped at tt with "timestep too small" on the operating-point seeds of the older bias; on the seeds of the current bias it runs at every corner.
+
+Crossing record's cut figures
+   signoff's summary line of a bench ends in "and N more" once it grows long, and ``crossings/run.py`` read the figures from that line only: every ``chord`` crossing read "not printed", and the last figure of a cut line carried the words "and 3 more". The generator now strips that tail and reads the names that the line left out from the deck's own log (``tests/test_crossings.py``).
 
 Bias and ladder
 ---------------
@@ -110,6 +113,9 @@ Ladder ratio at slow_cold from an unsettled operating point
 
 Uncalibrated gain spread at slow_cold
    With the load of mixed rhigh and rppd and the ladder at 1.645 V, the ``mismatch`` bench's 16 samples at slow_cold gave a sigma of 3.13% of the mean (limit 3%), against 2.15% before; the first 20 samples of a 48-sample draw gave 3.1%, and returning either the load or the bias alone to its earlier drawing left it above 3%. Runs with a Vt and a beta step on each device of the bias and the pair put most of it in the bias: the pmos mirror MP2 and its tail copy MPT, the ``vbt`` diode MNT and the tail units. The bias now matches over four times the area: the ``vbt`` diode is two in series of two tail units in parallel, the pmos mirror and its copy are two-deep stacks of their units, and MR runs on twice MK's current in units twice as wide. The spread is 1.13%, 1.77% and 1.93% at tt, slow_cold and fast_hot over 16 samples (1.55% over 32 at slow_cold), for 8.5 uW more at tt (159.1 uW).
+
+Chord placement at the hot crossings (open)
+   ``make crossings`` on b9cb61e gave a chord error of -0.85% at ff, 105 C, 3.0 V, -0.43% at ff with wcs passives and -0.38% at tt, 105 C, 3.0 V, against the project's 0.3%, while the configured corners give -0.05 to -0.22%. Nearly all of it is the chord's placement (``placement_pct``). The reads' midpoint there lies 20.2 to 21.0 mV below the balance, 2 to 3 mV off the chord's 23 mV, which a cubic of the fitted size accounts for only to about 0.06%; the steep level dependence of the gain at these corners (``balance_level``, -1.77% for 45 mV at ff, 105 C, 3.0 V) points at the reads balancing at another level than VB_cal once the reset pedestal changes, but the reads' balance level at the crossings was not measured. The whole column at the same crossings still calibrates to ``gain`` 10.097, 10.059 and 10.058. It stays in ``signoff/pending`` beside ``balance_level``.
 
 Reference current 15 uA instead of 1 uA
    RB was first sized from the square law, but the devices run in moderate inversion. RB was sized by simulation instead (2 um by 108 um, 76.6 kOhm at tt).

@@ -33,46 +33,52 @@ Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of 
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| function_tt, read gain near full scale after calibration | 9.7 to 10.3 | 10.08 (code 33) | | | `column` |
-| function, the same at every corner | 9.7 to 10.3 | 10.08 | 10.14 (code 32) | 10.05 (code 39) | `column` |
-| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.14 | 10.17 | 10.10 | `column` |
-| nonlinearity, 0.4 V swing | at most 1.0% | 0.15% | 0.07% | 0.38% | `linearity` |
-| nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.17% | 0.18% | 0.47% | `linearity` |
-| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 110.2 | 103.4 | 121.4 | `noise` |
-| settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.85 us | 2.56 us | 1.11 us | `settling` |
-| pixel-to-pixel gain sigma, 16 samples (slow_cold and fast_hot as stretch rows) | at most 1% | 0.15% | 0.14% | 0.24% | `mismatch` |
-| power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 145.6 uW | 57.6 uW | 471.3 uW, unmet stretch | `power` |
-| dynamic range across both gains, 1x full scale 0.8 V on FD | at least 66 dB | 77.0 dB | 77.5 dB | 76.1 dB | `model` (model) |
-| model against transistors on gain (judged at tt) | at most 1% | 0.11% | 0.55% | 1.11% | `model` |
-| bias start-up, 1 us and 1 ms ramps | at most 10 us | 1.07, 0 us | 1.67, 0 us | 0.61, 0 us | `startup` |
+| function_tt, read gain near full scale after calibration | 9.7 to 10.3 | 10.06 (code 32) | | | `column` |
+| function, the same at every corner | 9.7 to 10.3 | 10.06 | 10.04 (code 35) | 9.97 (code 28) | `column` |
+| gain, slope between a quarter and three quarters of the range | 9.8 to 10.2 | 10.08 | 10.04 | 10.02 | `column` |
+| nonlinearity, 0.4 V swing | at most 1.0% | 0.17% | 0.07% | 0.43% | `linearity` |
+| nonlinearity, 0.6 V swing (stretch) | at most 1.0% | 0.19% | 0.18% | 0.52% | `linearity` |
+| input-referred noise, 1 kHz to 1 MHz | at most 400 uVrms (stretch 250) | 109.1 | 102.2 | 121.0 | `noise` |
+| settling to 0.5% of each step (tt and fast_hot as stretch rows) | at most 4 us | 1.85 us | 2.77 us | 1.11 us | `settling` |
+| pixel-to-pixel gain sigma, 16 samples (slow_cold and fast_hot as stretch rows) | at most 1% | 0.15% | 0.15% | 0.18% | `mismatch` |
+| power (slow_cold and fast_hot as stretch rows) | at most 200 uW | 159.1 uW | 62.4 uW | 517.4 uW, unmet stretch | `power` |
+| dynamic range across both gains, 1x full scale 0.8 V on FD | at least 66 dB | 74.7 dB | 75.1 dB | 74.1 dB | `model` (model) |
+| model against transistors on gain (judged at tt) | at most 1% | 0.11% | 0.55% | 1.12% | `model` |
+| bias start-up, 1 us and 1 ms ramps | at most 10 us | 2.26, 0 us | 3.32, 0 us | 1.06, 0 us | `startup` |
 | preamplifier phase margin in its autozero loop | at least 60 deg | 101.7 | 103.4 | 99.7 | `preamp_loop` |
-| common-mode loop phase margin, balance closed and open | at least 60 deg | 64.0, 87.8 | 65.1, 88.8 | 66.4, 86.3 | `cm_loop` |
+| common-mode loop phase margin, balance closed and open | at least 60 deg | 63.7, 86.5 | 65.5, 87.8 | 65.1, 84.5 | `cm_loop` |
+| rd buffer phase margin, wiring alone to the full array | at least 60 deg | 72.3 | 73.3 | 70.3 | `buffer_loop` |
+| reference buffer phase margin | at least 60 deg | 84.4 | 84.8 | 83.5 | `buffer_loop` |
 | self-checking logic bench around the model: failures | 0 | 0 | | | `logic` (Icarus) |
 | logic outputs unknown after reset | 0 | 0 | | | `logic` (Icarus) |
-| logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 9.633 ns, 0.294 ns | | | `flow` (OpenROAD) |
+| logic flow: violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0, at least 0 | 0, 9.425 ns, 0.301 ns | | | `flow` (OpenROAD) |
 
-The power row is the column's draw from `vdda`, `vddd` and `vref` over a 10x read cycle whose controls come from the bench, so it does not include `column_ctrl`. The flow reports 12.6 uW for the logic at its typical corner, which brings the tt total to 158.2 uW.
+The power row is the column's draw from `vdda`, `vddd` and `vref` over a 10x read cycle whose controls come from the bench, so it does not include `column_ctrl`. The flow reports 14.4 uW for the logic at its typical corner, which brings the tt total to 173.5 uW.
 
 Project rows, from the design reviews:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| 1x range on FD | at least 0.8 V | 1.53 V | 1.22 V | 1.79 V | `range1x` |
-| gain change for a balance 45 mV either side of VB_cal | within 0.3% | -0.29% | +0.21% | -1.15%, unmet | `balance_level` |
-| `vlr` against its tap, 3% of the tail planted, 16 samples | within 50 mV | -11.6 to 231.4 mV, balance closed and open, unmet | | | `cm_dc` |
-| comparator decisions at +-0.5 mV and the G = 10.1 and 9.9 cases, 16 samples | 1, 0, 1, 0 | every sample right | every sample right | every sample right | `comparator_check` |
-| uncalibrated gain at mid code | 9.2 to 10.8 | 9.99 | 10.11 | 9.62 | `mismatch` |
-| its column-to-column sigma over mean, 16 samples | at most 3% | 1.41% | 2.15% | | `mismatch` |
-| spread of FD's reset level over the 10x reads | at most 10 mV | 3.9 mV | 2.4 mV | 1.3 mV | `column` |
-| first 10x read after a 1x read, against the 10x read of the same charge | within 1% | -0.02% | -0.00% | -0.03% | `column` |
-| bias start-up with `vref` 20 us late | at most 10 us | 1.07 us | 1.69 us | 0.62 us | `startup` |
-| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | 0.66% | 0.60% | 1.23% | `model` (model) |
+| 1x range on FD | at least 0.8 V | 1.53 V | 1.21 V | 1.79 V | `range1x` |
+| gain change for a balance 45 mV either side of VB_cal | within 0.3% | -0.36%, unmet | +0.24% | -1.54%, unmet | `balance_level` |
+| `vlr` against its tap, 3% of the tail planted, 16 samples | within 50 mV | -140.0 to 179.9 mV, balance closed and open, unmet | | | `cm_dc` |
+| comparator decisions at +-0.5 mV and the G = 10.1 and 9.9 cases, 16 samples | 1, 0, 1, 0 | every sample right | | | `comparator_check` |
+| uncalibrated gain at mid code | 9.2 to 10.8 | 10.02 | 9.79 | 10.21 | `mismatch` |
+| its column-to-column sigma over mean, 16 samples | at most 3% | 1.13% | 1.77% | | `mismatch` |
+| spread of FD's reset level over the 10x reads | at most 10 mV | 3.2 mV | 4.0 mV | 1.7 mV | `column` |
+| first 10x read after a 1x read, against the 10x read of the same charge | within 1% | -0.02% | -0.01% | -0.04% | `column` |
+| bias start-up with `vref` 20 us late | at most 10 us | 2.29 us | 3.33 us | 1.03 us | `startup` |
+| `vref` less 2.7 V where `bias_ok` rises, `vref` 20 us late | at least 0 V | 0.300 V | 0.300 V | 0.300 V | `startup` |
+| 99th percentile of the calibrated gain error, 16 noise seeds on 4 mismatch draws, shipped votes | at most 2% | 0.60% | 0.51% | 0.50% | `model` (model) |
+| calibration's chord against the reads' slope at the same code | within 0.3% | -0.05% | -0.22% | -0.18% | `chord` |
+| rd step as FD sees it against the ladder's 30 mV | within 0.2% | -0.01% | -0.01% | -0.02% | `rd_drive` |
+| gain at code 32 from -40 to 105 C | within 1% | -0.16% | +0.67% | -1.40%, unmet | `temperature` |
 
-The noise at tt is 110.2 uV against 161.7 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.68); MCS gives 66 uV of it, the common-mode loop 63 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 17 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.6 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (33, 32 and 39), with the uncalibrated gain 3.8% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
+The noise at tt is 109.1 uV against 132.9 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.82), both with FD driven by an ideal source and the follower's sink on the column's unfiltered `vbt`; MCS gives 66 uV of it, the common-mode loop 62 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 13 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.5 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (32, 35 and 28), with the uncalibrated gain 2.1% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
 
-Every calibrated gain lies 1.0 to 1.7% above 10 in the whole-column runs (10.14, 10.17 and 10.10). Part of the offset between the reads and the calibration was the simulator's 1 TOhm shunt on every node, which drained the held gate during each decision; the benches now run with 100 TOhm, and the rest is not traced yet (`calibration_read_offset`, `doc/failures.rst`). Over 8 mismatch samples (`make column-mismatch` on 338ea02) every tt sample and every finished slow_cold sample calibrates within 2%; two slow_cold samples had not finished when recorded (`doc/column_runs.rst`). After a 1 ms ramp of `vdda` and `vref` together, `bias_ok` rises near 1.1 V, because the supply comparator is referred to a tap of `vref`, and the calibration ends at code 63.
+The calibration decides on a 30 mV chord centred on the reads' midpoint, so the calibrated `gain` is 10.08, 10.04 and 10.02 at tt, slow_cold and fast_hot, and the calibration's own chord lies -0.05%, -0.22% and -0.18% from the reads' slope at the same code (`chord`). At the six crossings of `crossings/corners.toml` the whole column calibrates to `gain` 10.01 to 10.10, and over 8 mismatch samples at tt and at slow_cold to 9.98 to 10.11, every run verifying at once except the crossing at ff, 3.6 V, 105 C with wcs passives, whose second search verified (`make column-crossings`, `make column-mismatch`, `doc/column_runs.rst`, on b9cb61e). With `vdda` and `vref` ramping together over 1 ms and the shipped 1.1 ms wait, the calibration ends at code 32 and reads `gain` 10.09 (`make column-slow-ramp`). At three hot or low-supply crossings the calibration's chord lies 0.38 to 0.85% below the reads' slope, beyond the project's 0.3% (`crossings_chord` in `signoff/pending`).
 
-The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`); 19 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line at every corner, and a calibration then takes 1.68 ms at 2 MHz. The whole-column transistor run straps one vote.
+The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`, on the model parameters of that record's commit); 29 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line by two standard errors at every corner, and a calibration then takes 2.78 ms at 2 MHz after the 1.1 ms wait. The whole-column transistor run straps one vote.
 
 The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim span is 45.9%, 48.4% and 41.8% of code 32 at tt, slow_cold and fast_hot, against the specification's plus or minus 20%. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
 
@@ -107,7 +113,7 @@ In a 10x read the row is selected and FD is reset from rd at VB. The balance sta
 
 At power-up `column_ctrl` waits until `bias_ok` has stayed high for 2200 clocks (1.1 ms, longer than the slowest specified supply ramp, since `bias_ok` can rise while `vref` still climbs), holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal, moves rd 8 mV lower and stores the reset levels there 3.5 us later, then moves rd a further 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10. The two samples lie 15 mV either side of the midpoint of the quarter and three-quarter reads, 23 mV below the balance at every corner, so the chord is the slope that the `gain` row measures. A decision takes 24 clocks (12 us). Every bit takes the majority of `votes` decisions, and a majority high clears the bit. After the search the half step closes and the verification checks the code two steps above the result, which must decide high, and the code two steps below, which must decide low, with the same votes. A contradiction restarts the search once, and a second one raises `cal_fail`. A search that ends at code 0 or 63 raises `cal_fail` at once, since no code lies beyond it. At codes 1 and 62 the check on the open side is made at the end code, one step away. If `bias_ok` falls, the wait and the calibration start again.
 
-A rising edge of `recal`, taken while the column waits for a read after a successful calibration (a request during a read waits for its end), runs a tracking step: the checks one step above and one step below the held code, with the half step closed and the strapped votes. The code moves one step toward a check that contradicts, at most one step a request, and both contradicting leave it; `cal_fail` rises if the code reaches 0 or 63. The checks run in 10x, so after a 1x read the step waits 16 clocks into 10x and 16 clocks back before `busy` falls. A step takes 2 N decisions, 0.70 ms at the shipped 29 votes. The gain then stays within one step plus the drift between two requests: at the landed column's former slope of -0.031%/K and the smallest step of 0.46%, one request a kelvin keeps it within 1.07 steps (the `logic` bench's warm-up from -40 to 105 C), and in general a request every 0.046/|s| kelvin, with s the gain's slope in %/K, holds 1.1 steps.
+A rising edge of `recal`, taken while the column waits for a read after a successful calibration (a request during a read waits for its end), runs a tracking step: the checks one step above and one step below the held code, with the half step closed and the strapped votes. The code moves one step toward a check that contradicts, at most one step a request, and both contradicting leave it; `cal_fail` rises if the code reaches 0 or 63. The checks run in 10x, so after a 1x read the step waits 16 clocks into 10x and 16 clocks back before `busy` falls. A step takes 2 N decisions, 0.70 ms at the shipped 29 votes. The gain then stays within one step plus the drift between two requests: at the landed column's former slope of -0.031%/K and the smallest step of 0.46%, one request a kelvin keeps it within 1.07 steps (the `logic` bench's warm-up from -40 to 105 C), and in general a request every 0.046/|s| kelvin, with s the gain's slope in %/K, holds 1.1 steps: every 2.6 K for this column, whose steepest slope at a fixed code is -0.018%/K between 27 and 105 C at fast_hot (`temperature` bench).
 
 | Port | Direction | Function |
 |---|---|---|
