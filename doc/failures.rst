@@ -96,6 +96,9 @@ Sign-off's CPU time
 Crossing record's cut figures
    signoff's summary line of a bench ends in "and N more" once it grows long, and ``crossings/run.py`` read the figures from that line only: every ``chord`` crossing read "not printed", and the last figure of a cut line carried the words "and 3 more". The generator now strips that tail and reads the names that the line left out from the deck's own log (``tests/test_crossings.py``).
 
+Planted supply-sense fault off the redrawn bias
+   The bias schematic matched over four times the area moved the supply-sense divider, and ``tests/faults/supply_sense_tap.patch`` no longer applied, so CI failed on the fault check (clean clone of 63918c9). The patch is now made against the current schematic; its comment also said that the divider then gives 0.43 of ``vdda`` and needs 4 V, while RS2 is left open at its lower end and the divider gives 0.50, so ``bias_ok`` needs about 3.46 V and stays low at 3.0 and 3.3 V. The startup bench catches it at tt and slow_cold.
+
 Bias and ladder
 ---------------
 

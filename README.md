@@ -29,7 +29,7 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit c395d37 (exit 0 in 21 min on 8 cores); later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 0e9db83 (exit 0 in 19.6 min on 8 cores, 122 CPU-minutes; the whole column 8.7 to 9.7 minutes a corner); later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The calibration decides on a 30 mV chord centred on the reads' midpoint, so the 
 
 The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`, on the model parameters of that record's commit); 29 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line by two standard errors at every corner, and a calibration then takes 2.78 ms at 2 MHz after the 1.1 ms wait. The whole-column transistor run straps one vote.
 
-The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim span is 45.9%, 48.4% and 41.8% of code 32 at tt, slow_cold and fast_hot, against the specification's plus or minus 20%. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
+The drawn cells pass the kit's KLayout DRC and LVS in their analog configurations (`signoff/pixel.toml`, `signoff/load.toml`, `signoff/cg_amp.toml`, `signoff/load_pair.toml`); `load`'s trim span is 44.3%, 44.3% and 44.2% of code 32 at tt, slow_cold and fast_hot (extracted), against the specification's plus or minus 20%. `layout/README.md` gives their floorplans and areas, and `doc/layout_core.png` shows them.
 
 ![The drawn core](doc/layout_core.png)
 
