@@ -13,9 +13,8 @@ vsense sense vlr 0
 ierror vdda line_d_col 0.48u
 
 .control
-* some mismatch samples at slow_cold reach their operating point only through ngspice's
-* transient fallback, which stops on a time step too small at its default 100 ns steps over
-* 10 us; 10 ns steps over 20 us reach it
+* should a sample's operating point need ngspice's transient fallback (three did on earlier
+* seeds), its default 100 ns steps over 10 us stop on a time step too small; 10 ns over 20 us reach it
 optran 1 1 1 10n 20u 0
 op
 let vlr_error_mv = 1000 * (v(vlr) - v(vlr_ref))

@@ -8,7 +8,6 @@ input-referred noise at 10x: .noise in the signal phase after the balance, sourc
 * points and the small-signal runs go back to the default solver
 .option klu
 
-
 .param code=32 halfstep=0 az_level=0
 
 vdda vdda 0 {vdd}

@@ -6,6 +6,7 @@ rd drive: fd reset level over three 10x reads, then rd settling after code chang
 
 * transient only: klu factors the matrix several times faster than the default solver
 .option klu
+
 .param code=32 halfstep=0
 
 vdda vdda 0 {vdd}

@@ -48,9 +48,8 @@ vtx_b tx_b 0 0
 vrst_b rst_b 0 0
 
 .control
-* at slow_cold the trials' operating point with pixel b on the line comes from ngspice's
-* transient fallback, which stops on a time step too small at its default 100 ns steps over
-* 10 us; 10 ns steps over 20 us reach it
+* should a trial's operating point need ngspice's transient fallback (slow_cold did on earlier
+* seeds), its default 100 ns steps over 10 us stop on a time step too small; 10 ns over 20 us reach it
 optran 1 1 1 10n 20u 0
 save v(out_cg) v(line_d_col)
 * trim search for a gain of 10 in short runs, as in the linearity bench

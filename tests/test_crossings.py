@@ -17,15 +17,15 @@ def test_summary_figures_and_the_cut():
 
 
 def test_log_gives_the_cut_names_with_their_signs():
-    found = logged((CASES / "chord_run.log").read_text(), NAMES)
+    found = logged((CASES / "chord_run.txt").read_text(), NAMES)
     assert found == {"chord_error_pct": "-0.24699", "placement_pct": "0.0105", "path_pct": "-0.258"}
 
 
 def test_log_takes_only_the_names_asked():
-    found = logged((CASES / "chord_run.log").read_text(), ["path_pct"])
+    found = logged((CASES / "chord_run.txt").read_text(), ["path_pct"])
     assert found == {"path_pct": "-0.258"}
 
 
 def test_garbled_or_missing_values_are_left_out():
-    assert logged((CASES / "chord_garbled.log").read_text(), NAMES) == {}
+    assert logged((CASES / "chord_garbled.txt").read_text(), NAMES) == {}
     assert logged("", NAMES) == {}

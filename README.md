@@ -76,7 +76,7 @@ Project rows, from the design reviews:
 
 The noise at tt is 109.1 uV against 132.9 uV for a plain source follower of the same pixel device on half the tail in the same run (a ratio of 0.82), both with FD driven by an ideal source and the follower's sink on the column's unfiltered `vbt`; MCS gives 66 uV of it, the common-mode loop 62 uV, the loads 50 uV, MCG 23 uV, the tail 17 uV and the bias 13 uV. The sampled kT/C of the comparator's inputs, outside `.noise`, adds 23.5 uV referred to FD at tt. The calibrated codes sit near mid range at every corner (32, 35 and 28), with the uncalibrated gain 2.1% low at most, because gm RB and RL/RB are both ratios of the kit's own devices.
 
-The calibration decides on a 30 mV chord centred on the reads' midpoint, so the calibrated `gain` is 10.08, 10.04 and 10.02 at tt, slow_cold and fast_hot, and the calibration's own chord lies -0.05%, -0.22% and -0.18% from the reads' slope at the same code (`chord`). At the six crossings of `crossings/corners.toml` the whole column calibrates to `gain` 10.01 to 10.10, and over 8 mismatch samples at tt and at slow_cold to 9.98 to 10.11, every run verifying at once except the crossing at ff, 3.6 V, 105 C with wcs passives, whose second search verified (`make column-crossings`, `make column-mismatch`, `doc/column_runs.rst`, on b9cb61e). With `vdda` and `vref` ramping together over 1 ms and the shipped 1.1 ms wait, the calibration ends at code 32 and reads `gain` 10.09 (`make column-slow-ramp`). At three hot or low-supply crossings the calibration's chord lies 0.38 to 0.85% below the reads' slope, beyond the project's 0.3% (`crossings_chord` in `signoff/pending`).
+The calibration decides on a 30 mV chord centred on the reads' midpoint, so the calibrated `gain` is 10.08, 10.04 and 10.02 at tt, slow_cold and fast_hot, and the calibration's own chord lies -0.05%, -0.22% and -0.18% from the reads' slope at the same code (`chord`). At the six crossings of `crossings/corners.toml` the whole column calibrates to `gain` 10.01 to 10.10, and over 8 mismatch samples at tt and at slow_cold to 9.98 to 10.11, every run verifying at once except the crossing at ff, 3.6 V, 105 C with wcs passives, whose second search verified (`make column-crossings`, `make column-mismatch`, `doc/column_runs.rst`, on b9cb61e; schematic with the extracted core). With `vdda` and `vref` ramping together over 1 ms and the shipped 1.1 ms wait, the calibration ends at code 32 and reads `gain` 10.09 (`make column-slow-ramp`). At three hot or low-supply crossings the calibration's chord lies 0.38 to 0.85% below the reads' slope, beyond the project's 0.3% (`crossings_chord` in `signoff/pending`).
 
 The model calibrates over 100 noise seeds on 64 mismatch draws per corner (`make calibration-noise`, `doc/calibration.rst`, on the model parameters of that record's commit); 29 votes a bit is the first count whose decision noise holds the calibration budget's 0.3% line by two standard errors at every corner, and a calibration then takes 2.78 ms at 2 MHz after the 1.1 ms wait. The whole-column transistor run straps one vote.
 
