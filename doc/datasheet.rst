@@ -408,7 +408,7 @@ Each block's short bench was run once at the six crossing corners of ``crossings
 Curves
 ------
 
-Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit 0e9db83).
+Every curve below is drawn by ``make plots RUN=build/signoff`` (``python3 doc/plots.py build/signoff/column/spec``) from the run folders of the run of the tables (``bash .ci/run`` on commit 36237cb).
 
 .. figure:: nonlinearity.png
 

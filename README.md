@@ -29,7 +29,7 @@ The principle is taken from "A 75.6 uVrms Read Noise CMOS Image Sensor with Pixe
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 0e9db83 (exit 0 in 19.6 min on 8 cores, 122 CPU-minutes; the whole column 8.7 to 9.7 minutes a corner); later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from `bash .ci/run` on a clean clone (`signoff run` of every configuration), on commit 36237cb (exit 0 in 18.4 min on 8 cores, 118 CPU-minutes; the whole column 8.2 to 8.7 minutes a corner); later commits change documents only. The pixel, `cg_amp` and `load` are simulated from their extracted layouts (capacitance only, `make layout`); every other cell is simulated from its schematic, with estimated wire loads. signoff prints such a figure as "on the schematic", since the column's configuration is of kind models. Figures marked model come from the real-number model, `model/column_model.sv`, with parameters from block runs at the same corner. Corners: tt is 3.3 V, 27 C; slow_cold is ss, 3.0 V, -40 C, resistors and capacitors wcs; fast_hot is ff, 3.6 V, 105 C, bcs. Noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. Nonlinearity is the largest distance from the least-squares (best-fit) line over the swing. Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
