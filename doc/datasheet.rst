@@ -50,7 +50,7 @@ Ports
    * - ``rs_drv``, ``rst_drv``, ``tx_drv``
      - output
      - ``vdda`` logic
-     - row select, reset and transfer of the selected row
+     - row select, reset and transfer of the selected row, each driving one row line of 5 kohm and 0.5 pF on its own. VB_cal assumes the reset edge that this load gives
    * - ``trim0`` to ``trim5``, ``half``
      - input
      - ``vddd`` logic
@@ -144,8 +144,13 @@ Operating conditions
    * - clock
      - 2 MHz
      -
+   * - floating diffusion
+     - the drawn pixel with 1.2 x 1.2 um of cap_cmim on FD
+     -
 
 slow_cold is the ss process with resistors and capacitors at wcs, fast_hot the ff process with bcs. The kit rates its hv devices at 3.3 V. At a ``vdda`` of 3.6 V every device of the column can see the full supply across its gate or drain, which is 0.3 V above that rating. ``make soa`` runs a 10x read cycle at fast_hot with the kit's safe-operating-area warnings switched on (its ``SWSOA`` switch) and lists them in ``doc/soa.rst``: every hv device of the column exceeds one of the limits that the kit's model lists (3.0 V for Vgs, Vgd, Vgb and Vds, 1.6 V for Vdb and Vsb). The IP is therefore specified up to 3.6 V with that stress, which the kit's models warn about and do not rate.
+
+VB_cal assumes the floating diffusion above and the row-line load given with the ports, the array that every bench of the project models (``benches/array.spice``). With a faster reset edge, as when the drivers of many columns share one row line, or with an FD that lacks the cap_cmim, the reset pedestal is larger and the reads balance below VB_cal. The calibrated gain then fails the specification's gain row at ff, 105 C. No bench of the project runs such an array, so no figure in this manual covers one.
 
 Modes and timing
 ----------------
@@ -197,7 +202,7 @@ rd takes five levels from the ladder, selected by ``rd_sel``.
      - VB, 1.71 V
      - 10x reads
    * - 1
-     - VB_cal, 1.645 V, where the reads balance after the reset pedestal
+     - VB_cal, 1.645 V, where the reads balance after the reset pedestal, with the row lines and FD of Operating conditions
      - calibration balance
    * - 2
      - VB_cal - 8 mV

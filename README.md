@@ -94,7 +94,7 @@ The datasheet, `doc/datasheet.rst`, is the reference manual of the IP: its ports
 | `vref` | input | 3.0 V | top of the ladder (2 uA) and of its buffers' bias, and through it the bias's supply sense |
 | `line_d`, `line_s` | inout | analog | drain and source lines of the pixel array |
 | `rd` | output | analog | reset drain of the pixel array |
-| `rs_drv`, `rst_drv`, `tx_drv` | output | `vdda` logic | row signals for the selected row |
+| `rs_drv`, `rst_drv`, `tx_drv` | output | `vdda` logic | row signals for the selected row, each driving one row line of 5 kohm and 0.5 pF on its own. VB_cal assumes the reset edge that this load gives |
 | `trim0` to `trim5`, `half`, `gain_hi`, `bal`, `az`, `latch`, `rd_sel0` to `rd_sel2`, `ref_step`, `rs`, `rst`, `tx` | input | `vddd` logic | from `column_ctrl` |
 | `comp`, `bias_ok` | output | `vddd` logic | comparator decision; bias up, `vdda` above 2.9 V against a tap of `vref`, and that tap above two stacked Vgs of the bias core (`vref` above 2.1 to 2.9 V over the corners) |
 | `out_cg`, `inp`, `inn` | output | analog | observation points (`out_cs` is `line_d`) |
@@ -106,10 +106,12 @@ In a 10x read the row is selected and FD is reset from rd at VB. The balance sta
 | rd code | Level | Use |
 |---|---|---|
 | 0 | VB, 1.71 V | 10x reads |
-| 1 | VB_cal, 1.645 V, where the reads balance after the reset pedestal | calibration balance |
+| 1 | VB_cal, 1.645 V, where the reads balance after the reset pedestal, with the row lines and FD below | calibration balance |
 | 2 | VB_cal - 8 mV | calibration's stored reset |
 | 3 | code 2 - 30 mV, one matched step | calibration's second sample |
 | 4 | 2.55 V | 1x reads (soft reset); codes 5 to 7 give the same |
+
+VB_cal assumes the row-line load given with the ports and an FD of the drawn pixel with 1.2 x 1.2 um of cap_cmim on it, the array that every bench of the project models (`benches/array.spice`). With a faster reset edge, as when the drivers of many columns share one row line, or with an FD that lacks the cap_cmim, the reset pedestal is larger and the reads balance below VB_cal. The calibrated gain then fails the specification's gain row at ff, 105 C. No bench of the project runs such an array, so no figure here covers one.
 
 At power-up `column_ctrl` waits until `bias_ok` has stayed high for 2200 clocks (1.1 ms, longer than the slowest specified supply ramp, since `bias_ok` can rise while `vref` still climbs), holds the pixel in hard reset, and runs a successive-approximation search over the trim. For each bit it balances at VB_cal, moves rd 8 mV lower and stores the reset levels there 3.5 us later, then moves rd a further 30 mV lower while the reference falls by ten 30 mV units; `comp` high means a gain above 10. The two samples lie 15 mV either side of the midpoint of the quarter and three-quarter reads, 23 mV below the balance at every corner, so the chord is the slope that the `gain` row measures. A decision takes 24 clocks (12 us). Every bit takes the majority of `votes` decisions, and a majority high clears the bit. After the search the half step closes and the verification checks the code two steps above the result, which must decide high, and the code two steps below, which must decide low, with the same votes. A contradiction restarts the search once, and a second one raises `cal_fail`. A search that ends at code 0 or 63 raises `cal_fail` at once, since no code lies beyond it. At codes 1 and 62 the check on the open side is made at the end code, one step away. If `bias_ok` falls, the wait and the calibration start again.
 
